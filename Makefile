@@ -1,0 +1,43 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup osc test signoff pytest tables rdac
+
+all: osc
+
+# packages that the benches, tools and tests import
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync coreutils >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+
+# main job: whole oscillator at typical
+osc: setup
+	signoff sim signoff/osc32k.toml osc --corner tt
+
+# tests: signoff on every configuration, then the project's own tests
+test: setup
+	$(MAKE) signoff pytest
+
+signoff:
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "pending rows:"; cat signoff/pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+tables:
+	$(PYTHON) tools/tables.py
+
+build/tables/resistor_fits.csv: tools/tables.py netlist/res_xhigh_tc.spice
+	$(PYTHON) tools/tables.py --only res
+
+rdac: build/tables/resistor_fits.csv
+	$(PYTHON) tools/rdac.py

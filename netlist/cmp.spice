@@ -1,0 +1,48 @@
+* common-gate plus common-source comparator with reset assist
+.subckt cmp vdd vss vbn vbp voutp vint rst rstb cmpo
+
+* cg device m6, k = 2 units of m2 (16 n units of 4 um2)
+xm6a voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6b voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6c voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6d voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6e voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6f voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6g voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6h voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6i voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6j voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6k voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6l voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6m voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6n voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6o voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6p voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cg output capacitor, sets kappa tau1 near 5.5% of the period
+xccg voutp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+
+* cs stage, nmos 2 units of m1 and load 2 units of m4, so it trips at vbn
+xmcsa cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcsb cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlda cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmldb cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* reset assist
+* voutp swings to vdd after the trip, and m6 alone would take microseconds to pull its
+* capacitor back, so rst clamps voutp. rstb comes from the last buffer stage, so cmpo is
+* lifted only after rst and clk have made their full swing.
+xmclamp voutp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two p units in series, weak enough that clk reaches its low rail first
+xmasta cmpo rstb asst vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmastb asst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* bias decoupling
+* m6 couples the reset step of vint and voutp into vbn and, through the reference, into
+* vbp. These capacitors hold both lines within about 10 mV of their mean over a period.
+xcdn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xcdp vdd vbp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* estimated wire loads, removed when the core is drawn
+cwire_cmpo cmpo vss 2f
+.ends cmp

@@ -1,0 +1,250 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import trim  # noqa: E402
+
+START = trim.Point(27.0, 1.8, trim.PROBE_CODE)
+LATER = {
+    "hot": trim.Point(70.0, 1.98, (21, 13, 0)),
+    "cold": trim.Point(0.0, 1.62, (13, 21, 1)),
+}
+
+
+def kit_section(path, name):
+    """The cards of a section of the kit's library, with its includes as whole paths, as signoff writes them."""
+    text = Path(path).read_text()
+    for line in re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from kit_section(Path(path).parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {Path(path).parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    """Header and cell netlist for the mismatch models at typical, as signoff hands them to the command."""
+    folder = tmp_path_factory.mktemp("bench")
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    models = list(kit_section(library, "tt_mm"))
+
+    def header(seed):
+        path = folder / f"header_{seed}.spice"
+        path.write_text("\n".join([*models, f".option seed={seed}", ".temp 27", ".param vdd=1.8"]) + "\n")
+        return path
+
+    config = tomllib.loads((ROOT / "signoff/osc32k.toml").read_text())
+    cells = next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in cells))
+    init = folder / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    return header, netlist
+
+
+def start_values(bench, folder, seed, later):
+    """Start point, the later steps in the given order, then the start point again, in one session."""
+    header, netlist = bench
+    design = trim.Design.load(header(seed), netlist, ROOT)
+    folder.mkdir()
+    session = trim.Session(design, folder, "order")
+    session.op("first", START)
+    for name in later:
+        session.op(name, LATER[name])
+    session.tran("short", LATER[later[0]], 4e-6)
+    session.op("again", START)
+    session.run(timeout=600)
+    probes = design.probes(False)
+    return trim.start_values(folder, "first", probes), trim.start_values(folder, "again", probes)
+
+
+def test_one_seed_in_two_orders_keeps_its_start_point(bench, tmp_path):
+    first, again = start_values(bench, tmp_path / "forward", 3, ["hot", "cold"])
+    other_first, other_again = start_values(bench, tmp_path / "backward", 3, ["cold", "hot"])
+    assert not trim.disagreement(first, again)
+    assert not trim.disagreement(other_first, other_again)
+    assert not trim.disagreement(again, other_again)
+
+
+def test_two_seeds_differ_at_the_start_point(bench, tmp_path):
+    header, netlist = bench
+    found = []
+    for seed in (3, 4):
+        design = trim.Design.load(header(seed), netlist, ROOT)
+        folder = tmp_path / f"seed{seed}"
+        folder.mkdir()
+        session = trim.Session(design, folder, "seed")
+        session.op("first", START)
+        session.run(timeout=600)
+        found.append(trim.start_values(folder, "first", design.probes(False)))
+    assert trim.disagreement(*found)
+
+
+def test_block_session_agrees_with_the_trim_session(bench, tmp_path):
+    header, netlist = bench
+    design = trim.Design.load(header(3), netlist, ROOT)
+    block, iref = trim.block_session(design, tmp_path, START)
+    session = trim.Session(design, tmp_path, "main")
+    session.op("first", START)
+    session.run(timeout=600)
+    assert not trim.disagreement(block, trim.start_values(tmp_path, "first", design.probes(False)))
+    assert 2e-9 < iref < 50e-9
+
+
+def test_reordered_netlist_fails_the_trim(bench, tmp_path):
+    header, netlist = bench
+    project = tmp_path / "project"
+    shutil.copytree(ROOT / "netlist", project / "netlist")
+    top = project / "netlist" / "osc32k.spice"
+    lines = top.read_text().split("\n")
+    core = next(index for index, line in enumerate(lines) if re.match(r"x\S*\s.*\score\s*$", line))
+    rdac = next(index for index, line in enumerate(lines) if re.match(r"x\S*\s.*\srdac\s*$", line))
+    lines[core], lines[rdac] = lines[rdac], lines[core]
+    top.write_text("\n".join(lines))
+
+    environment = os.environ | {
+        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header(3)), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "3",
+    }
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "trim.py")], cwd=project, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode != 0
+    assert "different mismatch draws" in done.stderr
+    assert not re.search(r"(?m)^\w+ = ", done.stdout)
+
+
+# the fit, on a made-up oscillator whose period follows the rdac
+
+ALPHA = 250.0
+
+
+def made_up_periods(corner="tt", scale=1.0):
+    periods = {}
+    for temp in trim.PROBE_TEMPS:
+        for code in trim.PROBE_CODES:
+            ohms = trim.string_ohms("cp", code[0], corner) + trim.string_ohms("cc", code[1], corner)
+            tc = float(trim.compound_tc(code[0], code[1], corner))
+            periods[temp, code] = scale * 5.85e-12 * ohms * (1.2 if code[2] else 1.0) * (1 + (tc - ALPHA) * 1e-6 * (temp - 27))
+    return periods
+
+
+def test_optimum_tc_of_a_made_up_oscillator():
+    assert trim.optimum_tc(made_up_periods(), "tt") == pytest.approx(ALPHA, abs=0.5)
+
+
+def test_choice_meets_frequency_and_tc():
+    fit = trim.Fit(made_up_periods())
+    chosen = trim.choose(fit, "tt")
+    assert abs(chosen["error_pct"]) < 0.5
+    assert abs(chosen["tc_ppm"]) < 20
+    assert abs(chosen["frequency"] / trim.TARGET_HZ - 1) == pytest.approx(abs(chosen["error_pct"]) / 100, rel=1e-6)
+    assert chosen["window"][0] <= float(trim.compound_tc(*chosen["code"][:2], "tt")) <= chosen["window"][1]
+
+
+def test_slow_corner_takes_the_range_segment():
+    chosen = trim.choose(trim.Fit(made_up_periods(scale=0.6)), "tt")
+    assert chosen["code"][2] == 1
+    assert abs(chosen["error_pct"]) < 0.5
+
+
+def test_fit_reproduces_its_probes():
+    periods = made_up_periods()
+    fit = trim.Fit(periods)
+    for (temp, code), period in periods.items():
+        assert float(fit.period(temp, *code)) == pytest.approx(period, rel=1e-9)
+
+
+@pytest.mark.parametrize("code", [(32, 13, 0), (13, -1, 0), (13, 13, 2), (12.5, 13, 0)])
+def test_codes_outside_the_range_fail(code):
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.bits(code)
+
+
+def test_bits_of_a_code():
+    levels = trim.bits((13, 21, 1))
+    assert [levels[f"cp{bit}"] for bit in range(5)] == [1, 0, 1, 1, 0]
+    assert [levels[f"cc{bit}"] for bit in range(5)] == [1, 0, 1, 0, 1]
+    assert levels["cr"] == 1
+
+
+# the frequency of one transient
+
+def write_clock(path, rising, high=1e-6, edge=2e-9, vdd=1.8):
+    times, values = [0.0], [0.0]
+    for start in rising:
+        times += [start, start + edge, start + high, start + high + edge]
+        values += [0.0, vdd, vdd, 0.0]
+    rows = "\n".join(f" {time:.12e}  {value:.6e}" for time, value in zip(times, values))
+    path.write_text(" time            v(clk)\n" + rows + "\n")
+
+
+def test_frequency_of_a_settled_clock(tmp_path):
+    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(10))
+    assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(1 / 30e-6, rel=1e-9)
+
+
+def test_frequency_skips_the_first_periods(tmp_path):
+    write_clock(tmp_path / "clock.txt", np.concatenate([[3e-6, 40e-6], 60e-6 + 30e-6 * np.arange(8)]))
+    assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(1 / 30e-6, rel=1e-9)
+
+
+def test_frequency_of_an_unsettled_clock_fails(tmp_path):
+    write_clock(tmp_path / "clock.txt", np.cumsum(30e-6 * (1 + 0.004 * np.arange(10))))
+    with pytest.raises(trim.TrimError, match="settled"):
+        trim.frequency(tmp_path, "clock", 1.8)
+
+
+def test_frequency_of_a_short_run_fails(tmp_path):
+    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(6))
+    with pytest.raises(trim.TrimError, match="rising edges"):
+        trim.frequency(tmp_path, "clock", 1.8)
+
+
+# the rdac table against the netlist
+
+def segment_ohms(body, port, model, corner="tt"):
+    """(fixed ohms, [ohms of bits 0 to 4]) of one string of the rdac netlist, from the resistor fits."""
+    per_um, ends, _ = trim.RESISTORS[model.removeprefix("sky130_fd_pr__")][corner]
+    pieces = {}
+    for line in body:
+        if line.startswith("x") and trim.instance(line)[2] == model:
+            name, nodes, _, parameters = trim.instance(line)
+            length = float(next(word for word in parameters if word.startswith("l="))[2:])
+            pieces[name] = (nodes[0], nodes[1], per_um * length + ends)
+    segments = []
+    for bit in range(trim.BITS):
+        switch = [trim.instance(line) for line in body if line.startswith("x") and "nfet" in trim.instance(line)[2]
+                  and trim.instance(line)[1][1] == f"g{port}{bit}"]
+        assert len(switch) == 1, f"one switch of bit {bit} across the {model} string"
+        here, end = switch[0][1][0], switch[0][1][2]
+        ohms, used = 0.0, set()
+        while here != end:
+            name, (first, second, value) = next((name, piece) for name, piece in pieces.items() if name not in used and here in piece[:2])
+            used.add(name)
+            ohms += value
+            here = second if here == first else first
+        segments.append(ohms)
+    return sum(value for _, _, value in pieces.values()) - sum(segments), segments
+
+
+def test_rdac_table_matches_the_netlist():
+    body = trim.subcircuits((ROOT / "netlist" / "rdac.spice").read_text())["rdac"][1]
+    for name, (fixed, lsb, resistor) in trim.STRINGS.items():
+        model = resistor if resistor == "res_xhigh_tc" else f"sky130_fd_pr__{resistor}"
+        found_fixed, segments = segment_ohms(body, name, model)
+        assert found_fixed == pytest.approx(fixed, rel=5e-3), f"fixed part of the {name} string"
+        assert segments == pytest.approx([lsb * 2 ** bit for bit in range(trim.BITS)], rel=5e-3), f"{name} string"

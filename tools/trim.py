@@ -1,0 +1,586 @@
+#!/usr/bin/env python3
+"""Two-point trim of osc32k at one corner or mismatch sample, run by signoff as the command bench "trim"."""
+
+import json
+import os
+import re
+import shlex
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TARGET_HZ = 32768.0
+BITS = 5
+PROBE_CODE = (13, 13, 0)
+PROBE_CODES = ((13, 13, 0), (21, 13, 0), (13, 21, 0), (13, 13, 1))
+PROBE_TEMPS = (0.0, 70.0)
+TRIM_VDD = 1.8
+NOMINAL = (27.0, 1.8)
+DRIFT_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
+SUPPLIES = (1.62, 1.8, 1.98)
+DRIFT_LIMIT = 250.0
+
+# transients
+MAX_STEP = 20e-9
+PERIODS = 6
+SKIPPED = 2
+FIRST_STOP = 450e-6
+STOP_MARGIN = 1.15
+CR_RATIO_BOUND = 1.3
+SETTLED = 5e-3
+
+# cost of a code: a frequency error of FREQ_WEIGHT % weighs as much as a TC of TC_WEIGHT ppm/C
+FREQ_WEIGHT = 0.25
+TC_WEIGHT = 10.0
+
+# a mismatch draw moves these by millivolts, and the same draw agrees to microvolts
+AGREE_REL = 1e-4
+AGREE_ABS = 2e-6
+
+# rdac strings as tools/rdac.py wrote netlist/rdac.spice: fixed units, unit length in um at
+# w = 0.35 and kit resistor; each code bit adds 2^bit units
+STRINGS = {"cp": (37, 59.46, "res_high_po"), "cc": (37, 7.115, "res_xhigh_po")}
+
+# body ohms per um, end ohms and body TC1 in ppm/C at w = 0.35, build/tables/resistor_fits.csv
+RESISTORS = {
+    "res_high_po": {"tt": (994.94, 963.31, 507.46), "ss_cold": (1095.75, 1059.90, 507.46),
+                    "ff_hot": (877.60, 859.30, 507.46)},
+    "res_xhigh_po": {"tt": (7375.94, -212.97, 0.0), "ss_cold": (8482.33, -250.50, 0.0),
+                     "ff_hot": (6269.55, -175.43, 0.0)},
+    "res_xhigh_tc": {"tt": (7339.58, -211.92, -2471.38), "ss_cold": (8437.97, -249.19, -2622.91),
+                     "ff_hot": (6240.52, -174.62, -2319.94)},
+}
+
+PINS = [f"cp{bit}" for bit in range(BITS)] + [f"cc{bit}" for bit in range(BITS)] + ["cr"]
+HARNESS_NODES = {"vdd", "0", "clk", "supply", *PINS, *(f"d{pin}" for pin in PINS)}
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"transient op|no such (vector|command)|not available or has zero length|cannot alter|mif-error|"
+    r"unable to find|undefined parameter|unknown subckt|too (few|many) parameters|can't find",
+    re.I | re.M)
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# codes and the rdac
+
+def bits(code):
+    cp, cc, cr = code
+    for name, value, top in (("cp", cp, 2 ** BITS - 1), ("cc", cc, 2 ** BITS - 1), ("cr", cr, 1)):
+        if int(value) != value or not 0 <= value <= top:
+            raise TrimError(f"{name} = {value} lies outside 0 to {top}")
+    levels = {f"cp{bit}": (cp >> bit) & 1 for bit in range(BITS)}
+    levels |= {f"cc{bit}": (cc >> bit) & 1 for bit in range(BITS)}
+    return levels | {"cr": cr}
+
+
+def string_ohms(name, code, corner):
+    fixed, length, resistor = STRINGS[name]
+    if corner not in RESISTORS[resistor]:
+        raise TrimError(f"the resistor table has no corner {corner}")
+    per_um, ends, _ = RESISTORS[resistor][corner]
+    return (fixed + np.asarray(code)) * (per_um * length + ends)
+
+
+def compound_tc(cp, cc, corner):
+    """TC1 of the whole rdac in ppm/C, from its two strings."""
+    high, low = string_ohms("cp", cp, corner), string_ohms("cc", cc, corner)
+    tc_high, tc_low = RESISTORS[STRINGS["cp"][2]][corner][2], RESISTORS[STRINGS["cc"][2]][corner][2]
+    return (high * tc_high + low * tc_low) / (high + low)
+
+
+# netlists
+
+def statements(text):
+    found = []
+    for raw in text.splitlines():
+        line = re.split(r"[;$]", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and found:
+            found[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            found.append(re.sub(r"\s*=\s*", "=", line.strip()))
+    return found
+
+
+def subcircuits(text):
+    """{name: (ports, body statements)} of every .subckt in a netlist, names in lower case."""
+    found, current = {}, None
+    for line in statements(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = found[words[1]] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(line.lower())
+    return found
+
+
+def instance(line):
+    """(name, nodes, subcircuit, parameters) of an x line."""
+    words = line.split()
+    positional = [word for word in words if "=" not in word]
+    return positional[0], positional[1:-1], positional[-1], [word for word in words if "=" in word]
+
+
+@dataclass
+class Design:
+    """The device under test as the decks instantiate it, and the nets that show its mismatch draw."""
+
+    header: Path
+    cells: Path
+    levels: tuple
+    ports: list
+    body: list
+    core: tuple
+    rdac: tuple
+    rtop: str
+    vbp: str
+    has_vbn: bool
+
+    @classmethod
+    def load(cls, header, cells, root):
+        levels = (root / "netlist" / "core.spice", root / "netlist" / "osc32k.spice")
+        for path in (header, cells, *levels):
+            if not path.is_file():
+                raise TrimError(f"{path} does not exist")
+        found = {}
+        for path in reversed((cells, *levels)):
+            found |= subcircuits(path.read_text())
+        for name in ("osc32k", "core", "rdac"):
+            if name not in found:
+                raise TrimError(f"no subcircuit {name} in {cells} or {', '.join(map(str, levels))}")
+        ports, body = found["osc32k"]
+        if sorted(ports) != sorted(["vdd", "vss", *PINS, "clk"]):
+            raise TrimError(f"osc32k has the ports {' '.join(ports)}, not vdd vss {' '.join(PINS)} clk")
+        lines = {name: [instance(line) for line in body if line.startswith("x") and instance(line)[2] == name]
+                 for name in ("core", "rdac")}
+        if len(lines["core"]) != 1 or len(lines["rdac"]) != 1:
+            raise TrimError("osc32k must hold exactly one core and one rdac")
+        core, rdac = lines["core"][0], lines["rdac"][0]
+        core_ports, rdac_ports = found["core"][0], found["rdac"][0]
+        for name, ports_of in (("core", core_ports), ("rdac", rdac_ports)):
+            if "rtop" not in ports_of:
+                raise TrimError(f"{name} has no port rtop")
+        rtop = core[1][core_ports.index("rtop")]
+        if rdac[1][rdac_ports.index("rtop")] != rtop:
+            raise TrimError("core and rdac do not share rtop in osc32k")
+        inner = {node for line in body for node in (instance(line)[1] if line.startswith("x") else line.split()[1:3])}
+        if clash := (inner - set(ports)) & HARNESS_NODES:
+            raise TrimError(f"osc32k uses the bench's node names {', '.join(sorted(clash))} inside")
+        has_vbn = any("vbn" in instance(line)[1] for line in found["core"][1] if line.startswith("x"))
+        return cls(header, cells, levels, ports, body, core, rdac, rtop, core[1][core_ports.index("vbp")], has_vbn)
+
+    def probes(self, block):
+        """{role: ngspice vector} of the mismatch-sensitive voltages."""
+        top = "" if block else "xdut."
+        found = {"rtop": f"v({top}{self.rtop})", "vbp": f"v({top}{self.vbp})"}
+        if self.has_vbn:
+            found["vbn"] = f"v({top}{self.core[0]}.vbn)"
+        return found
+
+    def dut(self, block):
+        harness = {port: "0" if port == "vss" else port for port in self.ports}
+        if not block:
+            return [f"xdut {' '.join(harness[port] for port in self.ports)} osc32k"]
+
+        # The block session places core and rdac itself, with an ammeter in rtop, in the order
+        # that osc32k is required to follow: core first, then rdac, then any other element.
+        def rename(node):
+            return harness.get(node, node)
+
+        name, nodes, model, parameters = self.core
+        lines = [" ".join([name, *map(rename, nodes), model, *parameters])]
+        name, nodes, model, parameters = self.rdac
+        metered = [f"{self.rtop}_meter" if node == self.rtop else rename(node) for node in nodes]
+        lines += [" ".join([name, *metered, model, *parameters]), f"vmeter_iref {self.rtop} {self.rtop}_meter 0"]
+        for line in self.body:
+            if line.startswith("x") and instance(line)[0] in (self.core[0], self.rdac[0]):
+                continue
+            if line[0] not in "xrc":
+                raise TrimError(f"osc32k holds an element that the block session can't place: {line}")
+            if line.startswith("x"):
+                name, nodes, model, parameters = instance(line)
+                lines.append(" ".join([name, *map(rename, nodes), model, *parameters]))
+            else:
+                words = line.split()
+                lines.append(" ".join([words[0], rename(words[1]), rename(words[2]), *words[3:]]))
+        return lines
+
+
+# decks and control scripts
+
+@dataclass(frozen=True)
+class Point:
+    temp: float
+    vdd: float
+    code: tuple = None
+
+
+def conditions(point):
+    """Control lines that set a point. reset reloads the deck, so it restores the header's
+    .temp and drops the save list, and both are set again after it."""
+    lines = [f"alterparam vsup={point.vdd:g}"]
+    if point.code is None:
+        lines += [f"alterparam b_{pin}=$chosen_{pin}" for pin in PINS]
+    else:
+        lines += [f"alterparam b_{pin}={level}" for pin, level in bits(point.code).items()]
+    return lines + ["reset", f"option temp={point.temp:g}"]
+
+
+class Session:
+    """One ngspice run: a deck whose control script is built step by step."""
+
+    def __init__(self, design, folder, name, block=False):
+        self.design, self.folder, self.name, self.block = design, Path(folder), name, block
+        self.lines = ["set numdgt=10", "set wr_vecnames", "set wr_singlescale"]
+        self.saved = ["v(clk)", *design.probes(block).values()] + (["i(vmeter_iref)"] * block)
+
+    def op(self, label, point):
+        self.lines += [f"* {label}", *conditions(point), "save " + " ".join(self.saved), "op",
+                       f"print {' '.join(self.saved[1:])} > {label}.txt", "destroy all"]
+
+    def tran(self, label, point, stop):
+        stop = f"{stop:.6g}" if isinstance(stop, float) else stop
+        self.lines += [f"* {label}", *conditions(point), "save v(clk)",
+                       f"tran {MAX_STEP:g} {stop} 0 {MAX_STEP:g}", f"wrdata {label}.txt v(clk)", "destroy all"]
+
+    def step(self, name, loads=()):
+        """Hand over to a step of this script, then read back the variables that it wrote."""
+        self.lines += [f"* step {name}", f"shell sh step.sh {name}", "if $shellstatus <> 0",
+                       f"  echo trim_step_failed {name}", "  quit", "end"]
+        if loads:
+            self.lines += [f"load {name}.raw", *(f"set {variable} = $&{variable}" for variable in loads), "destroy all"]
+
+    def deck(self):
+        harness = [
+            ".option noinit",
+            f".param vsup={TRIM_VDD:g} " + " ".join(f"b_{pin}={level}" for pin, level in bits(PROBE_CODE).items()),
+            "* supply and code pins through their source resistances",
+            "vsupply supply 0 {vsup}",
+            "rsupply supply vdd 10",
+            *(f"v{pin} d{pin} 0 {{vsup*b_{pin}}}\nr{pin} d{pin} {pin} 10k" for pin in PINS),
+            *self.design.dut(self.block),
+            "* next stage",
+            "cload clk 0 10f",
+        ]
+        includes = [self.design.header, self.design.cells, *([self.design.levels[0]] if self.block else self.design.levels)]
+        return "\n".join([f"* osc32k trim, {self.name}", *(f'.include "{path}"' for path in includes), *harness,
+                          ".control", *self.lines, "echo trim_session_done", ".endc", ".end", ""])
+
+    def run(self, timeout=None):
+        """Run the session. Returns the log; an ngspice failure or a failed step raises TrimError."""
+        deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
+        deck.write_text(self.deck())
+        try:
+            with open(log, "w") as stream:
+                subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout, check=False)
+        except subprocess.TimeoutExpired:
+            raise TrimError(f"{deck} ran longer than {timeout} s") from None
+        text = log.read_text(errors="replace")
+        check_log(text, log)
+        if "trim_session_done" not in text:
+            raise TrimError(f"{deck} stopped before its end; see {log}")
+        return text
+
+
+def check_log(text, log):
+    if failed := re.search(r"^trim_step_failed (\w+)", text, re.M):
+        reason = Path(log).with_name(f"{failed[1]}.error")
+        raise TrimError(reason.read_text().strip() if reason.is_file() else f"step {failed[1]} failed; see {log}")
+    if found := FAILURE.search(text):
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())].strip()
+        if "transient op" in line.lower():
+            raise TrimError(f"the operating point converged only by ngspice's transient fallback, which can leave "
+                            f"a false state; see {log}")
+        raise TrimError(f"ngspice: {line}; see {log}")
+
+
+def write_step_script(folder):
+    script = Path(folder) / "step.sh"
+    script.write_text(f"exec {shlex.quote(sys.executable)} {shlex.quote(str(Path(__file__).resolve()))} step \"$1\"\n")
+
+
+def write_raw(path, values):
+    """One-point ngspice rawfile, which a control script reads with load."""
+    lines = ["Title: trim", "Date: -", "Plotname: trim", "Flags: real", f"No. Variables: {len(values)}",
+             "No. Points: 1", "Variables:", *(f"\t{index}\t{name}\tvoltage" for index, name in enumerate(values)),
+             "Values:"]
+    lines += [(" 0\t" if index == 0 else "\t") + f"{value:.10g}" for index, value in enumerate(values.values())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# measurements of a session
+
+def start_values(folder, label, probes):
+    try:
+        values = measure.read_print(Path(folder) / f"{label}.txt", list(probes.values()))
+    except MeasureError as error:
+        raise TrimError(f"{label}: {error}") from None
+    return {role: float(values[vector]) for role, vector in probes.items()}
+
+
+def disagreement(first, second):
+    """The roles whose values differ by more than the same draw allows."""
+    return [role for role in first if abs(first[role] - second[role]) > AGREE_REL * max(abs(first[role]), abs(second[role])) + AGREE_ABS]
+
+
+def frequency(folder, label, vdd):
+    """Frequency over PERIODS periods after SKIPPED whole periods, with a check that the oscillator has settled."""
+    try:
+        data = measure.read_wrdata(Path(folder) / f"{label}.txt", ["v(clk)"])
+        found = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+        if found.size < SKIPPED + PERIODS + 1:
+            raise TrimError(f"{label}: {found.size} rising edges of clk, and {SKIPPED + PERIODS + 1} are needed")
+        start = found[SKIPPED]
+        periods = measure.periods(data["time"], data["v(clk)"], vdd / 2, "rise", start=start)[:PERIODS]
+        value = measure.frequency(data["time"], data["v(clk)"], vdd / 2, "rise", start=start, count=PERIODS)
+    except MeasureError as error:
+        raise TrimError(f"{label}: {error}") from None
+    if np.max(np.abs(periods / np.median(periods) - 1)) > SETTLED:
+        raise TrimError(f"{label}: the periods spread by more than {SETTLED:.1%}, so the oscillator has not settled")
+    return value
+
+
+# linear period model
+
+class Fit:
+    """Period linear in cp and cc at each probe temperature, cr as a ratio, linear in temperature between."""
+
+    def __init__(self, periods):
+        self.planes, self.ratios = {}, {}
+        base = [code for code in PROBE_CODES if code[2] == 0]
+        for temp in PROBE_TEMPS:
+            matrix = np.array([[1.0, cp, cc] for cp, cc, _ in base])
+            try:
+                self.planes[temp] = np.linalg.solve(matrix, [periods[temp, code] for code in base])
+            except np.linalg.LinAlgError:
+                raise TrimError("the probe codes do not span cp and cc") from None
+            ranged = [code for code in PROBE_CODES if code[2] == 1][0]
+            self.ratios[temp] = periods[temp, ranged] / self.period_at(temp, ranged[0], ranged[1], 0)
+
+    def period_at(self, temp, cp, cc, cr):
+        offset, per_cp, per_cc = self.planes[temp]
+        return (offset + per_cp * np.asarray(cp) + per_cc * np.asarray(cc)) * np.where(np.asarray(cr) == 1, self.ratios.get(temp, 1.0), 1.0)
+
+    def period(self, temp, cp, cc, cr):
+        low, high = (self.period_at(probe, cp, cc, cr) for probe in PROBE_TEMPS)
+        return low + (high - low) * (temp - PROBE_TEMPS[0]) / (PROBE_TEMPS[1] - PROBE_TEMPS[0])
+
+    def tc(self, cp, cc, cr):
+        """Frequency TC in ppm/C over the probe temperatures."""
+        low, high = (self.period_at(probe, cp, cc, cr) for probe in PROBE_TEMPS)
+        return -(high - low) / (PROBE_TEMPS[1] - PROBE_TEMPS[0]) / self.period(NOMINAL[0], cp, cc, cr) * 1e6
+
+
+def choose(fit, corner):
+    cp, cc, cr = (grid.ravel() for grid in np.meshgrid(np.arange(2 ** BITS), np.arange(2 ** BITS), (0, 1), indexing="ij"))
+    error = (1 / fit.period(NOMINAL[0], cp, cc, cr) / TARGET_HZ - 1) * 100
+    tc = fit.tc(cp, cc, cr)
+    best = int(np.argmin((error / FREQ_WEIGHT) ** 2 + (tc / TC_WEIGHT) ** 2))
+    code = (int(cp[best]), int(cc[best]), int(cr[best]))
+
+    # compound TCs of the codes within half a cp step of the best frequency
+    half_step = 50 * abs(fit.period(NOMINAL[0], code[0] + 1, code[1], code[2]) / fit.period(NOMINAL[0], *code) - 1)
+    near = np.abs(error) <= np.abs(error).min() + half_step
+    window = compound_tc(cp[near], cc[near], corner)
+    return {"code": code, "error_pct": float(error[best]), "tc_ppm": float(tc[best]),
+            "frequency": float(1 / fit.period(NOMINAL[0], *code)), "window": (float(window.min()), float(window.max()))}
+
+
+def optimum_tc(periods, corner):
+    """Compound resistor TC at which the measured frequency TC of the probe codes crosses zero."""
+    base = [code for code in PROBE_CODES if code[2] == 0]
+    span = PROBE_TEMPS[1] - PROBE_TEMPS[0]
+    compound, drift = [], []
+    for cp, cc, cr in base:
+        low, high = periods[PROBE_TEMPS[0], (cp, cc, cr)], periods[PROBE_TEMPS[1], (cp, cc, cr)]
+        nominal = low + (high - low) * (NOMINAL[0] - PROBE_TEMPS[0]) / span
+        compound.append(float(compound_tc(cp, cc, corner)))
+        drift.append(-(high - low) / span / nominal * 1e6)
+    if np.ptp(compound) < 1:
+        raise TrimError("the probe codes have the same compound TC, so alpha_opt can't be found")
+    slope, offset = np.polyfit(compound, drift, 1)
+    if abs(slope) < 1e-3:
+        raise TrimError("the frequency TC does not follow the compound TC of the probe codes")
+    return -offset / slope
+
+
+# the session's plan, shared with the steps that ngspice runs
+
+def probe_label(temp, code):
+    return f"probe_t{temp:g}_{code[0]}_{code[1]}_{code[2]}"
+
+
+def check_points(corner_temp, corner_vdd):
+    points = {NOMINAL: "nominal"}
+    points |= {(temp, corner_vdd): "drift" for temp in DRIFT_TEMPS if (temp, corner_vdd) not in points}
+    points |= {(corner_temp, vdd): "supply" for vdd in SUPPLIES if (corner_temp, vdd) not in points}
+    return [(f"check_t{temp:g}_v{vdd:g}", temp, vdd) for temp, vdd in points]
+
+
+def load_state(folder):
+    return json.loads((Path(folder) / "state.json").read_text())
+
+
+def step_compare(folder):
+    state = load_state(folder)
+    main = start_values(folder, "start", state["probes"])
+    if differ := disagreement(state["block"], main):
+        values = ", ".join(f"{role} {state['block'][role]:.6g} against {main[role]:.6g}" for role in differ)
+        raise TrimError(f"the block session and the trim session start from different values ({values}), so they "
+                        "simulate different mismatch draws: osc32k must place core first and rdac second")
+    check_log(Path(folder, "trim.log").read_text(errors="replace"), Path(folder, "trim.log"))
+
+
+def step_plan(folder):
+    state = load_state(folder)
+    first = probe_label(PROBE_TEMPS[0], PROBE_CODE)
+    period = 1 / frequency(folder, first, TRIM_VDD)
+    base = string_ohms("cp", PROBE_CODE[0], state["corner"]) + string_ohms("cc", PROBE_CODE[1], state["corner"])
+    stops = {}
+    for index, (temp, code) in enumerate(state["probe_order"][1:], 1):
+        ratio = (string_ohms("cp", code[0], state["corner"]) + string_ohms("cc", code[1], state["corner"])) / base
+        ratio *= CR_RATIO_BOUND if code[2] else 1
+        stops[f"stop_probe{index}"] = period * ratio * (SKIPPED + PERIODS + 1.5) * STOP_MARGIN
+    write_raw(Path(folder) / "plan.raw", stops)
+
+
+def step_choose(folder):
+    state = load_state(folder)
+    periods = {(temp, tuple(code)): 1 / frequency(folder, probe_label(temp, code), TRIM_VDD) for temp, code in state["probe_order"]}
+    fit = Fit(periods)
+    chosen = choose(fit, state["corner"])
+    alpha = optimum_tc(periods, state["corner"])
+    values = {f"chosen_{pin}": level for pin, level in bits(chosen["code"]).items()}
+    for index, (label, temp, vdd) in enumerate(state["checks"]):
+        values[f"stop_check{index}"] = float(fit.period(temp, *chosen["code"])) * (SKIPPED + PERIODS + 1.5) * STOP_MARGIN
+    write_raw(Path(folder) / "choose.raw", values)
+    record = chosen | {"alpha_opt": alpha, "probe_periods": {f"{temp:g} {code}": value for (temp, code), value in periods.items()},
+                       "planes": {f"{temp:g}": list(fit.planes[temp]) for temp in PROBE_TEMPS},
+                       "ratios": {f"{temp:g}": fit.ratios[temp] for temp in PROBE_TEMPS}}
+    Path(folder, "fit.json").write_text(json.dumps(record, indent=1))
+
+
+STEPS = {"compare": step_compare, "plan": step_plan, "choose": step_choose}
+
+
+def run_step(name):
+    folder = Path.cwd()
+    Path(folder, f"{name}.error").unlink(missing_ok=True)
+    try:
+        STEPS[name](folder)
+    except (TrimError, MeasureError, OSError, KeyError, ValueError) as error:
+        Path(folder, f"{name}.error").write_text(f"{name}: {error}\n")
+        return 1
+    return 0
+
+
+# the bench
+
+def block_session(design, folder, point):
+    """Iref and the start point on core and rdac placed by the bench itself."""
+    session = Session(design, folder, "block", block=True)
+    session.op("block_start", point)
+    session.run()
+    values = measure.read_print(Path(folder) / "block_start.txt", ["i(vmeter_iref)"])
+    return start_values(folder, "block_start", design.probes(True)), float(values["i(vmeter_iref)"])
+
+
+def trim_session(design, folder, corner_temp, corner_vdd):
+    start = Point(NOMINAL[0], TRIM_VDD, PROBE_CODE)
+    probe_order = [(temp, code) for temp in PROBE_TEMPS for code in PROBE_CODES]
+    checks = check_points(corner_temp, corner_vdd)
+    session = Session(design, folder, "trim")
+    session.op("start", start)
+    session.step("compare")
+    temp, code = probe_order[0]
+    session.tran(probe_label(temp, code), Point(temp, TRIM_VDD, code), FIRST_STOP)
+    session.step("plan", [f"stop_probe{index}" for index in range(1, len(probe_order))])
+    for index, (temp, code) in enumerate(probe_order[1:], 1):
+        session.tran(probe_label(temp, code), Point(temp, TRIM_VDD, code), f"$stop_probe{index}")
+    session.step("choose", [f"chosen_{pin}" for pin in PINS] + [f"stop_check{index}" for index in range(len(checks))])
+    for index, (label, temp, vdd) in enumerate(checks):
+        session.tran(label, Point(temp, vdd), f"$stop_check{index}")
+    session.op("end", start)
+    return session, probe_order, checks
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    began = time.monotonic()
+    try:
+        design = Design.load(header.resolve(), cells.resolve(), Path.cwd())
+        folder.mkdir(parents=True, exist_ok=True)
+        write_step_script(folder)
+        start = Point(NOMINAL[0], TRIM_VDD, PROBE_CODE)
+        block, iref = block_session(design, folder, start)
+
+        session, probe_order, checks = trim_session(design, folder, corner_temp, corner_vdd)
+        state = {"corner": corner, "probes": design.probes(False), "block": block,
+                 "probe_order": probe_order, "checks": checks}
+        Path(folder, "state.json").write_text(json.dumps(state, indent=1))
+        session.run()
+
+        # the start point again after every other step
+        first, last = start_values(folder, "start", design.probes(False)), start_values(folder, "end", design.probes(False))
+        if differ := disagreement(first, last):
+            raise TrimError(f"the start point moved during the session ({', '.join(differ)}), so a step changed the mismatch draw")
+
+        fit = json.loads(Path(folder, "fit.json").read_text())
+        measured = {(temp, vdd): frequency(folder, label, vdd) for label, temp, vdd in checks}
+        nominal = measured[NOMINAL]
+        drift = measure.box_drift(DRIFT_TEMPS, [measured[temp, corner_vdd] for temp in DRIFT_TEMPS], nominal=nominal)
+        supply = measure.supply_slope(*(measured[corner_temp, vdd] for vdd in SUPPLIES),
+                                      volts_low=SUPPLIES[0], volts_high=SUPPLIES[-1])
+    except (TrimError, MeasureError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    cp, cc, cr = fit["code"]
+    figures = {
+        "freq_error_pct": abs(nominal / TARGET_HZ - 1) * 100,
+        "drift_ppm_per_c": drift,
+        "drift_within_250": int(drift <= DRIFT_LIMIT),
+        "supply_pct_per_v": supply,
+        "model_error_pct": abs(fit["frequency"] / nominal - 1) * 100,
+        "alpha_opt": fit["alpha_opt"],
+        "tc_window_lo": fit["window"][0],
+        "tc_window_hi": fit["window"][1],
+        "cp": cp, "cc": cc, "cr": cr,
+        "freq_khz": nominal / 1e3,
+        "iref_na": iref * 1e9,
+    }
+    Path(folder, "trim.json").write_text(json.dumps(figures | {"frequencies": {f"{temp:g} C {vdd:g} V": value for (temp, vdd), value in measured.items()},
+                                                               "start": first, "seconds": time.monotonic() - began}, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print(f"trim: {len(probe_order) + len(checks)} transients in {time.monotonic() - began:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "step" and sys.argv[2] in STEPS:
+        sys.exit(run_step(sys.argv[2]))
+    sys.exit(main())
