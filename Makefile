@@ -39,5 +39,8 @@ tables:
 build/tables/resistor_fits.csv: tools/tables.py netlist/res_xhigh_tc.spice
 	$(PYTHON) tools/tables.py --only res
 
-rdac: build/tables/resistor_fits.csv
+build/tables/switches.csv: tools/tables.py
+	$(PYTHON) tools/tables.py --only switch
+
+rdac: build/tables/resistor_fits.csv build/tables/switches.csv
 	$(PYTHON) tools/rdac.py

@@ -2,10 +2,11 @@
 * trim resistor, a res_high_po string over a res_xhigh_tc string
 .subckt rdac vdd vss rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4
 
-* each switch has a ron of 0.04% of its segment at the worst row of build/tables/switches.csv
-* (1147 ohm um with an allowance for the source potential), so steps stay binary.
-* l=0.15 leaks less than longer channels for the same ron; every switch off at ff_hot, 70 C
-* moves the top total by about 0.0067%.
+* Every switch has a ron of at most 0.04% of its segment at the worst row of
+* build/tables/switches.csv (1147 ohm um with 10% for a raised source). Ron in
+* proportion to the segment only scales the code, so every step stays one lsb.
+* l=0.15 leaks less than longer channels for the same ron. With every switch off at
+* ff_hot, 70 C, leakage moves the top total by about 0.0067%.
 
 * res_high_po string, msb at the top, where the switches leak least
 * 994.9 ohm/um and 963 ohm of ends at tt, 27 C, build/tables/resistor_fits.csv
@@ -66,7 +67,8 @@ xsc0 c1 gcc0 c0 vss sky130_fd_pr__nfet_01v8 w=85.67 l=0.15 ad=24.84 as=24.84 pd=
 * fixed part, 27.0 k
 xrcf0 c0 vss vss res_xhigh_tc w=0.35 l=3.71
 
-* code inverters, static; a high code bit opens its switch and inserts the segment
+* code inverters, static; a high bit opens its switch and inserts the segment
+* small sizes in bins that the kit checks without warnings at ss and ff
 xncp0 gcp0 cp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpcp0 gcp0 cp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xncp1 gcp1 cp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

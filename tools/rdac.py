@@ -129,10 +129,11 @@ def netlist(r0, split, share, longest, fits, switch_rows, command):
     lines = [f"* written by {command}",
              "* trim resistor, a res_high_po string over a res_xhigh_tc string",
              f".subckt rdac vdd vss rtop {ports}", "",
-             f"* each switch has a ron of {100 * share:g}% of its segment at the worst row of build/tables/switches.csv",
-             f"* ({ron_width:.0f} ohm um with an allowance for the source potential), so steps stay binary.",
-             "* l=0.15 leaks less than longer channels for the same ron; every switch off at ff_hot, 70 C",
-             f"* moves the top total by about {100 * leakage:.4f}%.", ""]
+             f"* Every switch has a ron of at most {100 * share:g}% of its segment at the worst row of",
+             f"* build/tables/switches.csv ({ron_width:.0f} ohm um with 10% for a raised source). Ron in",
+             "* proportion to the segment only scales the code, so every step stays one lsb.",
+             "* l=0.15 leaks less than longer channels for the same ron. With every switch off at",
+             f"* ff_hot, 70 C, leakage moves the top total by about {100 * leakage:.4f}%.", ""]
     notes = {
         "ptat": "* res_high_po string, msb at the top, where the switches leak least",
         "ctat": "* res_xhigh_tc string, card tc restored by its wrapper",
@@ -150,7 +151,8 @@ def netlist(r0, split, share, longest, fits, switch_rows, command):
             node = f"{STRINGS[string]['node']}{bit}"
         lines += fixed_lines(string, fixed, fit, longest, node, bottom) + [""]
 
-    lines += ["* code inverters, static; a high code bit opens its switch and inserts the segment"]
+    lines += ["* code inverters, static; a high bit opens its switch and inserts the segment",
+              "* small sizes in bins that the kit checks without warnings at ss and ff"]
     lines += inverter_lines()
     lines += [".ends rdac", ""]
     return "\n".join(lines)
