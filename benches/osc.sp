@@ -3,8 +3,8 @@ osc32k whole oscillator at the nominal code
 .include ../netlist/osc32k.spice
 .param vdd=1.8
 
-* supply through its source resistance
-vsup vsrc 0 {vdd}
+* supply ramp through its source resistance, so the start-up runs as at power-up
+vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
 
 * nominal code cp = cc = 13, cr = 0, static levels through 10 k

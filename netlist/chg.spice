@@ -5,13 +5,14 @@
 xm5a voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xm5b voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* cint, six 1.70 pf units
+* cint, seven 1.70 pf units, 3.65 us of period each at iref = 15 na
 xcint1 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcint2 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcint3 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcint4 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcint5 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcint6 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcint7 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * range segment, one unit switched in by cr
 xcseg vint cbot sky130_fd_pr__cap_mim_m3_1 w=29 l=29

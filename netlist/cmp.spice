@@ -1,5 +1,5 @@
 * common-gate plus common-source comparator with reset assist
-.subckt cmp vdd vss vbn vbp voutp vint rst rstb cmpo
+.subckt cmp vdd vss vbn vbp voutp vint clk cmpo
 
 * cg device m6, k = 2 units of m2 (16 n units of 4 um2)
 xm6a voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -19,9 +19,6 @@ xm6n voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xm6o voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6p voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cg output capacitor, sets kappa tau1 near 5.5% of the period
-xccg voutp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-
 * cs stage, nmos 2 units of m1 and load 2 units of m4, so it trips at vbn
 xmcsa cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcsb cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,13 +26,14 @@ xmlda cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.
 xmldb cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * reset assist
-* voutp swings to vdd after the trip, and m6 alone would take microseconds to pull its
-* capacitor back, so rst clamps voutp. rstb comes from the last buffer stage, so cmpo is
-* lifted only after rst and clk have made their full swing.
-xmclamp voutp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* two p units in series, weak enough that clk reaches its low rail first
-xmasta cmpo rstb asst vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmastb asst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* after the trip voutp runs towards vdd and m6 alone would take microseconds to pull it
+* back. rstd, clk inverted, clamps voutp, so cmpo returns only after clk has fallen and
+* every reset pulse reaches full swing.
+xpas pas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=10 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xpa rstd clk pas vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xna rstd clk nas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnas nas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmclamp voutp rstd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias decoupling
 * m6 couples the reset step of vint and voutp into vbn and, through the reference, into

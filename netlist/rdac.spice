@@ -1,4 +1,4 @@
-* written by tools/rdac.py --r0 5.4e+06 --ptat 0.765 0.0116 --ctat 0.005 0.0062 --ron-share 0.0004 --longest 600
+* written by tools/rdac.py --r0 4.3e+06 --ptat 0.765 0.0116 --ctat 0.005 0.0062 --ron-share 0.0004 --longest 600
 * trim resistor, a res_high_po string over a res_xhigh_tc string
 .subckt rdac vdd vss rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4
 
@@ -11,61 +11,60 @@
 * res_high_po string, msb at the top, where the switches leak least
 * 994.9 ohm/um and 963 ohm of ends at tt, 27 C, build/tables/resistor_fits.csv
 
-* cp4, 1002.24 k, switch ron 399.7 ohm worst
-xrp4_0 rtop p4_1 vss sky130_fd_pr__res_high_po w=0.35 l=502.7
-xrp4_1 p4_1 p4 vss sky130_fd_pr__res_high_po w=0.35 l=502.7
-xsp4 rtop gcp4 p4 vss sky130_fd_pr__nfet_01v8 w=2.87 l=0.15 ad=0.8323 as=0.8323 pd=6.32 ps=6.32
+* cp4, 798.08 k, switch ron 318.7 ohm worst
+xrp4_0 rtop p4_1 vss sky130_fd_pr__res_high_po w=0.35 l=400.1
+xrp4_1 p4_1 p4 vss sky130_fd_pr__res_high_po w=0.35 l=400.1
+xsp4 rtop gcp4 p4 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
-* cp3, 501.12 k, switch ron 200.2 ohm worst
-xrp3 p4 p3 vss sky130_fd_pr__res_high_po w=0.35 l=502.7
-xsp3 p4 gcp3 p3 vss sky130_fd_pr__nfet_01v8 w=5.73 l=0.15 ad=1.662 as=1.662 pd=12.04 ps=12.04
+* cp3, 399.04 k, switch ron 159.6 ohm worst
+xrp3 p4 p3 vss sky130_fd_pr__res_high_po w=0.35 l=400.1
+xsp3 p4 gcp3 p3 vss sky130_fd_pr__nfet_01v8 w=7.19 l=0.15 ad=2.085 as=2.085 pd=14.96 ps=14.96
 
-* cp2, 250.56 k, switch ron 100.2 ohm worst
-xrp2 p3 p2 vss sky130_fd_pr__res_high_po w=0.35 l=250.865
-xsp2 p3 gcp2 p2 vss sky130_fd_pr__nfet_01v8 w=11.45 l=0.15 ad=3.32 as=3.32 pd=23.48 ps=23.48
+* cp2, 199.52 k, switch ron 79.8 ohm worst
+xrp2 p3 p2 vss sky130_fd_pr__res_high_po w=0.35 l=199.565
+xsp2 p3 gcp2 p2 vss sky130_fd_pr__nfet_01v8 w=14.38 l=0.15 ad=4.17 as=4.17 pd=29.34 ps=29.34
 
-* cp1, 125.28 k, switch ron 50.1 ohm worst
-xrp1 p2 p1 vss sky130_fd_pr__res_high_po w=0.35 l=124.95
-xsp1 p2 gcp1 p1 vss sky130_fd_pr__nfet_01v8 w=22.9 l=0.15 ad=6.641 as=6.641 pd=46.38 ps=46.38
+* cp1, 99.76 k, switch ron 39.9 ohm worst
+xrp1 p2 p1 vss sky130_fd_pr__res_high_po w=0.35 l=99.3
+xsp1 p2 gcp1 p1 vss sky130_fd_pr__nfet_01v8 w=28.76 l=0.15 ad=8.34 as=8.34 pd=58.1 ps=58.1
 
-* cp0, 62.64 k, switch ron 25.1 ohm worst
-xrp0 p1 p0 vss sky130_fd_pr__res_high_po w=0.35 l=61.99
-xsp0 p1 gcp0 p0 vss sky130_fd_pr__nfet_01v8 w=45.79 l=0.15 ad=13.28 as=13.28 pd=92.16 ps=92.16
+* cp0, 49.88 k, switch ron 19.9 ohm worst
+xrp0 p1 p0 vss sky130_fd_pr__res_high_po w=0.35 l=49.165
+xsp0 p1 gcp0 p0 vss sky130_fd_pr__nfet_01v8 w=57.51 l=0.15 ad=16.68 as=16.68 pd=115.6 ps=115.6
 
-* fixed part, 4131.0 k
-xrpf0 p0 pf1 vss sky130_fd_pr__res_high_po w=0.35 l=592.175
-xrpf1 pf1 pf2 vss sky130_fd_pr__res_high_po w=0.35 l=592.175
-xrpf2 pf2 pf3 vss sky130_fd_pr__res_high_po w=0.35 l=592.175
-xrpf3 pf3 pf4 vss sky130_fd_pr__res_high_po w=0.35 l=592.175
-xrpf4 pf4 pf5 vss sky130_fd_pr__res_high_po w=0.35 l=592.175
-xrpf5 pf5 pf6 vss sky130_fd_pr__res_high_po w=0.35 l=592.175
-xrpf6 pf6 mid vss sky130_fd_pr__res_high_po w=0.35 l=592.175
+* fixed part, 3289.5 k
+xrpf0 p0 pf1 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
+xrpf1 pf1 pf2 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
+xrpf2 pf2 pf3 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
+xrpf3 pf3 pf4 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
+xrpf4 pf4 pf5 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
+xrpf5 pf5 mid vss sky130_fd_pr__res_high_po w=0.35 l=550.07
 
 * res_xhigh_tc string, card tc restored by its wrapper
 * 7339.6 ohm/um and -212 ohm of ends at tt, 27 C, build/tables/resistor_fits.csv
 
-* cc4, 535.68 k, switch ron 214.0 ohm worst
-xrc4 mid c4 vss res_xhigh_tc w=0.35 l=73.015
-xsc4 mid gcc4 c4 vss sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 ad=1.554 as=1.554 pd=11.3 ps=11.3
+* cc4, 426.56 k, switch ron 170.5 ohm worst
+xrc4 mid c4 vss res_xhigh_tc w=0.35 l=58.145
+xsc4 mid gcc4 c4 vss sky130_fd_pr__nfet_01v8 w=6.73 l=0.15 ad=1.952 as=1.952 pd=14.04 ps=14.04
 
-* cc3, 267.84 k, switch ron 107.1 ohm worst
-xrc3 c4 c3 vss res_xhigh_tc w=0.35 l=36.52
-xsc3 c4 gcc3 c3 vss sky130_fd_pr__nfet_01v8 w=10.71 l=0.15 ad=3.106 as=3.106 pd=22 ps=22
+* cc3, 213.28 k, switch ron 85.3 ohm worst
+xrc3 c4 c3 vss res_xhigh_tc w=0.35 l=29.09
+xsc3 c4 gcc3 c3 vss sky130_fd_pr__nfet_01v8 w=13.45 l=0.15 ad=3.9 as=3.9 pd=27.48 ps=27.48
 
-* cc2, 133.92 k, switch ron 53.6 ohm worst
-xrc2 c3 c2 vss res_xhigh_tc w=0.35 l=18.275
-xsc2 c3 gcc2 c2 vss sky130_fd_pr__nfet_01v8 w=21.42 l=0.15 ad=6.212 as=6.212 pd=43.42 ps=43.42
+* cc2, 106.64 k, switch ron 42.6 ohm worst
+xrc2 c3 c2 vss res_xhigh_tc w=0.35 l=14.56
+xsc2 c3 gcc2 c2 vss sky130_fd_pr__nfet_01v8 w=26.9 l=0.15 ad=7.801 as=7.801 pd=54.38 ps=54.38
 
-* cc1, 66.96 k, switch ron 26.8 ohm worst
-xrc1 c2 c1 vss res_xhigh_tc w=0.35 l=9.15
-xsc1 c2 gcc1 c1 vss sky130_fd_pr__nfet_01v8 w=42.84 l=0.15 ad=12.42 as=12.42 pd=86.26 ps=86.26
+* cc1, 53.32 k, switch ron 21.3 ohm worst
+xrc1 c2 c1 vss res_xhigh_tc w=0.35 l=7.295
+xsc1 c2 gcc1 c1 vss sky130_fd_pr__nfet_01v8 w=53.8 l=0.15 ad=15.6 as=15.6 pd=108.2 ps=108.2
 
-* cc0, 33.48 k, switch ron 13.4 ohm worst
-xrc0 c1 c0 vss res_xhigh_tc w=0.35 l=4.59
-xsc0 c1 gcc0 c0 vss sky130_fd_pr__nfet_01v8 w=85.67 l=0.15 ad=24.84 as=24.84 pd=171.9 ps=171.9
+* cc0, 26.66 k, switch ron 10.7 ohm worst
+xrc0 c1 c0 vss res_xhigh_tc w=0.35 l=3.66
+xsc0 c1 gcc0 c0 vss sky130_fd_pr__nfet_01v8 w=107.59 l=0.15 ad=31.2 as=31.2 pd=215.8 ps=215.8
 
-* fixed part, 27.0 k
-xrcf0 c0 vss vss res_xhigh_tc w=0.35 l=3.71
+* fixed part, 21.5 k
+xrcf0 c0 vss vss res_xhigh_tc w=0.35 l=2.96
 
 * code inverters, static; a high bit opens its switch and inserts the segment
 * small sizes in bins that the kit checks without warnings at ss and ff

@@ -1,10 +1,13 @@
 * beta-multiplier reference with pseudo-differential amplifier and start-up
 .subckt ref vdd vss rtop vbn vbp_amp vbp
 
-* m1 diode, one n unit
+* m1 diode, one n unit, gm/id 25 at 5 na/um (build/tables/mos.csv, nfet l=2)
 xm1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* m2, beta = 8 n units, source on the rdac
+* mg lifts the m3 drain by one vgs to bias mr
+xmg vg vg vbn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* m2, beta = 8
 xm2a n2 vbn rtop vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b n2 vbn rtop vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2c n2 vbn rtop vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -14,22 +17,30 @@ xm2f n2 vbn rtop vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 xm2g n2 vbn rtop vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2h n2 vbn rtop vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* m3 and m4, one p unit each
-xm3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* m3 and m4, one p unit each, gm/id 15 at 10 na (measured, tt 0 c)
+xm3 vg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xm4 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* pd-amp input pair, a tenth of m1 each
-xma1 vbp_amp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xma2 na n2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* n2 load
+* mr has the gate drive of mg and no dc current, so its channel conductance (about 1/24
+* of mg's gm) holds the m4 stage gain near 8 and its pole above 50 khz. A miller
+* capacitor across m4 latched the loop off during supply ramps and is not used.
+xmr n2 vg vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pd-amp mirror, five p units in series each
+* pd-amp input pair, a tenth of m1, about 1.2 na a side
+xma1 vbp_amp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma2 na n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pd-amp mirror, short so that its pole stays above 100 khz
 xma3 na na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* miller capacitor
-xcc vbp n2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* dominant pole, 2 pf to vdd so that vbp follows supply ramps
+xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * start-up
+* cs holds s low at power-up and msi feeds vbn. Once the reference runs, msc charges s
+* to vdd and msi is off with no static path.
 xmsi vbn s vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsc s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

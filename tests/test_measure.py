@@ -98,6 +98,12 @@ def test_frequency_needs_a_whole_period(periods):
         measure.frequency(time, value, 0.9)
 
 
+def test_periods_need_two_crossings():
+    time, value = pulses([10e-6, 40e-6])
+    with pytest.raises(MeasureError, match="crossing"):
+        measure.periods(time, value, 0.9, start=20e-6)
+
+
 def test_frequency_with_no_crossing_after_the_start():
     time, value = triangle([30e-6] * 3, rise_share=0.5)
     with pytest.raises(MeasureError, match="crossing"):

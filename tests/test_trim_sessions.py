@@ -45,14 +45,16 @@ def bench(tmp_path_factory):
         path.write_text("\n".join([*models, f".option seed={seed}", ".temp 27", ".param vdd=1.8"]) + "\n")
         return path
 
+    # the bench's cells and the project's cells under them, once each
     config = tomllib.loads((ROOT / "signoff/osc32k.toml").read_text())
-    cells = next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim")
+    cells = list(next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim"))
+    for cell in cells:
+        for line in trim.statements((ROOT / "netlist" / f"{cell}.spice").read_text()):
+            name = trim.instance(line)[2] if line.lower().startswith("x") else ""
+            if name and name not in cells and (ROOT / "netlist" / f"{name}.spice").is_file():
+                cells.append(name)
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in cells))
-    init = folder / "init"
-    init.mkdir()
-    (init / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(init)
     return header, netlist
 
 
@@ -156,7 +158,7 @@ def test_choice_meets_frequency_and_tc():
 
 
 def test_slow_corner_takes_the_range_segment():
-    chosen = trim.choose(trim.Fit(made_up_periods(scale=0.6)), "tt")
+    chosen = trim.choose(trim.Fit(made_up_periods(scale=0.7)), "tt")
     assert chosen["code"][2] == 1
     assert abs(chosen["error_pct"]) < 0.5
 
@@ -216,6 +218,18 @@ def test_frequency_of_a_short_run_fails(tmp_path):
 
 # the rdac table against the netlist
 
+def path_ohms(pieces, start, end, used=frozenset()):
+    """Ohms of the chain of pieces from start to end, or None where there is none."""
+    if start == end:
+        return 0.0
+    for name, (first, second, value) in pieces.items():
+        if name not in used and start in (first, second):
+            rest = path_ohms(pieces, second if start == first else first, end, used | {name})
+            if rest is not None:
+                return value + rest
+    return None
+
+
 def segment_ohms(body, port, model, corner="tt"):
     """(fixed ohms, [ohms of bits 0 to 4]) of one string of the rdac netlist, from the resistor fits."""
     per_um, ends, _ = trim.RESISTORS[model.removeprefix("sky130_fd_pr__")][corner]
@@ -230,14 +244,7 @@ def segment_ohms(body, port, model, corner="tt"):
         switch = [trim.instance(line) for line in body if line.startswith("x") and "nfet" in trim.instance(line)[2]
                   and trim.instance(line)[1][1] == f"g{port}{bit}"]
         assert len(switch) == 1, f"one switch of bit {bit} across the {model} string"
-        here, end = switch[0][1][0], switch[0][1][2]
-        ohms, used = 0.0, set()
-        while here != end:
-            name, (first, second, value) = next((name, piece) for name, piece in pieces.items() if name not in used and here in piece[:2])
-            used.add(name)
-            ohms += value
-            here = second if here == first else first
-        segments.append(ohms)
+        segments.append(path_ohms(pieces, switch[0][1][0], switch[0][1][2]))
     return sum(value for _, _, value in pieces.values()) - sum(segments), segments
 
 

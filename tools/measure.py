@@ -66,6 +66,8 @@ def periods(time, value, level, edge="rise", start=None):
     found = crossings(time, value, level, edge)
     if start is not None:
         found = found[found >= _number(start, "the start time")]
+    if found.size < 2:
+        raise MeasureError(f"{found.size} {edge} crossing(s) of {level:g}, so not one whole period")
     return np.diff(found)
 
 

@@ -42,22 +42,23 @@ FREQ_WEIGHT = 0.25
 TC_WEIGHT = 10.0
 
 # a mismatch draw moves these by millivolts, and the same draw agrees to microvolts
-AGREE_REL = 1e-4
-AGREE_ABS = 2e-6
+AGREE_REL = 1e-5
+AGREE_ABS = 1e-6
 
-# rdac strings as tools/rdac.py wrote netlist/rdac.spice: fixed units, unit length in um at
-# w = 0.35 and kit resistor; each code bit adds 2^bit units
-STRINGS = {"cp": (37, 59.46, "res_high_po"), "cc": (37, 7.115, "res_xhigh_po")}
+# rdac strings at tt, 27 C: fixed ohms, lsb ohms and kit resistor, as tools/rdac.py wrote
+# netlist/rdac.spice (--r0 5.4e+06 --ptat 0.765 0.0116 --ctat 0.005 0.0062)
+STRINGS = {"cp": (4131.0e3, 62.64e3, "res_high_po"), "cc": (27.0e3, 33.48e3, "res_xhigh_tc")}
 
 # body ohms per um, end ohms and body TC1 in ppm/C at w = 0.35, build/tables/resistor_fits.csv
 RESISTORS = {
     "res_high_po": {"tt": (994.94, 963.31, 507.46), "ss_cold": (1095.75, 1059.90, 507.46),
                     "ff_hot": (877.60, 859.30, 507.46)},
-    "res_xhigh_po": {"tt": (7375.94, -212.97, 0.0), "ss_cold": (8482.33, -250.50, 0.0),
-                     "ff_hot": (6269.55, -175.43, 0.0)},
     "res_xhigh_tc": {"tt": (7339.58, -211.92, -2471.38), "ss_cold": (8437.97, -249.19, -2622.91),
                      "ff_hot": (6240.52, -174.62, -2319.94)},
 }
+
+# signoff supplies its own start-up file, and this one stands in for it elsewhere
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 PINS = [f"cp{bit}" for bit in range(BITS)] + [f"cc{bit}" for bit in range(BITS)] + ["cr"]
 HARNESS_NODES = {"vdd", "0", "clk", "supply", *PINS, *(f"d{pin}" for pin in PINS)}
@@ -85,11 +86,11 @@ def bits(code):
 
 
 def string_ohms(name, code, corner):
-    fixed, length, resistor = STRINGS[name]
+    """Ohms of one string at a code, scaled from tt by the sheet resistance of the corner."""
+    fixed, lsb, resistor = STRINGS[name]
     if corner not in RESISTORS[resistor]:
         raise TrimError(f"the resistor table has no corner {corner}")
-    per_um, ends, _ = RESISTORS[resistor][corner]
-    return (fixed + np.asarray(code)) * (per_um * length + ends)
+    return (fixed + lsb * np.asarray(code)) * RESISTORS[resistor][corner][0] / RESISTORS[resistor]["tt"][0]
 
 
 def compound_tc(cp, cc, corner):
@@ -227,7 +228,7 @@ class Design:
 class Point:
     temp: float
     vdd: float
-    code: tuple = None
+    code: tuple | None = None
 
 
 def conditions(point):
@@ -285,9 +286,13 @@ class Session:
         """Run the session. Returns the log; an ngspice failure or a failed step raises TrimError."""
         deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
         deck.write_text(self.deck())
+        environment = dict(os.environ)
+        if "SPICE_USERINIT_DIR" not in environment:
+            (self.folder / ".spiceinit").write_text(SPICEINIT)
+            environment["SPICE_USERINIT_DIR"] = str(self.folder)
         try:
             with open(log, "w") as stream:
-                subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, env=environment,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout, check=False)
         except subprocess.TimeoutExpired:
             raise TrimError(f"{deck} ran longer than {timeout} s") from None
@@ -336,7 +341,8 @@ def start_values(folder, label, probes):
 
 def disagreement(first, second):
     """The roles whose values differ by more than the same draw allows."""
-    return [role for role in first if abs(first[role] - second[role]) > AGREE_REL * max(abs(first[role]), abs(second[role])) + AGREE_ABS]
+    return [role for role in first
+            if abs(first[role] - second[role]) > AGREE_REL * max(abs(first[role]), abs(second[role])) + AGREE_ABS]
 
 
 def frequency(folder, label, vdd):
@@ -375,7 +381,8 @@ class Fit:
 
     def period_at(self, temp, cp, cc, cr):
         offset, per_cp, per_cc = self.planes[temp]
-        return (offset + per_cp * np.asarray(cp) + per_cc * np.asarray(cc)) * np.where(np.asarray(cr) == 1, self.ratios.get(temp, 1.0), 1.0)
+        ratio = np.where(np.asarray(cr) == 1, self.ratios.get(temp, 1.0), 1.0)
+        return (offset + per_cp * np.asarray(cp) + per_cc * np.asarray(cc)) * ratio
 
     def period(self, temp, cp, cc, cr):
         low, high = (self.period_at(probe, cp, cc, cr) for probe in PROBE_TEMPS)
@@ -492,6 +499,8 @@ def run_step(name):
 
 # the bench
 
+# The block session measures Iref through an ammeter that osc32k has no room for, and the compare step
+# stops the trim where its start point differs, which is where the two netlists draw other mismatch.
 def block_session(design, folder, point):
     """Iref and the start point on core and rdac placed by the bench itself."""
     session = Session(design, folder, "block", block=True)
