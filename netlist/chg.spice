@@ -5,22 +5,23 @@
 xm5a voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xm5b voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* cint, seven 1.70 pf units, 3.65 us of period each at iref = 15 na
-xcint1 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcint2 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcint3 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcint4 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcint5 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcint6 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xcint7 vint vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* cint, seven 1.59 pf units, 3.4 us of period each at iref = 15 na
+xcint1 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcint2 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcint3 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcint4 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcint5 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcint6 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcint7 vint vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* range segment, one unit switched in by cr
-xcseg vint cbot sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+* range segment, one unit switched in by cr, about +12% of the period
+xcseg vint cbot sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * long channel keeps the floating bottom plate from leaking onto vint
 xmseg cbot cr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* discharge switch, l = 1 for leakage under 10 pa at ff 70 c
-xmrst vint rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* discharge switch, about 1.3 kohm so cint settles within the shortest reset pulse
+* (ron times off-conductance 1.5e-8 at ff 70 c, build/tables/switches.csv)
+xmrst vint rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, removed when the core is drawn
 cwire_vint vint vss 20f

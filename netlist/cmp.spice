@@ -19,11 +19,14 @@ xm6n voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xm6o voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6p voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cs stage, nmos 2 units of m1 and load 2 units of m4, so it trips at vbn
+* cs stage, nmos 2 units of m1 at 2 iref, so it trips at vbn
 xmcsa cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcsb cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlda cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmldb cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* cs load, about 2 iref
+* cmpo swings rail to rail, and the load's channel charge moves with it into vbp. Half
+* the gate area of two p units keeps that kick near 1 mV.
+xmld cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=10 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * reset assist
 * after the trip voutp runs towards vdd and m6 alone would take microseconds to pull it
