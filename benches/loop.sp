@@ -11,18 +11,27 @@ vdd vdd 0 {vdd}
 
 xref vdd 0 rtop_ref vbn vbp_amp vbp ref
 vprobe rtop_ref rtop 0
-xrdac vdd 0 rtop bit bit bit bit bit bit bit bit bit bit rdac
+xrdac vdd 0 rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4 rdac
 
 * every code bit from one level, code 0 or 31 on both strings
-vcode bit_drive 0 {code*vdd}
-rcode bit_drive bit 1k
+vcode code_level 0 {code*vdd}
+rcp0 code_level cp0 10k
+rcp1 code_level cp1 10k
+rcp2 code_level cp2 10k
+rcp3 code_level cp3 10k
+rcp4 code_level cp4 10k
+rcc0 code_level cc0 10k
+rcc1 code_level cc1 10k
+rcc2 code_level cc2 10k
+rcc3 code_level cc3 10k
+rcc4 code_level cc4 10k
 
-* next stages as loads, held between resets
+* next stages as loads, held in the charging phase (rst low, clk high, vint mid-ramp)
 xchg vdd 0 vbp rst cr voutp vint chg
-xcmp vdd 0 vbn vbp voutp vint rst rstb cmpo cmp
+xcmp vdd 0 vbn vbp voutp vint clk cmpo cmp
 xbuf vdd 0 vbn vbp cmpo rst_buf clk_buf buf
 rrst rst 0 10k
-rrstb vdd rstb 10k
+rclk vdd clk 10k
 rcr cr 0 10k
 vvint vint_drive 0 30m
 rvint vint_drive vint 10k
@@ -47,12 +56,13 @@ foreach high 0 1
   reset
   optran 0 0 0 1u 2m 0
   op
+  * a sane operating point carries 0.5 to 2 times the nominal 15 na
   let iref = i(vprobe)*1e9
   set iref_$high = "$&iref"
-  if iref < 5
+  if iref < 7.5
     set sane = 0
   end
-  if iref > 20
+  if iref > 30
     set sane = 0
   end
 

@@ -25,7 +25,7 @@ xdut vdd 0 cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4 cr clk osc32k
 * next stage
 cload clk 0 10f
 
-.save v(clk) v(xdut.xcore.rst) v(xdut.xcore.cmpo) i(vsup)
+.save v(clk) v(vsrc) v(xdut.xcore.rst) v(xdut.xcore.cmpo) i(vsup)
 
 .control
 tran 20n 400u 0 20n
@@ -35,13 +35,16 @@ meas tran tstart when v(clk)=0.9 fall=3
 meas tran tstop when v(clk)=0.9 fall=9
 let freq_khz = 6/(tstop - tstart)/1e3
 meas tran isup avg i(vsup) from=$&tstart to=$&tstop
-let power_nw = -isup*$&vdd*1e9
+meas tran vsupply avg v(vsrc) from=$&tstart to=$&tstop
+let power_nw = -isup*vsupply*1e9
 
-* buffer delay and reset pulse of the last period
-meas tran tcmp when v(xdut.xcore.cmpo)=0.9 fall=8
-meas tran trise when v(xdut.xcore.rst)=0.9 rise=8
-meas tran tfall when v(xdut.xcore.rst)=0.9 fall=8
-let tau_buf_ns = (trise - tcmp)*1e9
+* buffer delay and reset pulse of the last measured period
+let tlook = tstop - 2u
+meas tran tcmp when v(xdut.xcore.cmpo)=0.9 fall=1 td=$&tlook
+meas tran tclk when v(clk)=0.9 fall=1 td=$&tlook
+meas tran trise when v(xdut.xcore.rst)=0.9 rise=1 td=$&tlook
+meas tran tfall when v(xdut.xcore.rst)=0.9 fall=1 td=$&tlook
+let tau_buf_ns = (tclk - tcmp)*1e9
 let tau_rst_ns = (tfall - trise)*1e9
 print freq_khz power_nw tau_buf_ns tau_rst_ns
 .endc

@@ -22,16 +22,16 @@ xm3 vg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 p
 xm4 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * n2 load
-* mr has the gate drive of mg and no dc current, so its channel conductance (about 1/24
-* of mg's gm) holds the m4 stage gain near 8 and its pole above 50 khz. A miller
-* capacitor across m4 latched the loop off during supply ramps and is not used.
+* mr has the gate drive of mg and no dc current, so its channel conductance (an eighth
+* of mg's gm, 45 ns at tt 27 c) holds the m4 stage gain near 4 and its pole above
+* 100 khz. A miller capacitor across m4 latched the loop off during supply ramps.
 xmr n2 vg vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pd-amp input pair, a tenth of m1, about 1.2 na a side
+* pd-amp input pair, a tenth of m1, about iref/5 a side (measured, tt 27 c)
 xma1 vbp_amp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma2 na n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pd-amp mirror, short so that its pole stays above 100 khz
+* pd-amp mirror, l=5 to out-pull ma1 at any current and keep its pole above 100 khz
 xma3 na na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
@@ -39,8 +39,9 @@ xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.
 xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * start-up
-* cs holds s low at power-up and msi feeds vbn. Once the reference runs, msc charges s
-* to vdd and msi is off with no static path.
+* cs holds s low at power-up (five times the msi gate, so also through a 10 us ramp) and
+* msi feeds vbn. Once the reference runs, msc charges s to vdd and msi is off with no
+* static path.
 xmsi vbn s vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsc s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

@@ -125,46 +125,88 @@ def test_reordered_netlist_fails_the_trim(bench, tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "trim.py")], cwd=project, env=environment,
                           capture_output=True, text=True, timeout=600)
     assert done.returncode != 0
-    assert "different mismatch draws" in done.stderr
+    assert "same circuit and mismatch draw" in done.stderr
     assert not re.search(r"(?m)^\w+ = ", done.stdout)
 
 
-# the fit, on a made-up oscillator whose period follows the rdac
+# the rdac and the fit, on a made-up oscillator whose period follows the rdac
 
+CASES = Path(__file__).parent / "cases"
 ALPHA = 250.0
 
 
-def made_up_periods(corner="tt", scale=1.0):
+def made_up_rdac():
+    """The strings of netlist/rdac.spice at 4.3 Mohm, rounded."""
+    return trim.Rdac({"cp": (3289.5e3, [49.88e3 * 2 ** bit for bit in range(5)], "sky130_fd_pr__res_high_po"),
+                      "cc": (21.5e3, [26.66e3 * 2 ** bit for bit in range(5)], "res_xhigh_tc")}, "tt")
+
+
+def made_up_periods(rdac, scale=1.0):
     periods = {}
     for temp in trim.PROBE_TEMPS:
-        for code in trim.PROBE_CODES:
-            ohms = trim.string_ohms("cp", code[0], corner) + trim.string_ohms("cc", code[1], corner)
-            tc = float(trim.compound_tc(code[0], code[1], corner))
-            periods[temp, code] = scale * 5.85e-12 * ohms * (1.2 if code[2] else 1.0) * (1 + (tc - ALPHA) * 1e-6 * (temp - 27))
+        for cp, cc, cr in trim.PROBE_CODES:
+            ohms = rdac.ohms("cp", cp) + rdac.ohms("cc", cc)
+            drift = (float(rdac.compound_tc(cp, cc)) - ALPHA) * 1e-6 * (temp - 27)
+            periods[temp, (cp, cc, cr)] = scale * 7.4e-12 * ohms * (1.2 if cr else 1.0) * (1 + drift)
     return periods
 
 
+def test_rdac_strings_of_a_small_netlist():
+    body = trim.subcircuits((CASES / "rdac_small.spice").read_text())["rdac"][1]
+    rdac = trim.Rdac.from_netlist(body, "tt")
+    fixed, segments, resistor = rdac.strings["cp"]
+    assert resistor == "sky130_fd_pr__res_high_po"
+    assert fixed == pytest.approx(100e3, rel=1e-5)
+    assert segments == pytest.approx([10e3, 20e3, 40e3, 80e3, 160e3], rel=1e-5)
+    fixed, segments, resistor = rdac.strings["cc"]
+    assert resistor == "res_xhigh_tc"
+    assert fixed == pytest.approx(20e3, rel=1e-5)
+    assert segments == pytest.approx([5e3, 10e3, 20e3, 40e3, 80e3], rel=1e-5)
+    assert float(rdac.ohms("cp", 13)) == pytest.approx(230e3, rel=1e-5)
+    tc = (230e3 * 507.46 - 2471.38 * 125e3) / 355e3
+    assert float(rdac.compound_tc(13, 21)) == pytest.approx(tc, rel=1e-5)
+
+
+def test_rdac_strings_follow_the_corner():
+    body = trim.subcircuits((CASES / "rdac_small.spice").read_text())["rdac"][1]
+    typical, slow = (trim.Rdac.from_netlist(body, corner) for corner in ("tt", "ss_cold"))
+    assert float(slow.ohms("cc", 0) / typical.ohms("cc", 0)) == pytest.approx(1.15, abs=0.005)
+    assert float(slow.compound_tc(0, 0)) < float(typical.compound_tc(0, 0))
+
+
+def test_rdac_of_the_project_is_binary():
+    body = trim.subcircuits((ROOT / "netlist" / "rdac.spice").read_text())["rdac"][1]
+    rdac = trim.Rdac.from_netlist(body, "tt")
+    for name in ("cp", "cc"):
+        fixed, segments, _ = rdac.strings[name]
+        assert fixed > 0
+        assert segments == pytest.approx([segments[0] * 2 ** bit for bit in range(5)], rel=0.01)
+
+
 def test_optimum_tc_of_a_made_up_oscillator():
-    assert trim.optimum_tc(made_up_periods(), "tt") == pytest.approx(ALPHA, abs=0.5)
+    rdac = made_up_rdac()
+    assert trim.optimum_tc(made_up_periods(rdac), rdac) == pytest.approx(ALPHA, abs=0.5)
 
 
 def test_choice_meets_frequency_and_tc():
-    fit = trim.Fit(made_up_periods())
-    chosen = trim.choose(fit, "tt")
+    rdac = made_up_rdac()
+    chosen = trim.choose(trim.Fit(made_up_periods(rdac)), rdac)
     assert abs(chosen["error_pct"]) < 0.5
     assert abs(chosen["tc_ppm"]) < 20
     assert abs(chosen["frequency"] / trim.TARGET_HZ - 1) == pytest.approx(abs(chosen["error_pct"]) / 100, rel=1e-6)
-    assert chosen["window"][0] <= float(trim.compound_tc(*chosen["code"][:2], "tt")) <= chosen["window"][1]
+    assert chosen["window"][0] <= float(rdac.compound_tc(*chosen["code"][:2])) <= chosen["window"][1]
 
 
-def test_slow_corner_takes_the_range_segment():
-    chosen = trim.choose(trim.Fit(made_up_periods(scale=0.7)), "tt")
+def test_fast_corner_takes_the_range_segment():
+    rdac = made_up_rdac()
+    chosen = trim.choose(trim.Fit(made_up_periods(rdac, scale=0.7)), rdac)
     assert chosen["code"][2] == 1
     assert abs(chosen["error_pct"]) < 0.5
 
 
 def test_fit_reproduces_its_probes():
-    periods = made_up_periods()
+    rdac = made_up_rdac()
+    periods = made_up_periods(rdac)
     fit = trim.Fit(periods)
     for (temp, code), period in periods.items():
         assert float(fit.period(temp, *code)) == pytest.approx(period, rel=1e-9)
@@ -214,44 +256,3 @@ def test_frequency_of_a_short_run_fails(tmp_path):
     write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(6))
     with pytest.raises(trim.TrimError, match="rising edges"):
         trim.frequency(tmp_path, "clock", 1.8)
-
-
-# the rdac table against the netlist
-
-def path_ohms(pieces, start, end, used=frozenset()):
-    """Ohms of the chain of pieces from start to end, or None where there is none."""
-    if start == end:
-        return 0.0
-    for name, (first, second, value) in pieces.items():
-        if name not in used and start in (first, second):
-            rest = path_ohms(pieces, second if start == first else first, end, used | {name})
-            if rest is not None:
-                return value + rest
-    return None
-
-
-def segment_ohms(body, port, model, corner="tt"):
-    """(fixed ohms, [ohms of bits 0 to 4]) of one string of the rdac netlist, from the resistor fits."""
-    per_um, ends, _ = trim.RESISTORS[model.removeprefix("sky130_fd_pr__")][corner]
-    pieces = {}
-    for line in body:
-        if line.startswith("x") and trim.instance(line)[2] == model:
-            name, nodes, _, parameters = trim.instance(line)
-            length = float(next(word for word in parameters if word.startswith("l="))[2:])
-            pieces[name] = (nodes[0], nodes[1], per_um * length + ends)
-    segments = []
-    for bit in range(trim.BITS):
-        switch = [trim.instance(line) for line in body if line.startswith("x") and "nfet" in trim.instance(line)[2]
-                  and trim.instance(line)[1][1] == f"g{port}{bit}"]
-        assert len(switch) == 1, f"one switch of bit {bit} across the {model} string"
-        segments.append(path_ohms(pieces, switch[0][1][0], switch[0][1][2]))
-    return sum(value for _, _, value in pieces.values()) - sum(segments), segments
-
-
-def test_rdac_table_matches_the_netlist():
-    body = trim.subcircuits((ROOT / "netlist" / "rdac.spice").read_text())["rdac"][1]
-    for name, (fixed, lsb, resistor) in trim.STRINGS.items():
-        model = resistor if resistor == "res_xhigh_tc" else f"sky130_fd_pr__{resistor}"
-        found_fixed, segments = segment_ohms(body, name, model)
-        assert found_fixed == pytest.approx(fixed, rel=5e-3), f"fixed part of the {name} string"
-        assert segments == pytest.approx([lsb * 2 ** bit for bit in range(trim.BITS)], rel=5e-3), f"{name} string"

@@ -45,14 +45,12 @@ TC_WEIGHT = 10.0
 AGREE_REL = 1e-5
 AGREE_ABS = 1e-6
 
-# rdac strings at tt, 27 C: fixed ohms, lsb ohms and kit resistor, as tools/rdac.py wrote
-# netlist/rdac.spice (--r0 5.4e+06 --ptat 0.765 0.0116 --ctat 0.005 0.0062)
-STRINGS = {"cp": (4131.0e3, 62.64e3, "res_high_po"), "cc": (27.0e3, 33.48e3, "res_xhigh_tc")}
-
-# body ohms per um, end ohms and body TC1 in ppm/C at w = 0.35, build/tables/resistor_fits.csv
+# body ohms per um, end ohms and body TC1 in ppm/C of the rdac's resistors at w = 0.35,
+# build/tables/resistor_fits.csv
+RESISTOR_WIDTH = 0.35
 RESISTORS = {
-    "res_high_po": {"tt": (994.94, 963.31, 507.46), "ss_cold": (1095.75, 1059.90, 507.46),
-                    "ff_hot": (877.60, 859.30, 507.46)},
+    "sky130_fd_pr__res_high_po": {"tt": (994.94, 963.31, 507.46), "ss_cold": (1095.75, 1059.90, 507.46),
+                                  "ff_hot": (877.60, 859.30, 507.46)},
     "res_xhigh_tc": {"tt": (7339.58, -211.92, -2471.38), "ss_cold": (8437.97, -249.19, -2622.91),
                      "ff_hot": (6240.52, -174.62, -2319.94)},
 }
@@ -85,19 +83,71 @@ def bits(code):
     return levels | {"cr": cr}
 
 
-def string_ohms(name, code, corner):
-    """Ohms of one string at a code, scaled from tt by the sheet resistance of the corner."""
-    fixed, lsb, resistor = STRINGS[name]
-    if corner not in RESISTORS[resistor]:
-        raise TrimError(f"the resistor table has no corner {corner}")
-    return (fixed + lsb * np.asarray(code)) * RESISTORS[resistor][corner][0] / RESISTORS[resistor]["tt"][0]
+class Rdac:
+    """The two strings of the rdac: fixed ohms, ohms of the segments of bits 0 to 4, and kit resistor."""
+
+    def __init__(self, strings, corner):
+        self.strings, self.corner = strings, corner
+        for name, (_, _, resistor) in strings.items():
+            if resistor not in RESISTORS or corner not in RESISTORS[resistor]:
+                raise TrimError(f"the resistor table has no {resistor} at {corner}")
+
+    @classmethod
+    def from_netlist(cls, body, corner):
+        """Read the strings from the rdac subcircuit, whose bit b switch bypasses the segment of bit b."""
+        pieces = {}
+        for line in body:
+            if line.startswith("x") and instance(line)[2] in RESISTORS:
+                name, nodes, model, parameters = instance(line)
+                sizes = dict(parameter.split("=", 1) for parameter in parameters)
+                if abs(float(sizes.get("w", 0)) - RESISTOR_WIDTH) > 1e-6:
+                    raise TrimError(f"{name} in rdac is not {RESISTOR_WIDTH} um wide, the width of the resistor table")
+                per_um, ends, _ = RESISTORS[model][corner]
+                pieces[name] = (nodes[0], nodes[1], model, per_um * float(sizes["l"]) + ends)
+        devices = [instance(line) for line in body if line.startswith("x")]
+        strings = {}
+        for port in ("cp", "cc"):
+            segments, models = [], set()
+            for bit in range(BITS):
+                inverter = [nodes[0] for _, nodes, model, _ in devices if "nfet" in model and nodes[1] == f"{port}{bit}"]
+                switch = [nodes for _, nodes, model, _ in devices if "nfet" in model and inverter and nodes[1] == inverter[0]]
+                if len(switch) != 1:
+                    raise TrimError(f"rdac has no single switch driven from {port}{bit}")
+                ohms, used = _chain(pieces, switch[0][0], switch[0][2])
+                if ohms is None:
+                    raise TrimError(f"the switch of {port}{bit} bypasses no chain of resistors")
+                segments.append(ohms)
+                models |= {pieces[name][2] for name in used}
+            if len(models) != 1:
+                raise TrimError(f"the {port} segments are not of one kit resistor")
+            strings[port] = [models.pop(), segments]
+        for port, (model, segments) in strings.items():
+            fixed = sum(piece[3] for piece in pieces.values() if piece[2] == model) - sum(segments)
+            strings[port] = (fixed, segments, model)
+        return cls(strings, corner)
+
+    def ohms(self, name, code):
+        fixed, segments, _ = self.strings[name]
+        code = np.asarray(code)
+        return fixed + sum(((code >> bit) & 1) * segment for bit, segment in enumerate(segments))
+
+    def compound_tc(self, cp, cc):
+        """TC1 of the whole rdac in ppm/C."""
+        high, low = self.ohms("cp", cp), self.ohms("cc", cc)
+        tc_high, tc_low = (RESISTORS[self.strings[name][2]][self.corner][2] for name in ("cp", "cc"))
+        return (high * tc_high + low * tc_low) / (high + low)
 
 
-def compound_tc(cp, cc, corner):
-    """TC1 of the whole rdac in ppm/C, from its two strings."""
-    high, low = string_ohms("cp", cp, corner), string_ohms("cc", cc, corner)
-    tc_high, tc_low = RESISTORS[STRINGS["cp"][2]][corner][2], RESISTORS[STRINGS["cc"][2]][corner][2]
-    return (high * tc_high + low * tc_low) / (high + low)
+def _chain(pieces, start, end, used=frozenset()):
+    """(ohms, names) of a chain of resistors from start to end, or (None, None)."""
+    if start == end:
+        return 0.0, used
+    for name, (first, second, _, ohms) in pieces.items():
+        if name not in used and start in (first, second):
+            rest, names = _chain(pieces, second if start == first else first, end, used | {name})
+            if rest is not None:
+                return ohms + rest, names
+    return None, None
 
 
 # netlists
@@ -151,6 +201,7 @@ class Design:
     rtop: str
     vbp: str
     has_vbn: bool
+    rdac_body: list
 
     @classmethod
     def load(cls, header, cells, root):
@@ -183,7 +234,8 @@ class Design:
         if clash := (inner - set(ports)) & HARNESS_NODES:
             raise TrimError(f"osc32k uses the bench's node names {', '.join(sorted(clash))} inside")
         has_vbn = any("vbn" in instance(line)[1] for line in found["core"][1] if line.startswith("x"))
-        return cls(header, cells, levels, ports, body, core, rdac, rtop, core[1][core_ports.index("vbp")], has_vbn)
+        return cls(header, cells, levels, ports, body, core, rdac, rtop, core[1][core_ports.index("vbp")], has_vbn,
+                   found["rdac"][1])
 
     def probes(self, block):
         """{role: ngspice vector} of the mismatch-sensitive voltages."""
@@ -394,7 +446,7 @@ class Fit:
         return -(high - low) / (PROBE_TEMPS[1] - PROBE_TEMPS[0]) / self.period(NOMINAL[0], cp, cc, cr) * 1e6
 
 
-def choose(fit, corner):
+def choose(fit, rdac):
     cp, cc, cr = (grid.ravel() for grid in np.meshgrid(np.arange(2 ** BITS), np.arange(2 ** BITS), (0, 1), indexing="ij"))
     error = (1 / fit.period(NOMINAL[0], cp, cc, cr) / TARGET_HZ - 1) * 100
     tc = fit.tc(cp, cc, cr)
@@ -404,12 +456,12 @@ def choose(fit, corner):
     # compound TCs of the codes within half a cp step of the best frequency
     half_step = 50 * abs(fit.period(NOMINAL[0], code[0] + 1, code[1], code[2]) / fit.period(NOMINAL[0], *code) - 1)
     near = np.abs(error) <= np.abs(error).min() + half_step
-    window = compound_tc(cp[near], cc[near], corner)
+    window = rdac.compound_tc(cp[near], cc[near])
     return {"code": code, "error_pct": float(error[best]), "tc_ppm": float(tc[best]),
             "frequency": float(1 / fit.period(NOMINAL[0], *code)), "window": (float(window.min()), float(window.max()))}
 
 
-def optimum_tc(periods, corner):
+def optimum_tc(periods, rdac):
     """Compound resistor TC at which the measured frequency TC of the probe codes crosses zero."""
     base = [code for code in PROBE_CODES if code[2] == 0]
     span = PROBE_TEMPS[1] - PROBE_TEMPS[0]
@@ -417,7 +469,7 @@ def optimum_tc(periods, corner):
     for cp, cc, cr in base:
         low, high = periods[PROBE_TEMPS[0], (cp, cc, cr)], periods[PROBE_TEMPS[1], (cp, cc, cr)]
         nominal = low + (high - low) * (NOMINAL[0] - PROBE_TEMPS[0]) / span
-        compound.append(float(compound_tc(cp, cc, corner)))
+        compound.append(float(rdac.compound_tc(cp, cc)))
         drift.append(-(high - low) / span / nominal * 1e6)
     if np.ptp(compound) < 1:
         raise TrimError("the probe codes have the same compound TC, so alpha_opt can't be found")
@@ -441,38 +493,39 @@ def check_points(corner_temp, corner_vdd):
 
 
 def load_state(folder):
-    return json.loads((Path(folder) / "state.json").read_text())
+    state = json.loads((Path(folder) / "state.json").read_text())
+    return state, Rdac({name: tuple(value) for name, value in state["rdac"].items()}, state["corner"])
 
 
 def step_compare(folder):
-    state = load_state(folder)
+    state, _ = load_state(folder)
     main = start_values(folder, "start", state["probes"])
     if differ := disagreement(state["block"], main):
         values = ", ".join(f"{role} {state['block'][role]:.6g} against {main[role]:.6g}" for role in differ)
         raise TrimError(f"the block session and the trim session start from different values ({values}), so they "
-                        "simulate different mismatch draws: osc32k must place core first and rdac second")
+                        "do not simulate the same circuit and mismatch draw: osc32k must place core first and rdac second")
     check_log(Path(folder, "trim.log").read_text(errors="replace"), Path(folder, "trim.log"))
 
 
 def step_plan(folder):
-    state = load_state(folder)
+    state, rdac = load_state(folder)
     first = probe_label(PROBE_TEMPS[0], PROBE_CODE)
     period = 1 / frequency(folder, first, TRIM_VDD)
-    base = string_ohms("cp", PROBE_CODE[0], state["corner"]) + string_ohms("cc", PROBE_CODE[1], state["corner"])
+    base = rdac.ohms("cp", PROBE_CODE[0]) + rdac.ohms("cc", PROBE_CODE[1])
     stops = {}
     for index, (temp, code) in enumerate(state["probe_order"][1:], 1):
-        ratio = (string_ohms("cp", code[0], state["corner"]) + string_ohms("cc", code[1], state["corner"])) / base
+        ratio = (rdac.ohms("cp", code[0]) + rdac.ohms("cc", code[1])) / base
         ratio *= CR_RATIO_BOUND if code[2] else 1
         stops[f"stop_probe{index}"] = period * ratio * (SKIPPED + PERIODS + 1.5) * STOP_MARGIN
     write_raw(Path(folder) / "plan.raw", stops)
 
 
 def step_choose(folder):
-    state = load_state(folder)
+    state, rdac = load_state(folder)
     periods = {(temp, tuple(code)): 1 / frequency(folder, probe_label(temp, code), TRIM_VDD) for temp, code in state["probe_order"]}
     fit = Fit(periods)
-    chosen = choose(fit, state["corner"])
-    alpha = optimum_tc(periods, state["corner"])
+    chosen = choose(fit, rdac)
+    alpha = optimum_tc(periods, rdac)
     values = {f"chosen_{pin}": level for pin, level in bits(chosen["code"]).items()}
     for index, (label, temp, vdd) in enumerate(state["checks"]):
         values[f"stop_check{index}"] = float(fit.period(temp, *chosen["code"])) * (SKIPPED + PERIODS + 1.5) * STOP_MARGIN
@@ -541,13 +594,14 @@ def main():
     began = time.monotonic()
     try:
         design = Design.load(header.resolve(), cells.resolve(), Path.cwd())
+        rdac = Rdac.from_netlist(design.rdac_body, corner)
         folder.mkdir(parents=True, exist_ok=True)
         write_step_script(folder)
         start = Point(NOMINAL[0], TRIM_VDD, PROBE_CODE)
         block, iref = block_session(design, folder, start)
 
         session, probe_order, checks = trim_session(design, folder, corner_temp, corner_vdd)
-        state = {"corner": corner, "probes": design.probes(False), "block": block,
+        state = {"corner": corner, "rdac": rdac.strings, "probes": design.probes(False), "block": block,
                  "probe_order": probe_order, "checks": checks}
         Path(folder, "state.json").write_text(json.dumps(state, indent=1))
         session.run()
