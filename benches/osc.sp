@@ -28,7 +28,7 @@ cload clk 0 10f
 .save v(clk) v(vsrc) v(xdut.xcore.rst) v(xdut.xcore.cmpo) i(vsup)
 
 .control
-tran 20n 400u 0 20n
+tran 20n 600u 0 20n
 
 * six whole periods after the first three
 meas tran tstart when v(clk)=0.9 fall=3
