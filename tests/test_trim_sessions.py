@@ -11,9 +11,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
 import trim  # noqa: E402
 
 START = trim.Point(27.0, 1.8, trim.PROBE_CODE)
+SHORT = 40e-6
 LATER = {
     "hot": trim.Point(70.0, 1.98, (21, 13, 0)),
     "cold": trim.Point(0.0, 1.62, (13, 21, 1)),
@@ -58,41 +60,37 @@ def bench(tmp_path_factory):
     return header, netlist
 
 
-def start_values(bench, folder, seed, later):
-    """Start point, the later steps in the given order, then the start point again, in one session."""
+def waveforms(bench, folder, seed, later=()):
+    """The start point from power-up, the later points in the given order, then the start point again,
+    in one session. Returns the probes' waveforms of the first and the last transient."""
     header, netlist = bench
     design = trim.Design.load(header(seed), netlist, ROOT)
     folder.mkdir()
     session = trim.Session(design, folder, "order")
-    session.op("first", START)
+    session.tran("first", START, SHORT, probes=True)
     for name in later:
-        session.op(name, LATER[name])
-    session.tran("short", LATER[later[0]], 4e-6)
-    session.op("again", START)
+        session.tran(name, LATER[name], SHORT / 4)
+    session.tran("again", START, SHORT, probes=True)
     session.run(timeout=600)
-    probes = design.probes(False)
-    return trim.start_values(folder, "first", probes), trim.start_values(folder, "again", probes)
+    names = list(design.probes(False).values())
+    return [measure.read_wrdata(folder / f"{label}.txt", ["v(clk)", *names]) for label in ("first", "again")]
 
 
 def test_one_seed_in_two_orders_keeps_its_start_point(bench, tmp_path):
-    first, again = start_values(bench, tmp_path / "forward", 3, ["hot", "cold"])
-    other_first, other_again = start_values(bench, tmp_path / "backward", 3, ["cold", "hot"])
-    assert not trim.disagreement(first, again)
-    assert not trim.disagreement(other_first, other_again)
-    assert not trim.disagreement(again, other_again)
+    first, again = waveforms(bench, tmp_path / "forward", 3, ["hot", "cold"])
+    other_first, other_again = waveforms(bench, tmp_path / "backward", 3, ["cold", "hot"])
+    for name, values in first.items():
+        assert again[name] == pytest.approx(values, rel=1e-9, abs=1e-12)
+        assert other_first[name] == pytest.approx(values, rel=1e-9, abs=1e-12)
+        assert other_again[name] == pytest.approx(values, rel=1e-9, abs=1e-12)
 
 
 def test_two_seeds_differ_at_the_start_point(bench, tmp_path):
-    header, netlist = bench
     found = []
     for seed in (3, 4):
-        design = trim.Design.load(header(seed), netlist, ROOT)
-        folder = tmp_path / f"seed{seed}"
-        folder.mkdir()
-        session = trim.Session(design, folder, "seed")
-        session.op("first", START)
-        session.run(timeout=600)
-        found.append(trim.start_values(folder, "first", design.probes(False)))
+        data, _ = waveforms(bench, tmp_path / f"seed{seed}", seed)
+        late = data["time"] > SHORT / 2
+        found.append({name: float(np.mean(values[late])) for name, values in data.items() if name.startswith("v(x")})
     assert trim.disagreement(*found)
 
 
@@ -101,9 +99,9 @@ def test_block_session_agrees_with_the_trim_session(bench, tmp_path):
     design = trim.Design.load(header(3), netlist, ROOT)
     block, iref = trim.block_session(design, tmp_path, START)
     session = trim.Session(design, tmp_path, "main")
-    session.op("first", START)
+    session.tran("start", START, trim.FIRST_STOP, probes=True)
     session.run(timeout=600)
-    assert not trim.disagreement(block, trim.start_values(tmp_path, "first", design.probes(False)))
+    assert not trim.disagreement(block, trim.start_values(tmp_path, "start", design.probes(False)))
     assert 2e-9 < iref < 50e-9
 
 
@@ -141,12 +139,12 @@ def made_up_rdac():
                       "cc": (21.5e3, [26.66e3 * 2 ** bit for bit in range(5)], "res_xhigh_tc")}, "tt")
 
 
-def made_up_periods(rdac, scale=1.0):
+def made_up_periods(rdac, scale=1.0, alpha=ALPHA):
     periods = {}
     for temp in trim.PROBE_TEMPS:
         for cp, cc, cr in trim.PROBE_CODES:
             ohms = rdac.ohms("cp", cp) + rdac.ohms("cc", cc)
-            drift = (float(rdac.compound_tc(cp, cc)) - ALPHA) * 1e-6 * (temp - 27)
+            drift = (float(rdac.compound_tc(cp, cc)) - alpha) * 1e-6 * (temp - 27)
             periods[temp, (cp, cc, cr)] = scale * 7.4e-12 * ohms * (1.2 if cr else 1.0) * (1 + drift)
     return periods
 
@@ -197,6 +195,14 @@ def test_choice_meets_frequency_and_tc():
     assert chosen["window"][0] <= float(rdac.compound_tc(*chosen["code"][:2])) <= chosen["window"][1]
 
 
+def test_tc_out_of_reach_keeps_the_frequency():
+    rdac = made_up_rdac()
+    chosen = trim.choose(trim.Fit(made_up_periods(rdac, alpha=700.0)), rdac)
+    assert abs(chosen["error_pct"]) <= trim.FREQ_BOUND
+    assert chosen["tc_ppm"] > 150
+    assert trim.optimum_tc(made_up_periods(rdac, alpha=700.0), rdac) == pytest.approx(700.0, abs=1)
+
+
 def test_fast_corner_takes_the_range_segment():
     rdac = made_up_rdac()
     chosen = trim.choose(trim.Fit(made_up_periods(rdac, scale=0.7)), rdac)
@@ -237,22 +243,33 @@ def write_clock(path, rising, high=1e-6, edge=2e-9, vdd=1.8):
 
 
 def test_frequency_of_a_settled_clock(tmp_path):
-    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(10))
+    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(16))
     assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(1 / 30e-6, rel=1e-9)
 
 
-def test_frequency_skips_the_first_periods(tmp_path):
-    write_clock(tmp_path / "clock.txt", np.concatenate([[3e-6, 40e-6], 60e-6 + 30e-6 * np.arange(8)]))
+def test_frequency_waits_for_the_settling_time(tmp_path):
+    early = 3e-6 + 25e-6 * np.arange(8)
+    write_clock(tmp_path / "clock.txt", np.concatenate([early, trim.SETTLE_TIME + 1e-6 + 30e-6 * np.arange(8)]))
     assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(1 / 30e-6, rel=1e-9)
 
 
 def test_frequency_of_an_unsettled_clock_fails(tmp_path):
-    write_clock(tmp_path / "clock.txt", np.cumsum(30e-6 * (1 + 0.004 * np.arange(10))))
+    write_clock(tmp_path / "clock.txt", trim.SETTLE_TIME + np.cumsum(30e-6 * (1 + 0.004 * np.arange(10))))
     with pytest.raises(trim.TrimError, match="settled"):
         trim.frequency(tmp_path, "clock", 1.8)
 
 
+def test_start_values_average_whole_periods(tmp_path):
+    period, rising = 30e-6, 3e-6 + 30e-6 * np.arange(16)
+    time = np.linspace(0, rising[-1] + period, 40001)
+    clock = np.where(np.any([(time >= start) & (time < start + 1e-6) for start in rising], axis=0), 1.8, 0.0)
+    probe = 0.064 + 0.01 * np.sin(2 * np.pi * time / period + 0.7)
+    rows = "\n".join(f" {a:.12e}  {b:.6e}  {c:.9e}" for a, b, c in zip(time, clock, probe))
+    (tmp_path / "start.txt").write_text(" time  v(clk)  v(rtop)\n" + rows + "\n")
+    assert trim.start_values(tmp_path, "start", {"rtop": "v(rtop)"})["rtop"] == pytest.approx(0.064, rel=1e-4)
+
+
 def test_frequency_of_a_short_run_fails(tmp_path):
-    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(6))
+    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(12))
     with pytest.raises(trim.TrimError, match="rising edges"):
         trim.frequency(tmp_path, "clock", 1.8)

@@ -29,21 +29,27 @@ SUPPLIES = (1.62, 1.8, 1.98)
 DRIFT_LIMIT = 250.0
 
 # transients
+# The oscillator's operating point does not converge at full supply, so every transient starts
+# from the zero-supply point and ramps the supply up, as at power-up.
 MAX_STEP = 20e-9
+RAMP = 10e-6
+SETTLE_TIME = 200e-6
 PERIODS = 6
-SKIPPED = 2
-FIRST_STOP = 450e-6
+FIRST_STOP = 560e-6
 STOP_MARGIN = 1.15
 CR_RATIO_BOUND = 1.3
 SETTLED = 5e-3
 
-# cost of a code: a frequency error of FREQ_WEIGHT % weighs as much as a TC of TC_WEIGHT ppm/C
+# cost of a code: a frequency error of FREQ_WEIGHT % weighs as much as a TC of TC_WEIGHT ppm/C.
+# Codes off by more than FREQ_BOUND % are taken only where no code comes closer, so that a TC out
+# of reach never costs the trimmed frequency.
 FREQ_WEIGHT = 0.25
 TC_WEIGHT = 10.0
+FREQ_BOUND = 0.5
 
 # a mismatch draw moves these by millivolts, and the same draw agrees to microvolts
-AGREE_REL = 1e-5
-AGREE_ABS = 1e-6
+AGREE_REL = 1e-4
+AGREE_ABS = 2e-6
 
 # body ohms per um, end ohms and body TC1 in ppm/C of the rdac's resistors at w = 0.35,
 # build/tables/resistor_fits.csv
@@ -100,10 +106,14 @@ class Rdac:
             if line.startswith("x") and instance(line)[2] in RESISTORS:
                 name, nodes, model, parameters = instance(line)
                 sizes = dict(parameter.split("=", 1) for parameter in parameters)
-                if abs(float(sizes.get("w", 0)) - RESISTOR_WIDTH) > 1e-6:
+                try:
+                    width, length = float(sizes["w"]), float(sizes["l"])
+                except (KeyError, ValueError):
+                    raise TrimError(f"{name} in rdac needs w and l as plain numbers") from None
+                if abs(width - RESISTOR_WIDTH) > 1e-6:
                     raise TrimError(f"{name} in rdac is not {RESISTOR_WIDTH} um wide, the width of the resistor table")
                 per_um, ends, _ = RESISTORS[model][corner]
-                pieces[name] = (nodes[0], nodes[1], model, per_um * float(sizes["l"]) + ends)
+                pieces[name] = (nodes[0], nodes[1], model, per_um * length + ends)
         devices = [instance(line) for line in body if line.startswith("x")]
         strings = {}
         for port in ("cp", "cc"):
@@ -302,14 +312,12 @@ class Session:
         self.lines = ["set numdgt=10", "set wr_vecnames", "set wr_singlescale"]
         self.saved = ["v(clk)", *design.probes(block).values()] + (["i(vmeter_iref)"] * block)
 
-    def op(self, label, point):
-        self.lines += [f"* {label}", *conditions(point), "save " + " ".join(self.saved), "op",
-                       f"print {' '.join(self.saved[1:])} > {label}.txt", "destroy all"]
-
-    def tran(self, label, point, stop):
+    def tran(self, label, point, stop, probes=False):
+        """A transient from power-up, which writes clk, and the probes where asked, to LABEL.txt."""
         stop = f"{stop:.6g}" if isinstance(stop, float) else stop
-        self.lines += [f"* {label}", *conditions(point), "save v(clk)",
-                       f"tran {MAX_STEP:g} {stop} 0 {MAX_STEP:g}", f"wrdata {label}.txt v(clk)", "destroy all"]
+        saved = " ".join(self.saved if probes else self.saved[:1])
+        self.lines += [f"* {label}", *conditions(point), f"save {saved}",
+                       f"tran {MAX_STEP:g} {stop} 0 {MAX_STEP:g}", f"wrdata {label}.txt {saved}", "destroy all"]
 
     def step(self, name, loads=()):
         """Hand over to a step of this script, then read back the variables that it wrote."""
@@ -322,10 +330,10 @@ class Session:
         harness = [
             ".option noinit",
             f".param vsup={TRIM_VDD:g} " + " ".join(f"b_{pin}={level}" for pin, level in bits(PROBE_CODE).items()),
-            "* supply and code pins through their source resistances",
-            "vsupply supply 0 {vsup}",
+            "* supply and code pins ramped through their source resistances",
+            f"vsupply supply 0 pwl(0 0 {RAMP:g} {{vsup}})",
             "rsupply supply vdd 10",
-            *(f"v{pin} d{pin} 0 {{vsup*b_{pin}}}\nr{pin} d{pin} {pin} 10k" for pin in PINS),
+            *(f"v{pin} d{pin} 0 pwl(0 0 {RAMP:g} {{vsup*b_{pin}}})\nr{pin} d{pin} {pin} 10k" for pin in PINS),
             *self.design.dut(self.block),
             "* next stage",
             "cload clk 0 10f",
@@ -383,35 +391,44 @@ def write_raw(path, values):
 
 # measurements of a session
 
-def start_values(folder, label, probes):
+def window(folder, label, vdd, names=()):
+    """(data, start, end): the first PERIODS periods of clk after SETTLE_TIME, checked for settling."""
     try:
-        values = measure.read_print(Path(folder) / f"{label}.txt", list(probes.values()))
+        data = measure.read_wrdata(Path(folder) / f"{label}.txt", ["v(clk)", *names])
+        found = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
     except MeasureError as error:
         raise TrimError(f"{label}: {error}") from None
-    return {role: float(values[vector]) for role, vector in probes.items()}
+    found = found[found >= SETTLE_TIME]
+    if found.size < PERIODS + 1:
+        raise TrimError(f"{label}: {found.size} rising edges of clk after {SETTLE_TIME * 1e6:g} us, "
+                        f"and {PERIODS + 1} are needed")
+    periods = np.diff(found[:PERIODS + 1])
+    if np.max(np.abs(periods / np.median(periods) - 1)) > SETTLED:
+        raise TrimError(f"{label}: the periods spread by more than {SETTLED:.1%}, so the oscillator has not settled")
+    return data, found[0], found[PERIODS]
+
+
+def frequency(folder, label, vdd):
+    _, start, end = window(folder, label, vdd)
+    return PERIODS / (end - start)
+
+
+def start_values(folder, label, vectors):
+    """{role: average over the measured periods} of the start point's mismatch-sensitive vectors."""
+    data, start, end = window(folder, label, TRIM_VDD, vectors.values())
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    time = np.concatenate([[start], data["time"][inside], [end]])
+    found = {}
+    for role, vector in vectors.items():
+        value = np.interp(time, data["time"], data[vector])
+        found[role] = float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(time)) / (end - start))
+    return found
 
 
 def disagreement(first, second):
     """The roles whose values differ by more than the same draw allows."""
     return [role for role in first
             if abs(first[role] - second[role]) > AGREE_REL * max(abs(first[role]), abs(second[role])) + AGREE_ABS]
-
-
-def frequency(folder, label, vdd):
-    """Frequency over PERIODS periods after SKIPPED whole periods, with a check that the oscillator has settled."""
-    try:
-        data = measure.read_wrdata(Path(folder) / f"{label}.txt", ["v(clk)"])
-        found = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
-        if found.size < SKIPPED + PERIODS + 1:
-            raise TrimError(f"{label}: {found.size} rising edges of clk, and {SKIPPED + PERIODS + 1} are needed")
-        start = found[SKIPPED]
-        periods = measure.periods(data["time"], data["v(clk)"], vdd / 2, "rise", start=start)[:PERIODS]
-        value = measure.frequency(data["time"], data["v(clk)"], vdd / 2, "rise", start=start, count=PERIODS)
-    except MeasureError as error:
-        raise TrimError(f"{label}: {error}") from None
-    if np.max(np.abs(periods / np.median(periods) - 1)) > SETTLED:
-        raise TrimError(f"{label}: the periods spread by more than {SETTLED:.1%}, so the oscillator has not settled")
-    return value
 
 
 # linear period model
@@ -450,7 +467,8 @@ def choose(fit, rdac):
     cp, cc, cr = (grid.ravel() for grid in np.meshgrid(np.arange(2 ** BITS), np.arange(2 ** BITS), (0, 1), indexing="ij"))
     error = (1 / fit.period(NOMINAL[0], cp, cc, cr) / TARGET_HZ - 1) * 100
     tc = fit.tc(cp, cc, cr)
-    best = int(np.argmin((error / FREQ_WEIGHT) ** 2 + (tc / TC_WEIGHT) ** 2))
+    allowed = np.abs(error) <= max(FREQ_BOUND, np.abs(error).min())
+    best = int(np.argmin(np.where(allowed, (error / FREQ_WEIGHT) ** 2 + (tc / TC_WEIGHT) ** 2, np.inf)))
     code = (int(cp[best]), int(cc[best]), int(cr[best]))
 
     # compound TCs of the codes within half a cp step of the best frequency
@@ -509,14 +527,13 @@ def step_compare(folder):
 
 def step_plan(folder):
     state, rdac = load_state(folder)
-    first = probe_label(PROBE_TEMPS[0], PROBE_CODE)
-    period = 1 / frequency(folder, first, TRIM_VDD)
+    period = 1 / frequency(folder, "start", TRIM_VDD)
     base = rdac.ohms("cp", PROBE_CODE[0]) + rdac.ohms("cc", PROBE_CODE[1])
     stops = {}
-    for index, (temp, code) in enumerate(state["probe_order"][1:], 1):
+    for index, (temp, code) in enumerate(state["probe_order"]):
         ratio = (rdac.ohms("cp", code[0]) + rdac.ohms("cc", code[1])) / base
         ratio *= CR_RATIO_BOUND if code[2] else 1
-        stops[f"stop_probe{index}"] = period * ratio * (SKIPPED + PERIODS + 1.5) * STOP_MARGIN
+        stops[f"stop_probe{index}"] = SETTLE_TIME + period * ratio * (PERIODS + 1.5) * STOP_MARGIN
     write_raw(Path(folder) / "plan.raw", stops)
 
 
@@ -528,7 +545,7 @@ def step_choose(folder):
     alpha = optimum_tc(periods, rdac)
     values = {f"chosen_{pin}": level for pin, level in bits(chosen["code"]).items()}
     for index, (label, temp, vdd) in enumerate(state["checks"]):
-        values[f"stop_check{index}"] = float(fit.period(temp, *chosen["code"])) * (SKIPPED + PERIODS + 1.5) * STOP_MARGIN
+        values[f"stop_check{index}"] = SETTLE_TIME + float(fit.period(temp, *chosen["code"])) * (PERIODS + 1.5) * STOP_MARGIN
     write_raw(Path(folder) / "choose.raw", values)
     record = chosen | {"alpha_opt": alpha, "probe_periods": {f"{temp:g} {code}": value for (temp, code), value in periods.items()},
                        "planes": {f"{temp:g}": list(fit.planes[temp]) for temp in PROBE_TEMPS},
@@ -557,10 +574,10 @@ def run_step(name):
 def block_session(design, folder, point):
     """Iref and the start point on core and rdac placed by the bench itself."""
     session = Session(design, folder, "block", block=True)
-    session.op("block_start", point)
+    session.tran("block_start", point, FIRST_STOP, probes=True)
     session.run()
-    values = measure.read_print(Path(folder) / "block_start.txt", ["i(vmeter_iref)"])
-    return start_values(folder, "block_start", design.probes(True)), float(values["i(vmeter_iref)"])
+    values = start_values(folder, "block_start", design.probes(True) | {"iref": "i(vmeter_iref)"})
+    return {role: value for role, value in values.items() if role != "iref"}, values["iref"]
 
 
 def trim_session(design, folder, corner_temp, corner_vdd):
@@ -568,17 +585,15 @@ def trim_session(design, folder, corner_temp, corner_vdd):
     probe_order = [(temp, code) for temp in PROBE_TEMPS for code in PROBE_CODES]
     checks = check_points(corner_temp, corner_vdd)
     session = Session(design, folder, "trim")
-    session.op("start", start)
+    session.tran("start", start, FIRST_STOP, probes=True)
     session.step("compare")
-    temp, code = probe_order[0]
-    session.tran(probe_label(temp, code), Point(temp, TRIM_VDD, code), FIRST_STOP)
-    session.step("plan", [f"stop_probe{index}" for index in range(1, len(probe_order))])
-    for index, (temp, code) in enumerate(probe_order[1:], 1):
+    session.step("plan", [f"stop_probe{index}" for index in range(len(probe_order))])
+    for index, (temp, code) in enumerate(probe_order):
         session.tran(probe_label(temp, code), Point(temp, TRIM_VDD, code), f"$stop_probe{index}")
     session.step("choose", [f"chosen_{pin}" for pin in PINS] + [f"stop_check{index}" for index in range(len(checks))])
     for index, (label, temp, vdd) in enumerate(checks):
         session.tran(label, Point(temp, vdd), f"$stop_check{index}")
-    session.op("end", start)
+    session.tran("end", start, FIRST_STOP, probes=True)
     return session, probe_order, checks
 
 
@@ -639,7 +654,7 @@ def main():
                                                                "start": first, "seconds": time.monotonic() - began}, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    print(f"trim: {len(probe_order) + len(checks)} transients in {time.monotonic() - began:.0f} s", file=sys.stderr)
+    print(f"trim: {len(probe_order) + len(checks) + 3} transients in {time.monotonic() - began:.0f} s", file=sys.stderr)
     return 0
 
 

@@ -1,0 +1,76 @@
+# osc32k
+
+osc32k is a 32.768 kHz relaxation oscillator on SKY130 for the sleep clock of a Bluetooth Low
+Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 126 nW at typical, and
+holds its frequency over temperature after a two-point trim. The comparator is not made fast.
+Its delay is kept CTAT and linear by a PTAT bias, and it cancels the PTAT RC time of the core,
+following A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent
+Delay (Jiang et al., Sections II and III).
+
+```
+            +--------------------------- core ------------------------------+
+ cp[4:0] -->|  ref: beta multiplier  vbn,vbp   chg: PMOS mirror  voutp      |
+ cc[4:0]    |  + PD-AMP + start-up  -------->  + MIM Cint        ---->  cmp |--> buf --> clk
+ cr  ------>|        | rtop                    + range segment      CG+CS   |      |
+   |        |        |                         + discharge <--rst--         |  rst |
+   v        |        |                                                      |<-----+
+  rdac -----+--------+                                                      |
+ (res_high_po and res_xhigh_po strings)  +-----------------------------------+
+```
+
+The reference forces Iref through the RDAC, so Vref = Iref R is PTAT (about 1.19 UT ln 8,
+64 mV at 27 C). The charging mirror sources 2 Iref into Cint through the common-gate device
+M6. When Vint reaches Vref, M6 starves, voutp rises, and the common-source stage trips at vbn.
+Four current-starved stages fire the discharge switch (rst) and then clk, which clamps voutp
+and ends the reset. The period is Cint R / 2 plus the comparator, buffer and reset delays,
+which all scale as R and are CTAT. The res_high_po string (cp) trims frequency, the
+res_xhigh_po string (cc) trims the compound resistor TC, and cr adds a seventh of Cint for the
+slow corners.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| cp0 to cp4 | input | res_high_po string code, bit 0 first, static CMOS levels |
+| cc0 to cc4 | input | res_xhigh_po string code, bit 0 first |
+| cr | input | Cint range segment, 1 = on |
+| clk | output | a low pulse of about 0.5 us each period, 10 fF load |
+
+The nominal code is cp = 13, cc = 13, cr = 0.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project is judged by `signoff`, the sign-off command installed on this machine kind, which
+the project needs but does not contain. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending,
+with its reason. The limits are the specification's, copied unchanged to
+signoff/osc32k.limits.toml and included by signoff/osc32k.toml, which names the cells, benches
+and project rows.
+
+## Use
+
+On a fresh machine of this kind, each of these commands installs what it needs and then runs:
+
+```
+make osc     # the whole oscillator at typical: prints freq_khz and power_nw
+make test    # signoff run on every configuration, then the project's own tests
+```
+
+`make tables` builds the gm/ID, switch, delay and resistor tables under build/tables from
+ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| netlist | one SPICE subcircuit a block: ref, chg, cmp, buf, rdac, res_xhigh_tc, core, osc32k |
+| benches | ngspice decks: osc, ref, loop, startup, rdac, rtc |
+| tools | tables, RDAC generator, measurements and the trim command |
+| tests | pytest tests, with inputs in tests/cases |
+| doc | design review, design failures, verification notes |
+| signoff | configuration, locked limits and the pending list |
