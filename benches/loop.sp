@@ -28,7 +28,7 @@ rcc4 code_level cc4 10k
 
 * next stages as loads, held in the charging phase (rst low, clk high, vint mid-ramp)
 xchg vdd 0 vbp rst cr voutp vint chg
-xcmp vdd 0 vbn vbp voutp vint clk cmpo cmp
+xcmp vdd 0 vbn vbp voutp vint rst clk cmpo cmp
 xbuf vdd 0 vbn vbp cmpo rst_buf clk_buf buf
 rrst rst 0 10k
 rclk vdd clk 10k

@@ -1,5 +1,5 @@
 * common-gate plus common-source comparator with reset assist
-.subckt cmp vdd vss vbn vbp voutp vint clk cmpo
+.subckt cmp vdd vss vbn vbp voutp vint rst clk cmpo
 
 * cg device m6, k = 2 units of m2 (16 n units of 4 um2)
 xm6a voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,15 +28,16 @@ xmcsb cmpo voutp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * the gate area of two p units keeps that kick near 1 mV.
 xmld cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=10 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* reset assist
+* reset assist, about 8 iref
 * after the trip voutp runs towards vdd and m6 alone would take microseconds to pull it
-* back. rstd, clk inverted, clamps voutp, so cmpo returns only after clk has fallen and
-* every reset pulse reaches full swing.
-xpas pas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=10 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* back. The clamp needs both rstd (clk inverted) and rst, so cmpo returns only after clk
+* has fallen, and the clamp lets go as soon as rst falls.
+xpas pas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=2.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xpa rstd clk pas vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xna rstd clk nas vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnas nas vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmclamp voutp rstd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnas nas vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmclampa voutp rstd clampm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmclampb clampm rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias decoupling
 * m6 couples the reset step of vint and voutp into vbn and, through the reference, into

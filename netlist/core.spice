@@ -2,6 +2,6 @@
 .subckt core vdd vss rtop vbp_amp vbp cr clk
 xref vdd vss rtop vbn vbp_amp vbp ref
 xchg vdd vss vbp rst cr voutp vint chg
-xcmp vdd vss vbn vbp voutp vint clk cmpo cmp
+xcmp vdd vss vbn vbp voutp vint rst clk cmpo cmp
 xbuf vdd vss vbn vbp cmpo rst clk buf
 .ends core
