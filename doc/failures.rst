@@ -24,10 +24,45 @@ Bias lines kicked by the comparator (tt, 27 C)
    reference carried the disturbance for tens of microseconds. Decoupling capacitors on vbn
    (to vss) and vbp (to vdd) at the comparator hold both lines within about 10 mV.
 
-Unstable first reference loop (tt, 27 C)
-   The first reference, with the Miller capacitor and the PD-AMP at 1 nA a side, rang at
-   about 10 kHz after a 100 nA, 100 ns kick into vbn and collapsed to the zero-current state
-   within 200 us. Its start-up node had been charged high and could not restart it.
+Miller-compensated reference loop (tt, 27 C, and ff_hot, 0 C)
+   The PD-AMP is non-inverting from n2 to vbp, so a Miller capacitor from its output to n2
+   is local positive feedback (a right-half-plane pole near 1 Hz). Moved across M4, it gave
+   -36 degrees at 0.5 pF, and the best variant latched off during a 1 ms supply ramp and at
+   a comparator trip, which the capacitor start-up could not re-arm. A kick of 100 nA for
+   100 ns into vbn also collapsed it within 200 us. The loop now has its dominant pole on
+   vbp (2 pF to vdd) and MR, a channel with no DC current from n2 to vbn, holds the M4 gain
+   near 4, for 87 to 90 degrees at every corner.
+
+Stacked PD-AMP mirror (tt, 27 C)
+   Ten P units in series for MA3 and MA4 could carry at most a tenth of the M3 current,
+   exactly the share of MA1, so the operating point settled at 31 nA with vbp at 45 mV. The
+   mirror is now one W = 0.55, L = 5 device a side.
+
+Zero-current operating point in the benches (ff_hot, 0 C)
+   The DC operating point of the loop and ref benches found the zero-current solution even
+   with nodesets. Both benches take their operating point from a power-up transient.
+
+Partial discharge of Cint (tt, 70 C)
+   The first discharge switch (W = 0.42, L = 1) left 3 mV on Cint after the shorter reset
+   pulses at 70 C, and the residue moved the period by 0.6 us against 0 C (about
+   -300 ppm/C). The switch is now W = 1, L = 0.2, about 1.3 kohm.
+
+Comparator delay share (tt, 27 C)
+   With an 88 fF capacitor on voutp and Iref at 12 nA, the comparator, buffer and reset
+   delays took about 27% of the period, and the optimum resistor TC was beyond the
+   +514 ppm/C of res_high_po. The capacitor was removed and Iref raised to 15 nA (RDAC
+   nominal 4.3 Mohm), for about 16%.
+
+Supply sensitivity of the reset loop (tt, 27 C)
+   The reset pulse, the clamp release and the buffers scale as C VDD / I, and took the
+   period from 30.33 to 30.65 us over 1.62 to 1.98 V (2.9%/V). The clamp is now released by
+   rst directly, and stages 1 and 2 and the clamp inverter carry 4 to 8 Iref (about
+   1.1%/V at the nominal code).
+
+False operating points of res_xhigh_po strings (ff, 70 C, 1.62 V)
+   One RDAC code converged with inner nodes near 100 V, where the kit's behavioural body
+   has a negative-resistance branch. The rdac bench uses gmin stepping first
+   (option noopiter) and checks that every string node lies between 0 and vdd.
 
 pfet_01v8 bins with negative Pclm (ss)
    pfet_01v8 with W = 1 um and L of 8 um or more, or W = 0.42 um and L = 20 um, stops
