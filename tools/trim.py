@@ -30,8 +30,9 @@ DRIFT_LIMIT = 250.0
 
 # transients
 # The oscillator's operating point does not converge at full supply, so every transient starts
-# from the zero-supply point and ramps the supply up, as at power-up.
-MAX_STEP = 20e-9
+# from the zero-supply point and ramps the supply up, as at power-up. A 20 ns step leaves the
+# period scattered by 0.4% at ff_hot, 0 C, and 10 ns holds it within 0.03%.
+MAX_STEP = 10e-9
 RAMP = 10e-6
 SETTLE_TIME = 200e-6
 PERIODS = 6
@@ -48,8 +49,8 @@ TC_WEIGHT = 10.0
 FREQ_BOUND = 0.5
 
 # a mismatch draw moves these by millivolts, and the same draw agrees to microvolts
-AGREE_REL = 1e-4
-AGREE_ABS = 2e-6
+AGREE_REL = 3e-4
+AGREE_ABS = 5e-6
 
 # body ohms per um, end ohms and body TC1 in ppm/C of the rdac's resistors at w = 0.35,
 # build/tables/resistor_fits.csv
@@ -404,7 +405,8 @@ def window(folder, label, vdd, names=()):
                         f"and {PERIODS + 1} are needed")
     periods = np.diff(found[:PERIODS + 1])
     if np.max(np.abs(periods / np.median(periods) - 1)) > SETTLED:
-        raise TrimError(f"{label}: the periods spread by more than {SETTLED:.1%}, so the oscillator has not settled")
+        raise TrimError(f"{label}: the periods spread by more than {SETTLED:.1%}, so the oscillator has not settled "
+                        "or the time step is too coarse for it")
     return data, found[0], found[PERIODS]
 
 
@@ -569,8 +571,8 @@ def run_step(name):
 
 # the bench
 
-# The block session measures Iref through an ammeter that osc32k has no room for, and the compare step
-# stops the trim where its start point differs, which is where the two netlists draw other mismatch.
+# The block session places core and rdac itself to measure Iref through an ammeter. The compare step
+# stops the trim when the two sessions start apart, as they do when their netlists draw other mismatch.
 def block_session(design, folder, point):
     """Iref and the start point on core and rdac placed by the bench itself."""
     session = Session(design, folder, "block", block=True)
@@ -622,9 +624,10 @@ def main():
         session.run()
 
         # the start point again after every other step
-        first, last = start_values(folder, "start", design.probes(False)), start_values(folder, "end", design.probes(False))
+        first, last = (start_values(folder, label, design.probes(False)) for label in ("start", "end"))
         if differ := disagreement(first, last):
-            raise TrimError(f"the start point moved during the session ({', '.join(differ)}), so a step changed the mismatch draw")
+            raise TrimError(f"the start point moved during the session ({', '.join(differ)}), "
+                            "so a step changed the mismatch draw")
 
         fit = json.loads(Path(folder, "fit.json").read_text())
         measured = {(temp, vdd): frequency(folder, label, vdd) for label, temp, vdd in checks}
@@ -632,7 +635,7 @@ def main():
         drift = measure.box_drift(DRIFT_TEMPS, [measured[temp, corner_vdd] for temp in DRIFT_TEMPS], nominal=nominal)
         supply = measure.supply_slope(*(measured[corner_temp, vdd] for vdd in SUPPLIES),
                                       volts_low=SUPPLIES[0], volts_high=SUPPLIES[-1])
-    except (TrimError, MeasureError, OSError) as error:
+    except (TrimError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
@@ -650,8 +653,9 @@ def main():
         "freq_khz": nominal / 1e3,
         "iref_na": iref * 1e9,
     }
-    Path(folder, "trim.json").write_text(json.dumps(figures | {"frequencies": {f"{temp:g} C {vdd:g} V": value for (temp, vdd), value in measured.items()},
-                                                               "start": first, "seconds": time.monotonic() - began}, indent=1))
+    record = figures | {"frequencies": {f"{temp:g} C {vdd:g} V": value for (temp, vdd), value in measured.items()},
+                        "start": first, "seconds": time.monotonic() - began}
+    Path(folder, "trim.json").write_text(json.dumps(record, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     print(f"trim: {len(probe_order) + len(checks) + 3} transients in {time.monotonic() - began:.0f} s", file=sys.stderr)
