@@ -67,14 +67,19 @@ Where the covering part is not built yet, the row says so and the part is on the
      - 10-seed trim: the kit draws mismatch per instance in the order of expansion, so decks
        with other netlists give other draws.
      - medium
-     - One ngspice session on one netlist for each corner or sample, changed by alter and
-       reset. A second short session must reproduce the start point or the command fails.
-     - tests/test_trim_sessions.py.
+     - One ngspice session on one netlist for each corner or sample, changed by alterparam,
+       option temp and reset. A short block session, with core and rdac placed by the trim
+       command, must reproduce the start point of the main session, or the command fails.
+     - tests/test_trim_sessions.py: one seed in two orders, two seeds, and a copy of osc32k
+       with core and rdac swapped, which makes the trim command fail.
    * - DR8
      - a whole run with faults on 8 cores: fixed fine steps and one session a transient
        reach the 120-minute limit.
      - medium
-     - One session a sample, interpolated crossings over six periods, maximum step 20 ns.
+     - One session a sample, interpolated crossings over six periods after 200 us, maximum
+       step 10 ns (20 ns scattered the period by 0.4% at ff_hot). The single comparison
+       against a 1 ns step did not reach 10 ppm (see Verification, section CI time), so it
+       stays on the pending list.
      - Times recorded in Verification, section CI time.
    * - DR9
      - trim_search moving both codes together changes the TC.
@@ -91,3 +96,20 @@ Where the covering part is not built yet, the row says so and the part is on the
        res_xhigh_po at zero TC), and a switched Cint segment recovers the frequency range.
      - rtc bench (card_tc_error_ppm, rel_error_25_ppm) at every corner; rdac and trim
        benches use the wrapper.
+
+Changes made after the review
+-----------------------------
+
+The circuit work moved the design away from the reviewed plan in the points below. They were
+made to fix failures seen in simulation (see Design failures) and have not yet been through a
+review of their own.
+
+- The reference loop has its dominant pole on vbp (2 pF to vdd) instead of a Miller
+  capacitor, and MR, a channel from n2 to vbn with no DC current, limits the M4 stage gain.
+- Iref is about 15 nA at the nominal code (RDAC nominal 4.3 Mohm) instead of 10 nA, to bring
+  the delay share down. The reference draws about 36 nA against its 30 nA budget, and the
+  whole oscillator about 71 nA against 83 nA.
+- The RDAC is sized to the card TC (R1), and the Cint range pin cr was added.
+- rst discharges Cint, and voutp is clamped only while both rst and rstd (clk inverted) are
+  high. The plan's reset assist pull-up on cmpo was dropped.
+- Decoupling capacitors hold vbn (2 pF to vss) and vbp (1 pF to vdd) at the comparator.
