@@ -41,7 +41,32 @@ The nominal code is cp = 13, cc = 13, cr = 0.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice on the schematic (no layout is drawn yet), from one
+`signoff run signoff/osc32k.toml` at commit b944fce, taken from the run's spec/table.md.
+Rows marked missed or not measured stand on the pending list.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| oscillates at typical, nominal code | 29.5 to 36 | 33.158 | kHz | tt | met |
+| oscillates at every corner, nominal code | 20 to 50 | 27.04 (27.04 to 42.08) | kHz | ss_cold | met |
+| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.427 | % | tt | met |
+| (2) drift after trim, box 0 to 70 C | at most 150 | 44.2 | ppm/C | ff_hot | met |
+| stretch: drift after trim at typical | at most 80 | 41.9 | ppm/C | tt | met |
+| (3) mismatch samples within 250 ppm/C | at least 0.9 | 0.9 (9 of 10) | | tt | met |
+| (4) supply sensitivity after trim | at most 2 | 2.46 (1.46 to 2.46) | %/V | ss_cold | missed |
+| (5) power | at most 300 | 127.5 | nW | tt | met |
+| stretch: power | at most 150 | 127.5 | nW | tt | met |
+| (6) first full cycle after 1.62 V | at most 3000 | 111.7 | us | ss_cold, 0 C | met |
+| reference start-up within 5% | at most 1000 | 163.8 | us | ss_cold, 0 C | met |
+| (7) reference loop phase margin | at least 55 | 87.3 | deg | ss_cold, 70 C | met |
+| trim step | at most 1.6 | 1.507 | % | ff_hot | met |
+| model against transistors | at most 0.3 | 0.355 | % | ss_cold | missed |
+| trim logic bench, reset, slack, routing | | | | | not measured (trim_search not built) |
+| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.184 | | ss_cold, 70 C | met |
+| res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met |
+
+At typical the trim chose cp = 20, cc = 1, cr = 0, and the optimum compound resistor TC
+(alpha_opt) was 480 ppm/C, near the top of the reachable window (-75 to 493 ppm/C).
 
 ## Sign-off
 
