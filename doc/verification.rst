@@ -104,8 +104,8 @@ below the frequency of a 1 ns step, so trimmed frequencies here are about 0.1% h
 10 ppm agreement aimed at has not been reached.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply,
-passives against transistors) were run for the rdac and rtc benches only. The other benches
-have not been run there yet.
+passives against transistors) have not been run on the current netlists. An earlier RDAC,
+since replaced, was run there. The crossings stand on the pending list.
 
 
 CI time
