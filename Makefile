@@ -30,7 +30,7 @@ signoff:
 	echo "pending rows:"; cat signoff/pending; \
 	exit $$status
 
-pytest:
+pytest: build/tables/resistor_fits.csv build/tables/switches.csv
 	$(PYTHON) -m pytest -q tests
 
 tables:

@@ -125,7 +125,9 @@ Times measured on this machine (8 cores) with other work running:
    * - `signoff run signoff/osc32k.toml`, whole, with the fault rerun
      - 20 min 39 s
    * - project tests (pytest)
-     - about 4 min
+     - 2 min 44 s
+   * - whole .ci/run on a clean clone with an empty HOME (commit 70dca36)
+     - 21 min 15 s
 
 The thirteen trim runs (three corners and ten samples) take about 140 CPU-minutes and
 dominate the run. Each trim bench has 40 minutes.

@@ -203,8 +203,8 @@ def test_netlist_structure():
 
 
 def test_committed_netlist_matches_tables():
-    if not (tables.OUT / "resistor_fits.csv").is_file() or not (tables.OUT / "switches.csv").is_file():
-        pytest.skip("build/tables is missing; run make tables")
+    for name in ("resistor_fits.csv", "switches.csv"):
+        assert (tables.OUT / name).is_file(), f"build/tables/{name} is missing: make builds it before pytest"
     text = (ROOT / "netlist" / "rdac.spice").read_text()
     command = text.split("\n", 1)[0].removeprefix("* written by ")
     assert command.startswith("tools/rdac.py ")
