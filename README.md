@@ -1,7 +1,7 @@
 # osc32k
 
 osc32k is a 32.768 kHz relaxation oscillator on SKY130 for the sleep clock of a Bluetooth Low
-Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 126 nW at typical, and
+Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 128 nW at typical, and
 holds its frequency over temperature after a two-point trim. The comparator is not made fast.
 Its delay is kept CTAT and linear by a PTAT bias, and it cancels the PTAT RC time of the core,
 following A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent
