@@ -24,8 +24,8 @@ M6. When Vint reaches Vref, M6 starves, voutp rises, and the common-source stage
 Four current-starved stages fire the discharge switch (rst) and then clk, which clamps voutp
 and ends the reset. The period is Cint R / 2 plus the comparator, buffer and reset delays,
 which all scale as R and are CTAT. The res_high_po string (cp) trims frequency, the
-res_xhigh_po string (cc) trims the compound resistor TC, and cr adds a seventh of Cint for the
-slow corners.
+res_xhigh_po string (cc) trims the compound resistor TC, and cr adds a seventh of Cint for
+corners whose RC is low (ff_hot took cr = 1).
 
 ## Pins
 
