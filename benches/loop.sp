@@ -26,16 +26,17 @@ rcc2 code_level cc2 10k
 rcc3 code_level cc3 10k
 rcc4 code_level cc4 10k
 
-* next stages as loads, held in the charging phase (rst low, clk high, vint mid-ramp)
-xchg vdd 0 vbp rst cr voutp vint chg
-xcmp vdd 0 vbn vbp voutp vint rst clk cmpo cmp
-xbuf vdd 0 vbn vbp cmpo rst_buf clk_buf buf
+* next stages as loads, held in the charging phase (rst and rsw low, vint mid-ramp)
+xchg vdd 0 vbp rsw cr voutp vint chg
+xcmp vdd 0 vbn vbp voutp vint rst cmpo cmp
+xbuf vdd 0 vbn vbp cmpo rst_buf rsw_buf clk_buf buf
 rrst rst 0 10k
-rclk vdd clk 10k
+rrsw rsw 0 10k
 rcr cr 0 10k
 vvint vint_drive 0 30m
 rvint vint_drive vint 10k
 cload_rst rst_buf 0 20f
+cload_rsw rsw_buf 0 5f
 cload_clk clk_buf 0 10f
 
 * tian probe: series voltage and shunt current injection at the break

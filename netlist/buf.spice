@@ -1,5 +1,5 @@
-* four current-starved inverter stages from cmpo to rst and clk
-.subckt buf vdd vss vbn vbp cmpo rst clk
+* current-starved buffers, reset latch, reset timer and switch driver
+.subckt buf vdd vss vbn vbp cmpo rst rsw clk
 
 * stage 1, starved at about 4 iref, takes the slow cmpo edge
 xp1s p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -13,19 +13,48 @@ xp2 s2 s1 p2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 p
 xn2 s2 s1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn2s n2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* stage 3, about 8 iref, drives the discharge switch and the reset assist
+* reset latch, rst = s2 low, held by the timer until te falls
+* rst = nand(s2, hold), hold = nand(rst, te), each starved at about 8 iref
 xp3s p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=2.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xp3 rst s2 p3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xn3 rst s2 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp3a rst s2 p3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xp3b rst hold p3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xn3a rst s2 n3m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn3b n3m hold n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn3s n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* stage 4, about 8 iref, drives clk and the reset assist
+xp5s p5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=2.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xp5a hold rst p5 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xp5b hold te p5 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xn5a hold rst n5m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn5b n5m te n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn5s n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* reset timer
+* 2 iref charges ct from the rising edge of rst, and te falls when tm reaches the
+* threshold of a unit at iref, near vbn. Both scale with iref and neither with vdd, so
+* the pulse lasts about 0.45 us at tt and ten switch time constants at ss, 1.62 v.
+xpt1a tsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xpt1b tsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xpt2 tm clk tsrc vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xntr tm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct tm vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xmt te tm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtl te vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* stage 4, about 8 iref, drives clk and the timer
 xp4s p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=2.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xp4 clk rst p4 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xn4 clk rst n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn4s n4 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* switch driver, about 8 iref, so the discharge switch sees no other load
+xp6s p6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=2.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xp6 rsw clk p6 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xn6 rsw clk n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn6s n6 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * estimated wire loads, removed when the core is drawn
 cwire_rst rst vss 3f
+cwire_rsw rsw vss 2f
 cwire_clk clk vss 2f
 .ends buf
