@@ -67,3 +67,16 @@ False operating points of res_xhigh_po strings (ff, 70 C, 1.62 V)
 pfet_01v8 bins with negative Pclm (ss)
    pfet_01v8 with W = 1 um and L of 8 um or more, or W = 0.42 um and L = 20 um, stops
    ngspice at the ss corner with a negative Pclm. Long PMOS devices use W = 0.55 um.
+
+One-shot start-up after a disturbance (tt, 0 and 70 C)
+   With vbn pulled to vss for 1 us in the running state, the reference stayed in its
+   zero-current state (vbn about 30 mV, 3.4 ms later) and clk stopped, because cs was still
+   charged and msi could not fire again. A detector now senses the reference current all
+   the time and empties cs while the current is absent, so msi fires again.
+
+Pull-up of the start-up detector (tt, ss and ff, 0 to 70 C)
+   A W = 0.55, L = 20 um PMOS with its gate on vss carries about 700 nA, so a pull-up of
+   1 nA would take hundreds of such units in series, and the off-current of a PMOS spans
+   four decades from ss at 0 C to ff at 70 C. The pull-up is a weak-inversion copy of two
+   PMOS diodes in series, 0.26 nA at tt (0.016 nA at ss_cold, 0 C, and 3.9 nA at ff_hot,
+   70 C).

@@ -38,13 +38,33 @@ xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.
 * dominant pole, 2 pf to vdd so that vbp follows supply ramps
 xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* start-up
+* start-up injector
 * cs holds s low at power-up (five times the msi gate, so also through a 10 us ramp) and
-* msi feeds vbn. Once the reference runs, msc charges s to vdd and msi is off with no
-* static path.
+* msi feeds vbn. Once the reference runs, msc charges s to vdd and msi is off.
 xmsi vbn s vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsc s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+
+* dead-reference detector, 0.53 na from vdd at tt
+* Two p diodes of two units each set the bias of a weak-inversion copy, mpa and mpb.
+* A long p unit at full gate drive carries about 700 na and leakage alone spans four
+* decades over the corners, so neither can serve as the pull-up.
+xmb1a bias1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmb1b bias bias bias1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmb2a bias2 vss bias vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmb2b vss vss bias2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* sense pull-up, copy of the upper diode, 0.26 na at tt (0.02 to 3.9 na over corners)
+xmpa sense1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmpb sense bias sense1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+
+* sense pull-down, two m1 units, 10 times the pull-up or more (least at ff_hot, 70 c)
+xmna sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* re-arm: sense high empties cs, so msi fires again. mds is fast against the rise of
+* vbn, so s reaches vss before the injected current pulls sense back down.
+xmds s sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads, removed when the core is drawn
 cwire_vbn vbn vss 20f
