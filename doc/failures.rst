@@ -80,3 +80,20 @@ Pull-up of the start-up detector (tt, ss and ff, 0 to 70 C)
    four decades from ss at 0 C to ff at 70 C. The pull-up is a weak-inversion copy of two
    PMOS diodes in series, 0.26 nA at tt (0.016 nA at ss_cold, 0 C, and 3.9 nA at ff_hot,
    70 C).
+
+Cascoded trip node (tt, 0 to 70 C)
+   A cascode between the M6 drains and voutp, biased from a regular diode over an lvt
+   diode, cut the comparator delay from 4.16 to 1.56 us (delay share 6.7%). The bias set
+   the swing of the M6 drains, and that swing fell by about 0.1 V from 0 to 70 C, so the
+   comparator delay fell from 2.0 to 0.82 us and the optimum resistor TC rose to 690 ppm/C,
+   beyond the window. The cascode was removed. The small lvt CS device alone gives a delay
+   that falls from 2.89 to 2.43 us over the same range (osc bench at tt, 0, 27 and 70 C).
+
+rtop ripple from the charge of M6 (tt, 27 C)
+   At each reset vint falls by about 70 mV and M6's inversion charge, about 10 fC, is drawn
+   from vbn, which drops 5 to 6 mV and recovers through the diode M1 over about 10 us. rtop
+   follows vbn, so its ripple over the ramp is 3.9% of Vref against the 1% aimed at. Three
+   changes were simulated at tt and none reached 1%: a cascode on the M6 drains (3.8%, see
+   above), 6 pF instead of 2 pF on vbn (1.8%), and M1, M2 and M6 units of W = 4, L = 1
+   instead of W = 2, L = 2, which cuts the charge with L squared (2.5%, with the comparator
+   and bias levels moved too far to keep). The ripple is on the pending list.

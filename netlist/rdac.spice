@@ -1,4 +1,4 @@
-* written by tools/rdac.py --r0 4.3e+06 --ptat 0.765 0.0116 --ctat 0.005 0.0062 --ron-share 0.0004 --longest 600
+* written by tools/rdac.py --r0 4.3e+06 --ptat 0.765 0.0116 --ctat 0.005 0.0062 --generic 0.23 --ron-share 0.0004 --longest 600
 * trim resistor, a res_high_po string over a res_xhigh_tc string
 .subckt rdac vdd vss rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4
 
@@ -32,13 +32,24 @@ xsp1 p2 gcp1 p1 vss sky130_fd_pr__nfet_01v8 w=28.76 l=0.15 ad=8.34 as=8.34 pd=58
 xrp0 p1 p0 vss sky130_fd_pr__res_high_po w=0.35 l=49.165
 xsp0 p1 gcp0 p0 vss sky130_fd_pr__nfet_01v8 w=57.51 l=0.15 ad=16.68 as=16.68 pd=115.6 ps=115.6
 
-* fixed part, 3289.5 k
-xrpf0 p0 pf1 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
-xrpf1 pf1 pf2 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
-xrpf2 pf2 pf3 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
-xrpf3 pf3 pf4 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
-xrpf4 pf4 pf5 vss sky130_fd_pr__res_high_po w=0.35 l=550.07
-xrpf5 pf5 mid vss sky130_fd_pr__res_high_po w=0.35 l=550.07
+* fixed part, 2300.5 k
+xrpf0 p0 pf1 vss sky130_fd_pr__res_high_po w=0.35 l=577.08
+xrpf1 pf1 pf2 vss sky130_fd_pr__res_high_po w=0.35 l=577.08
+xrpf2 pf2 pf3 vss sky130_fd_pr__res_high_po w=0.35 l=577.08
+xrpf3 pf3 q0 vss sky130_fd_pr__res_high_po w=0.35 l=577.08
+
+* res_generic_po part of the fixed ptat ohms, 989.0 k, 163.9 ohm/um at tt, 27 C
+xrq0 q0 q1 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq1 q1 q2 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq2 q2 q3 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq3 q3 q4 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq4 q4 q5 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq5 q5 q6 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq6 q6 q7 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq7 q7 q8 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq8 q8 q9 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq9 q9 q10 sky130_fd_pr__res_generic_po w=0.35 l=548.41
+xrq10 q10 mid sky130_fd_pr__res_generic_po w=0.35 l=548.41
 
 * res_xhigh_tc string, card tc restored by its wrapper
 * 7339.6 ohm/um and -212 ohm of ends at tt, 27 C, build/tables/resistor_fits.csv

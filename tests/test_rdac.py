@@ -15,7 +15,8 @@ WRAPPER = ROOT / "netlist" / "res_xhigh_tc.spice"
 PORTS = ".subckt rdac vdd vss rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4\n"
 
 FITS = {"res_high_po": {"ohm_per_um": 1000.0, "ends_ohm": 1000.0},
-        "res_xhigh_tc": {"ohm_per_um": 7000.0, "ends_ohm": -200.0}}
+        "res_xhigh_tc": {"ohm_per_um": 7000.0, "ends_ohm": -200.0},
+        "res_generic_po": {"ohm_per_um": 160.0, "ends_ohm": 50.0}}
 SWITCHES = [{"corner": corner, "temp": temp, "w": width, "l": 0.15, "vds": vds,
              "ron": 800 * scale / width, "ioff": 1e-13 * width * vds / 0.01 * (10 if corner == "ff_hot" else 1)}
             for corner, scale in (("tt", 1.0), ("ss_cold", 1.25), ("ff_hot", 0.9))
@@ -200,6 +201,26 @@ def test_netlist_structure():
     assert not re.search(r"\b[ap][ds]=[\d.]+[a-z]", text)
     with pytest.raises(ValueError):
         rdac.netlist(5.4e6, split, 4e-4, 600, FITS, [row | {"ioff": row["ioff"] * 1e4} for row in SWITCHES], "")
+
+
+def test_generic_part_of_the_ptat_string():
+    split = {"ptat": (0.765, 0.0116), "ctat": (0.005, 0.0062)}
+    plain = rdac.netlist(4e6, split, 4e-4, 600, FITS, SWITCHES, "")
+    text = rdac.netlist(4e6, split, 4e-4, 600, FITS, SWITCHES, "", generic=0.25)
+    generic = re.findall(r"(?m)^xrq\d+ (\S+) (\S+) sky130_fd_pr__res_generic_po w=0.35 l=([\d.]+)$", text)
+    assert generic and generic[-1][1] == "mid"
+    ohms = sum(160.0 * float(length) + 50.0 for _, _, length in generic)
+    assert ohms == pytest.approx(1e6, rel=1e-3)
+
+    # the res_high_po fixed part gives up exactly what res_generic_po takes
+    def high_fixed(netlist):
+        return sum(1000.0 * float(length) + 1000.0
+                   for length in re.findall(r"(?m)^xrpf\d+ .* sky130_fd_pr__res_high_po w=0.35 l=([\d.]+)$", netlist))
+    assert high_fixed(plain) - high_fixed(text) == pytest.approx(1e6, rel=1e-3)
+    assert "res_generic_po" not in plain
+    for share in (-0.1, 0.765, 0.9):
+        with pytest.raises(ValueError):
+            rdac.netlist(4e6, split, 4e-4, 600, FITS, SWITCHES, "", generic=share)
 
 
 def test_committed_netlist_matches_tables():

@@ -21,6 +21,9 @@ INVERTER = {"n": (0.42, 0.5), "p": (0.55, 1)}
 # ron rises about 5% when the source sits 50 mV up, as the top of the ptat string does
 SOURCE_ALLOWANCE = 1.1
 
+# part of the fixed ptat ohms in res_generic_po, whose tc1 of +892 ppm/C raises the whole window
+GENERIC = {"model": "sky130_fd_pr__res_generic_po", "fit": "res_generic_po", "node": "q"}
+
 STRINGS = {
     "ptat": {"port": "cp", "model": "sky130_fd_pr__res_high_po", "fit": "res_high_po", "node": "p"},
     "ctat": {"port": "cc", "model": "res_xhigh_tc", "fit": "res_xhigh_tc", "node": "c"},
@@ -73,7 +76,19 @@ def leakage_share(segments, widths, off_per_um, total):
 
 
 def device(name, top, bottom, model, length):
-    return f"{name} {top} {bottom} vss {model} w={WIDTH} l={length:g}"
+    body = "" if model == GENERIC["model"] else " vss"
+    return f"{name} {top} {bottom}{body} {model} w={WIDTH} l={length:g}"
+
+
+def generic_lines(ohms, fit, longest, top, bottom):
+    count, length = pieces(ohms, fit, longest)
+    lines = [f"* res_generic_po part of the fixed ptat ohms, {ohms / 1e3:.1f} k, "
+             f"{fit['ohm_per_um']:.1f} ohm/um at tt, 27 C"]
+    for index in range(count):
+        end = bottom if index == count - 1 else f"{GENERIC['node']}{index + 1}"
+        lines.append(device(f"xr{GENERIC['node']}{index}", top, end, GENERIC["model"], length))
+        top = end
+    return lines
 
 
 def fixed_lines(string, ohms, fit, longest, top, bottom):
@@ -114,8 +129,11 @@ def inverter_lines():
     return lines
 
 
-def netlist(r0, split, share, longest, fits, switch_rows, command):
-    """The netlist text. split maps ptat and ctat to (fixed, lsb) as shares of r0."""
+def netlist(r0, split, share, longest, fits, switch_rows, command, generic=0.0):
+    """The netlist text. split maps ptat and ctat to (fixed, lsb) as shares of r0, and generic is the
+    share of r0 that the ptat fixed part builds in res_generic_po."""
+    if not 0 <= generic < split["ptat"][0]:
+        raise ValueError("the res_generic_po share lies between 0 and the ptat fixed part")
     ron_width, off_per_um = switch_budget(switch_rows)
     parts = {string: segment_ohms(r0, *split[string]) for string in STRINGS}
     widths = {string: [switch_width(ohms, ron_width, share) for ohms in parts[string][1]] for string in STRINGS}
@@ -149,7 +167,11 @@ def netlist(r0, split, share, longest, fits, switch_rows, command):
         for bit in reversed(range(BITS)):
             lines += segment_lines(string, bit, segments[bit], widths[string][bit], ron_width, fit, longest, node) + [""]
             node = f"{STRINGS[string]['node']}{bit}"
-        lines += fixed_lines(string, fixed, fit, longest, node, bottom) + [""]
+        if string == "ptat" and generic > 0:
+            lines += fixed_lines(string, fixed - r0 * generic, fit, longest, node, f"{GENERIC['node']}0") + [""]
+            lines += generic_lines(r0 * generic, fits[GENERIC["fit"]], longest, f"{GENERIC['node']}0", bottom) + [""]
+        else:
+            lines += fixed_lines(string, fixed, fit, longest, node, bottom) + [""]
 
     lines += ["* code inverters, static; a high bit opens its switch and inserts the segment",
               "* small sizes in bins that the kit checks without warnings at ss and ff"]
@@ -165,6 +187,8 @@ def parser():
                         help="fixed part and lsb of the res_high_po string, as shares of R0")
     parser.add_argument("--ctat", type=float, nargs=2, default=(0.005, 0.0062), metavar=("FIXED", "LSB"),
                         help="fixed part and lsb of the res_xhigh_tc string, as shares of R0")
+    parser.add_argument("--generic", type=float, default=0.0,
+                        help="share of R0 in the ptat fixed part built in res_generic_po")
     parser.add_argument("--ron-share", type=float, default=4e-4, help="largest switch ron as a share of its segment")
     parser.add_argument("--longest", type=float, default=600, help="longest single resistor, um")
     parser.add_argument("--tables", type=Path, default=tables.OUT)
@@ -175,7 +199,7 @@ def parser():
 def command_line(arguments):
     """The command that the netlist's first line records, less the folders."""
     return (f"tools/rdac.py --r0 {arguments.r0:g} --ptat {arguments.ptat[0]:g} {arguments.ptat[1]:g} "
-            f"--ctat {arguments.ctat[0]:g} {arguments.ctat[1]:g} --ron-share {arguments.ron_share:g} "
+            f"--ctat {arguments.ctat[0]:g} {arguments.ctat[1]:g} --generic {arguments.generic:g} --ron-share {arguments.ron_share:g} "
             f"--longest {arguments.longest:g}")
 
 
@@ -183,7 +207,7 @@ def build(arguments):
     fits = {row["resistor"]: row for row in tables.load("resistor_fits.csv", arguments.tables) if row["corner"] == "tt"}
     switches = tables.load("switches.csv", arguments.tables)
     return netlist(arguments.r0, {"ptat": arguments.ptat, "ctat": arguments.ctat}, arguments.ron_share,
-                   arguments.longest, fits, switches, command_line(arguments))
+                   arguments.longest, fits, switches, command_line(arguments), arguments.generic)
 
 
 def main():
