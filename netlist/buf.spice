@@ -33,10 +33,10 @@ xn5s n5 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps
 * 3 iref charges ct from the rising edge of rst, and te falls when tm reaches the
 * threshold of a unit at iref, near vbn. Both scale with iref and neither with vdd, so
 * the pulse lasts about 0.4 us at tt and ten switch time constants at ss, 1.62 v.
-xpt1a tsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xpt1b tsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xpt1c tsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xpt2 tm clk tsrc vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* The switch sits above the source, because a switch between source and tm dumped the
+* charge of its node onto ct and started the timer half way to its threshold.
+xpt2 tsw clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xpt1 tm vbp tsw vdd sky130_fd_pr__pfet_01v8 w=0.55 l=6.7 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xntr tm clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xct tm vss sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 xmt te tm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
