@@ -44,3 +44,8 @@ build/tables/switches.csv: tools/tables.py
 
 rdac: build/tables/resistor_fits.csv build/tables/switches.csv
 	$(PYTHON) tools/rdac.py
+
+# period against time step and reltol, outside CI
+.PHONY: convergence
+convergence:
+	$(PYTHON) tools/convergence.py

@@ -308,17 +308,18 @@ def conditions(point):
 class Session:
     """One ngspice run: a deck whose control script is built step by step."""
 
-    def __init__(self, design, folder, name, block=False):
+    def __init__(self, design, folder, name, block=False, options=()):
         self.design, self.folder, self.name, self.block = design, Path(folder), name, block
+        self.options = [f"option {option}" for option in options]
         self.lines = ["set numdgt=10", "set wr_vecnames", "set wr_singlescale"]
         self.saved = ["v(clk)", *design.probes(block).values()] + (["i(vmeter_iref)"] * block)
 
-    def tran(self, label, point, stop, probes=False):
+    def tran(self, label, point, stop, probes=False, max_step=MAX_STEP):
         """A transient from power-up, which writes clk, and the probes where asked, to LABEL.txt."""
         stop = f"{stop:.6g}" if isinstance(stop, float) else stop
         saved = " ".join(self.saved if probes else self.saved[:1])
-        self.lines += [f"* {label}", *conditions(point), f"save {saved}",
-                       f"tran {MAX_STEP:g} {stop} 0 {MAX_STEP:g}", f"wrdata {label}.txt {saved}", "destroy all"]
+        self.lines += [f"* {label}", *conditions(point), *self.options, f"save {saved}",
+                       f"tran {max_step:g} {stop} 0 {max_step:g}", f"wrdata {label}.txt {saved}", "destroy all"]
 
     def step(self, name, loads=()):
         """Hand over to a step of this script, then read back the variables that it wrote."""
