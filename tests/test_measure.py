@@ -272,6 +272,29 @@ def test_read_wrdata_rejects_bad_files(name, message):
         measure.read_wrdata(CASES / name)
 
 
+FALLING = " v-sweep  i(vd)\n 0.0  1e-9\n -0.5  3e-9\n -1.0  7e-9\n"
+
+
+def test_read_wrdata_of_a_falling_sweep():
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        measure.parse_wrdata(FALLING)
+    data = measure.parse_wrdata(FALLING, order="monotonic")
+    assert data["v-sweep"] == pytest.approx([0.0, -0.5, -1.0])
+    assert data["time"] == pytest.approx([0.0, -0.5, -1.0])
+    assert data["i(vd)"] == pytest.approx([1e-9, 3e-9, 7e-9])
+
+
+def test_read_wrdata_checks_the_order_of_the_scale():
+    unsorted = " v-sweep  i(vd)\n 0.0  1e-9\n -1.0  3e-9\n -0.5  7e-9\n"
+    with pytest.raises(MeasureError, match="neither rises nor falls"):
+        measure.parse_wrdata(unsorted, order="monotonic")
+    assert measure.parse_wrdata(unsorted, order="any")["v-sweep"] == pytest.approx([0.0, -1.0, -0.5])
+    with pytest.raises(MeasureError, match="order"):
+        measure.parse_wrdata(FALLING, order="falling")
+    with pytest.raises(MeasureError, match="repeats"):
+        measure.parse_wrdata(" v-sweep  i(vd)  i(vd)\n 0.0  1e-9  2e-9\n")
+
+
 def test_read_print_values():
     values = measure.read_print(CASES / "rc_log.txt", ["vb_at_2u"])
     assert values["vb_at_2u"] == pytest.approx(1.381361, rel=1e-6)

@@ -21,6 +21,10 @@ class ReadColumns(unittest.TestCase):
         path = written(" v(g)  i(vd) \n 0.0 1e-9\n 0.5 2e-9\n")
         self.assertEqual(tables.read_columns(path), {"v(g)": [0.0, 0.5], "i(vd)": [1e-9, 2e-9]})
 
+    def test_falling_sweep(self):
+        path = written(" v-sweep  i(vd)\n 0.0 1e-9\n -0.5 2e-9\n")
+        self.assertEqual(tables.read_columns(path), {"v-sweep": [0.0, -0.5], "i(vd)": [1e-9, 2e-9]})
+
     def test_missing_file_fails(self):
         with self.assertRaises(tables.SimulationError):
             tables.read_columns("/nonexistent/out.txt")

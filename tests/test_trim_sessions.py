@@ -35,19 +35,12 @@ def kit_section(path, name):
             yield line
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    """Header and cell netlist for the mismatch models at typical, as signoff hands them to the command."""
-    folder = tmp_path_factory.mktemp("bench")
-    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    models = list(kit_section(library, "tt_mm"))
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
-    def header(seed):
-        path = folder / f"header_{seed}.spice"
-        path.write_text("\n".join([*models, f".option seed={seed}", ".temp 27", ".param vdd=1.8"]) + "\n")
-        return path
 
-    # the bench's cells and the project's cells under them, once each
+def bench_cells(folder, replace=None):
+    """The trim bench's cells and the project's cells under them, once each, with any cell's file replaced."""
+    replace = replace or {}
     config = tomllib.loads((ROOT / "signoff/osc32k.toml").read_text())
     cells = list(next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim"))
     for cell in cells:
@@ -56,8 +49,25 @@ def bench(tmp_path_factory):
             if name and name not in cells and (ROOT / "netlist" / f"{name}.spice").is_file():
                 cells.append(name)
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in cells))
-    return header, netlist
+    netlist.write_text("\n".join(Path(replace.get(cell, ROOT / "netlist" / f"{cell}.spice")).read_text() for cell in cells))
+    return netlist
+
+
+def write_header(path, models, *lines):
+    path.write_text("\n".join([*models, *lines]) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    """Header and cell netlist for the mismatch models at typical, as signoff hands them to the command."""
+    folder = tmp_path_factory.mktemp("bench")
+    models = list(kit_section(LIBRARY, "tt_mm"))
+
+    def header(seed):
+        return write_header(folder / f"header_{seed}.spice", models, f".option seed={seed}", ".temp 27", ".param vdd=1.8")
+
+    return header, bench_cells(folder)
 
 
 def waveforms(bench, folder, seed, later=()):
@@ -127,58 +137,104 @@ def test_reordered_netlist_fails_the_trim(bench, tmp_path):
     assert not re.search(r"(?m)^\w+ = ", done.stdout)
 
 
-# the rdac and the fit, on a made-up oscillator whose period follows the rdac
+# the rdac at a corner
 
 CASES = Path(__file__).parent / "cases"
+IDEAL = {"pf": 3.2e6, "pu": 50e3, "tcp": 500e-6, "cf": 20e3, "cu": 27e3, "tcc": -2500e-6,
+         "pmsb": 1, "cmsb": 1, "dscale": 0, "dtc1": 0}
+
+
+def environment(folder, header, netlist, corner, process):
+    return os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                         "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": process, "SIGNOFF_VDD": "1.8",
+                         "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "1"}
+
+
+def test_rdac_of_known_resistors(tmp_path):
+    models = list(kit_section(LIBRARY, "tt"))
+    header = write_header(tmp_path / "header.spice", models, ".temp 27", ".param vdd=1.8",
+                          *(f".param {key}={value:.12g}" for key, value in IDEAL.items()))
+    netlist = bench_cells(tmp_path, {"rdac": CASES / "rdac_ideal.spice"})
+    rdac = trim.measure_rdac(trim.Design.load(header, netlist, ROOT), tmp_path, "tt")
+    for row, temp in enumerate(trim.RDAC_TEMPS):
+        high, low = 1 + IDEAL["tcp"] * (temp - 27), 1 + IDEAL["tcc"] * (temp - 27)
+        assert rdac.fixed[row] == pytest.approx(IDEAL["pf"] * high + IDEAL["cf"] * low, rel=1e-5)
+        assert rdac.segments["cp"][row] == pytest.approx([IDEAL["pu"] * 2 ** bit * high for bit in range(5)], abs=20)
+        assert rdac.segments["cc"][row] == pytest.approx([IDEAL["cu"] * 2 ** bit * low for bit in range(5)], abs=20)
+    high, low = IDEAL["pf"] + 13 * IDEAL["pu"], IDEAL["cf"] + 21 * IDEAL["cu"]
+    assert float(rdac.ohms(13, 21)) == pytest.approx(high + low, rel=1e-5)
+    tc = (high * IDEAL["tcp"] + low * IDEAL["tcc"]) / (high + low) * 1e6
+    assert float(rdac.compound_tc(13, 21)) == pytest.approx(tc, abs=0.1)
+
+
+def test_rdac_at_a_corner_of_another_name(tmp_path):
+    """A skewed process at a name that the command has never seen: the same resistors as typical."""
+    found = {}
+    for corner, section in (("sf_mid", "sf"), ("tt", "tt")):
+        folder = tmp_path / corner
+        folder.mkdir()
+        header = write_header(folder / "header.spice", list(kit_section(LIBRARY, section)), ".temp 27", ".param vdd=1.8")
+        found[corner] = trim.measure_rdac(trim.Design.load(header, bench_cells(folder), ROOT), folder, corner)
+    skewed, typical = found["sf_mid"], found["tt"]
+    assert 3.8e6 < float(skewed.ohms(13, 13)) < 4.8e6
+    assert float(skewed.ohms(13, 13)) == pytest.approx(float(typical.ohms(13, 13)), rel=1e-3)
+    assert float(skewed.compound_tc(0, 31)) < 0 < float(skewed.compound_tc(31, 0))
+    assert float(skewed.compound_tc(13, 13)) == pytest.approx(float(typical.compound_tc(13, 13)), abs=2)
+
+
+def test_corner_without_models_fails_by_name(tmp_path):
+    header = write_header(tmp_path / "header.spice", [f'.lib "{LIBRARY.parents[3] / "nokit/libs.tech/combined/sky130.lib.spice"}" sf'],
+                          ".temp 27", ".param vdd=1.8")
+    netlist = bench_cells(tmp_path)
+    with pytest.raises(trim.TrimError, match="sf_nokit"):
+        trim.measure_rdac(trim.Design.load(header, netlist, ROOT), tmp_path, "sf_nokit")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "trim.py")], cwd=ROOT, capture_output=True, text=True,
+                          env=environment(tmp_path / "run", header, netlist, "sf_nokit", "sf"), timeout=600)
+    assert done.returncode != 0
+    assert "sf_nokit" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not re.search(r"(?m)^\w+ = ", done.stdout)
+
+
+# the fit, on a made-up oscillator whose period follows the rdac
+
 ALPHA = 250.0
+TCS = {"cp": 507e-6, "cc": -2471e-6}
 
 
 def made_up_rdac():
-    """The strings of netlist/rdac.spice at 4.3 Mohm, rounded."""
-    return trim.Rdac({"cp": (3289.5e3, [49.88e3 * 2 ** bit for bit in range(5)], "sky130_fd_pr__res_high_po"),
-                      "cc": (21.5e3, [26.66e3 * 2 ** bit for bit in range(5)], "res_xhigh_tc")}, "tt")
+    """Strings like netlist/rdac.spice at 4.3 Mohm, rounded, with straight-line TCs."""
+    fixed = {"cp": 3289.5e3, "cc": 21.5e3}
+    lsb = {"cp": 49.88e3, "cc": 26.66e3}
+    drift = {name: [1 + tc * (temp - 27) for temp in trim.RDAC_TEMPS] for name, tc in TCS.items()}
+    return trim.Rdac([fixed["cp"] * high + fixed["cc"] * low for high, low in zip(drift["cp"], drift["cc"])],
+                     {name: [[lsb[name] * 2 ** bit * scale for bit in range(5)] for scale in drift[name]] for name in TCS})
 
 
 def made_up_periods(rdac, scale=1.0, alpha=ALPHA):
     periods = {}
     for temp in trim.PROBE_TEMPS:
         for cp, cc, cr in trim.PROBE_CODES:
-            ohms = rdac.ohms("cp", cp) + rdac.ohms("cc", cc)
+            ohms = float(rdac.ohms(cp, cc))
             drift = (float(rdac.compound_tc(cp, cc)) - alpha) * 1e-6 * (temp - 27)
             periods[temp, (cp, cc, cr)] = scale * 7.4e-12 * ohms * (1.2 if cr else 1.0) * (1 + drift)
     return periods
 
 
-def test_rdac_strings_of_a_small_netlist():
-    body = trim.subcircuits((CASES / "rdac_small.spice").read_text())["rdac"][1]
-    rdac = trim.Rdac.from_netlist(body, "tt")
-    fixed, segments, resistor = rdac.strings["cp"]
-    assert resistor == "sky130_fd_pr__res_high_po"
-    assert fixed == pytest.approx(100e3, rel=1e-5)
-    assert segments == pytest.approx([10e3, 20e3, 40e3, 80e3, 160e3], rel=1e-5)
-    fixed, segments, resistor = rdac.strings["cc"]
-    assert resistor == "res_xhigh_tc"
-    assert fixed == pytest.approx(20e3, rel=1e-5)
-    assert segments == pytest.approx([5e3, 10e3, 20e3, 40e3, 80e3], rel=1e-5)
-    assert float(rdac.ohms("cp", 13)) == pytest.approx(230e3, rel=1e-5)
-    tc = (230e3 * 507.46 - 2471.38 * 125e3) / 355e3
-    assert float(rdac.compound_tc(13, 21)) == pytest.approx(tc, rel=1e-5)
+def test_made_up_rdac_sums_its_segments():
+    rdac = made_up_rdac()
+    high, low = 3289.5e3 + 13 * 49.88e3, 21.5e3 + 21 * 26.66e3
+    assert float(rdac.ohms(13, 21)) == pytest.approx(high + low, rel=1e-9)
+    tc = (high * TCS["cp"] + low * TCS["cc"]) / (high + low) * 1e6
+    assert float(rdac.compound_tc(13, 21)) == pytest.approx(tc, rel=1e-9)
+    assert rdac.ohms(np.array([0, 31]), np.array([31, 0])) == pytest.approx(
+        [3311e3 + 31 * 26.66e3, 3311e3 + 31 * 49.88e3], rel=1e-9)
+    assert trim.Rdac.from_table(rdac.table()).table() == rdac.table()
 
 
-def test_rdac_strings_follow_the_corner():
-    body = trim.subcircuits((CASES / "rdac_small.spice").read_text())["rdac"][1]
-    typical, slow = (trim.Rdac.from_netlist(body, corner) for corner in ("tt", "ss_cold"))
-    assert float(slow.ohms("cc", 0) / typical.ohms("cc", 0)) == pytest.approx(1.15, abs=0.005)
-    assert float(slow.compound_tc(0, 0)) < float(typical.compound_tc(0, 0))
-
-
-def test_rdac_of_the_project_is_binary():
-    body = trim.subcircuits((ROOT / "netlist" / "rdac.spice").read_text())["rdac"][1]
-    rdac = trim.Rdac.from_netlist(body, "tt")
-    for name in ("cp", "cc"):
-        fixed, segments, _ = rdac.strings[name]
-        assert fixed > 0
-        assert segments == pytest.approx([segments[0] * 2 ** bit for bit in range(5)], rel=0.01)
+def test_rdac_needs_every_temperature():
+    with pytest.raises(trim.TrimError, match="segments"):
+        trim.Rdac([1e6, 1e6], {"cp": [[1e3] * 5] * 2, "cc": [[1e3] * 5] * 2})
 
 
 def test_optimum_tc_of_a_made_up_oscillator():
@@ -243,26 +299,44 @@ def write_clock(path, rising, high=1e-6, edge=2e-9, vdd=1.8):
 
 
 def test_frequency_of_a_settled_clock(tmp_path):
-    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(16))
+    write_clock(tmp_path / "clock.txt", 3e-6 + 30e-6 * np.arange(24))
     assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(1 / 30e-6, rel=1e-9)
 
 
 def test_frequency_waits_for_the_settling_time(tmp_path):
     early = 3e-6 + 25e-6 * np.arange(8)
-    write_clock(tmp_path / "clock.txt", np.concatenate([early, trim.SETTLE_TIME + 1e-6 + 30e-6 * np.arange(8)]))
+    write_clock(tmp_path / "clock.txt", np.concatenate([early, trim.SETTLE_TIME + 1e-6 + 30e-6 * np.arange(16)]))
     assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(1 / 30e-6, rel=1e-9)
 
 
-def test_frequency_of_an_unsettled_clock_fails(tmp_path):
-    write_clock(tmp_path / "clock.txt", trim.SETTLE_TIME + np.cumsum(30e-6 * (1 + 0.004 * np.arange(10))))
-    with pytest.raises(trim.TrimError, match="settled"):
+def settling_clock(path, periods):
+    """Rising edges from just after the settling time, the given periods apart."""
+    rising = trim.SETTLE_TIME + 1e-6 + np.concatenate([[0.0], np.cumsum(periods)])
+    write_clock(path, rising)
+    return rising
+
+
+def test_frequency_of_a_clock_that_settles(tmp_path):
+    periods = 30e-6 * (1 + 2e-4 * 0.5 ** np.arange(16))
+    rising = settling_clock(tmp_path / "clock.txt", periods)
+    count = 2 * trim.PERIODS
+    assert trim.frequency(tmp_path, "clock", 1.8) == pytest.approx(count / (rising[count] - rising[0]), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frequency_of_a_creeping_clock_fails(tmp_path, sign):
+    periods = 30e-6 * (1 + sign * 50e-6 * np.arange(16))
+    settling_clock(tmp_path / "clock.txt", periods)
+    with pytest.raises(trim.TrimError, match=f"{'[+]' if sign > 0 else '-'}300 ppm .* not settled"):
         trim.frequency(tmp_path, "clock", 1.8)
 
 
 def test_start_values_average_whole_periods(tmp_path):
-    period, rising = 30e-6, 3e-6 + 30e-6 * np.arange(16)
-    time = np.linspace(0, rising[-1] + period, 40001)
-    clock = np.where(np.any([(time >= start) & (time < start + 1e-6) for start in rising], axis=0), 1.8, 0.0)
+    period, rising = 30e-6, 3e-6 + 30e-6 * np.arange(24)
+    corners = np.concatenate([[0.0], *([start, start + 2e-9, start + 1e-6, start + 1e-6 + 2e-9] for start in rising)])
+    levels = np.concatenate([[0.0], *([0.0, 1.8, 1.8, 0.0] for _ in rising)])
+    time = np.union1d(np.linspace(0, rising[-1] + period, 40001), corners)
+    clock = np.interp(time, corners, levels)
     probe = 0.064 + 0.01 * np.sin(2 * np.pi * time / period + 0.7)
     rows = "\n".join(f" {a:.12e}  {b:.6e}  {c:.9e}" for a, b, c in zip(time, clock, probe))
     (tmp_path / "start.txt").write_text(" time  v(clk)  v(rtop)\n" + rows + "\n")

@@ -26,7 +26,7 @@ CORNERS = {
     "ss_cold": ("ss", "high", 0.0, 1.62),
 }
 REFERENCE = (1e-9, 1e-4)
-CASES = [(step, reltol) for step in (5e-9, 10e-9, 20e-9) for reltol in (1e-3, 1e-4)]
+CASES = [(step, reltol) for step in (5e-9, 10e-9, 20e-9) for reltol in (1e-3, 1e-4)] + [(10e-9, 1e-5)]
 STOP = 1.0e-3
 LATE_PERIODS = 6
 LIMIT_PPM = 100.0
@@ -98,42 +98,47 @@ def table(results):
 
 
 def cheapest(results):
-    """The largest step whose periods at every corner lie within LIMIT_PPM of the reference, at reltol 1e-3."""
-    for step in sorted({step for step, _ in CASES}, reverse=True):
-        good = True
-        for corner in CORNERS:
-            reference = next(row for row in results if row["corner"] == corner and (row["step"], row["reltol"]) == REFERENCE)
-            row = next(row for row in results if row["corner"] == corner and (row["step"], row["reltol"]) == (step, 1e-3))
-            good &= all(abs(row[key] / reference[key] - 1) * 1e6 <= LIMIT_PPM for key in ("window", "late"))
-        if good:
-            return step
-    return None
+    """The case of least run time whose periods at every corner lie within LIMIT_PPM of the reference."""
+    good = []
+    for case in CASES:
+        rows = [row for row in results if (row["step"], row["reltol"]) == case]
+        references = {row["corner"]: row for row in results if (row["step"], row["reltol"]) == REFERENCE}
+        if all(abs(row[key] / references[row["corner"]][key] - 1) * 1e6 <= LIMIT_PPM
+               for row in rows for key in ("window", "late")):
+            good.append((sum(row["seconds"] for row in rows), case))
+    return min(good)[1] if good else None
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--table", action="store_true", help="print the table of the last run again")
     arguments = parser.parse_args()
     folder = arguments.out.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    cells = cells_netlist(folder)
+    if arguments.table:
+        record = json.loads((folder / "results.json").read_text())
+        commit, results = record["commit"], record["results"]
+    else:
+        folder.mkdir(parents=True, exist_ok=True)
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        cells = cells_netlist(folder)
 
-    # the slow reference cases first, so that the pool stays full
-    jobs = [(corner, *REFERENCE) for corner in CORNERS] + [(corner, *case) for corner in CORNERS for case in CASES]
-    try:
-        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            results = list(pool.map(lambda job: run_case(folder, *job, cells), jobs))
-    except (trim.TrimError, measure.MeasureError, OSError) as error:
-        print(f"convergence: {error}", file=sys.stderr)
-        return 1
-    (folder / "results.json").write_text(json.dumps({"commit": commit, "results": results}, indent=1))
+        # the slow reference cases first, so that the pool stays full
+        jobs = [(corner, *REFERENCE) for corner in CORNERS] + [(corner, *case) for corner in CORNERS for case in CASES]
+        try:
+            with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+                results = list(pool.map(lambda job: run_case(folder, *job, cells), jobs))
+        except (trim.TrimError, measure.MeasureError, OSError) as error:
+            print(f"convergence: {error}", file=sys.stderr)
+            return 1
+        (folder / "results.json").write_text(json.dumps({"commit": commit, "results": results}, indent=1))
     print(f"commit {commit}, nominal code, stop {STOP * 1e3:g} ms, reference {REFERENCE[0] * 1e9:g} ns "
           f"at reltol {REFERENCE[1]:g}")
     print(table(results))
-    step = cheapest(results)
-    print(f"largest step within {LIMIT_PPM:g} ppm at reltol 1e-3: " + (f"{step * 1e9:g} ns" if step else "none"))
+    case = cheapest(results)
+    print(f"cheapest case within {LIMIT_PPM:g} ppm at every corner: "
+          + (f"{case[0] * 1e9:g} ns at reltol {case[1]:g}" if case else "none"))
     return 0
 
 

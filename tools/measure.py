@@ -162,12 +162,19 @@ def _float(token, where):
     return float(token)
 
 
-def parse_wrdata(text, names=None):
-    """Columns of ngspice wrdata output as {name: array}, the scale under "time".
+SCALE_ORDERS = ("rising", "monotonic", "any")
+
+
+def parse_wrdata(text, names=None, order="rising"):
+    """Columns of ngspice wrdata output as {name: array}, the scale under "time" and under its own name.
 
     Both layouts are read: a scale column before every vector, or one scale
     (wr_singlescale). Without a header line (wr_vecnames) the names must be given.
+    The scale must rise strictly, or with order="monotonic" rise or fall strictly
+    (a falling dc sweep), or with order="any" merely be finite.
     """
+    if order not in SCALE_ORDERS:
+        raise MeasureError(f"order is one of {', '.join(SCALE_ORDERS)}, not {order!r}")
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
         raise MeasureError("the wrdata output is empty")
@@ -196,6 +203,9 @@ def parse_wrdata(text, names=None):
             columns = {name: table[:, index] for index, name in enumerate(header) if index % 2}
         else:
             raise MeasureError("the wrdata header is neither one scale nor a scale before each vector")
+        vectors = header[1:] if scales == [0] else header[1::2]
+        if len(set(vectors)) != len(vectors):
+            raise MeasureError("the wrdata header repeats a vector name")
         if names is not None and (missing := [name for name in names if name not in columns]):
             raise MeasureError(f"the wrdata output lacks {', '.join(missing)}")
         scale = table[:, 0]
@@ -215,13 +225,17 @@ def parse_wrdata(text, names=None):
         scale = table[:, 0]
     if paired and not np.all(table[:, 0::2] == scale[:, None]):
         raise MeasureError("the scale columns of the wrdata output disagree")
-    if np.any(np.diff(scale) <= 0):
+    steps = np.diff(scale)
+    if order == "rising" and np.any(steps <= 0):
         raise MeasureError("the wrdata scale is not strictly increasing")
-    return {"time": scale, **columns}
+    if order == "monotonic" and not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("the wrdata scale neither rises nor falls strictly")
+    named = {header[0]: scale} if header is not None else {}
+    return {**named, "time": scale, **columns}
 
 
-def read_wrdata(path, names=None):
-    return parse_wrdata(_read(path), names)
+def read_wrdata(path, names=None, order="rising"):
+    return parse_wrdata(_read(path), names, order)
 
 
 def parse_print(text, names=None):

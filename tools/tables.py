@@ -13,6 +13,9 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "tables"
 
@@ -127,29 +130,17 @@ def simulate(deck, outputs=()):
 
 
 def read_columns(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"ngspice wrote no {path.name}")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise SimulationError(f"{path.name} holds no data")
-    names = rows[0]
-    if len(set(names)) != len(names):
-        raise SimulationError(f"{path.name} repeats a column name")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(names):
-            raise SimulationError(f"{path.name} line {number} has {len(row)} values for {len(names)} columns")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise SimulationError(f"{path.name} line {number} is not numeric") from None
-        if not all(map(math.isfinite, values)):
-            raise SimulationError(f"{path.name} line {number} holds nan or inf")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, under their own names.
+
+    A dc sweep's scale may fall (pfet gates), so the scale need only be monotonic.
+    """
+    try:
+        columns = measure.read_wrdata(path, order="monotonic")
+    except measure.MeasureError as error:
+        raise SimulationError(f"{Path(path).name}: {error}") from None
+    if next(iter(columns)) != "time":
+        columns.pop("time")
+    return {name: values.tolist() for name, values in columns.items()}
 
 
 def column(columns, name):

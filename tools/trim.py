@@ -30,16 +30,20 @@ DRIFT_LIMIT = 250.0
 
 # transients
 # The oscillator's operating point does not converge at full supply, so every transient starts
-# from the zero-supply point and ramps the supply up, as at power-up. A 20 ns step leaves the
-# period scattered by 0.4% at ff_hot, 0 C, and 10 ns holds it within 0.03%.
+# from the zero-supply point and ramps the supply up, as at power-up. Step and reltol come from
+# tools/convergence.py (doc/verification.rst): at the default reltol of 1e-3 a 10 ns step reads
+# the period 600 ppm long at ss_cold, and 1e-5 brings it within 70 ppm of a 1 ns step at no cost.
+# At ss_cold the period still moves by 150 ppm between windows that start at 200 us, and by
+# 30 ppm from 300 us, in a 1 ns run.
 MAX_STEP = 10e-9
+RELTOL = 1e-5
 RAMP = 10e-6
-SETTLE_TIME = 200e-6
+SETTLE_TIME = 300e-6
 PERIODS = 6
-FIRST_STOP = 560e-6
+FIRST_STOP = 840e-6
 STOP_MARGIN = 1.15
 CR_RATIO_BOUND = 1.3
-SETTLED = 5e-3
+SETTLED_PPM = 100.0
 
 # cost of a code: a frequency error of FREQ_WEIGHT % weighs as much as a TC of TC_WEIGHT ppm/C.
 # Codes off by more than FREQ_BOUND % are taken only where no code comes closer, so that a TC out
@@ -52,15 +56,11 @@ FREQ_BOUND = 0.5
 AGREE_REL = 3e-4
 AGREE_ABS = 5e-6
 
-# body ohms per um, end ohms and body TC1 in ppm/C of the rdac's resistors at w = 0.35,
-# build/tables/resistor_fits.csv
-RESISTOR_WIDTH = 0.35
-RESISTORS = {
-    "sky130_fd_pr__res_high_po": {"tt": (994.94, 963.31, 507.46), "ss_cold": (1095.75, 1059.90, 507.46),
-                                  "ff_hot": (877.60, 859.30, 507.46)},
-    "res_xhigh_tc": {"tt": (7339.58, -211.92, -2471.38), "ss_cold": (8437.97, -249.19, -2622.91),
-                     "ff_hot": (6240.52, -174.62, -2319.94)},
-}
+# rdac alone, at three temperatures
+# The test current is about Iref at typical, so the strings carry their working voltage.
+RDAC_TEMPS = (0.0, 27.0, 70.0)
+TEST_CURRENT = 15e-9
+SUPERPOSITION = 1e-3
 
 # signoff supplies its own start-up file, and this one stands in for it elsewhere
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
@@ -91,74 +91,51 @@ def bits(code):
 
 
 class Rdac:
-    """The two strings of the rdac: fixed ohms, ohms of the segments of bits 0 to 4, and kit resistor."""
+    """Ohms of the rdac at RDAC_TEMPS: the part common to every code, and the segment that each bit inserts."""
 
-    def __init__(self, strings, corner):
-        self.strings, self.corner = strings, corner
-        for name, (_, _, resistor) in strings.items():
-            if resistor not in RESISTORS or corner not in RESISTORS[resistor]:
-                raise TrimError(f"the resistor table has no {resistor} at {corner}")
+    def __init__(self, fixed, segments):
+        self.fixed = np.asarray(fixed, dtype=float)
+        self.segments = {name: np.asarray(segments[name], dtype=float) for name in ("cp", "cc")}
+        if self.fixed.shape != (len(RDAC_TEMPS),) or any(value.shape != (len(RDAC_TEMPS), BITS)
+                                                          for value in self.segments.values()):
+            raise TrimError(f"the rdac needs a fixed part and {BITS} segments a string at each of "
+                            f"{', '.join(f'{temp:g}' for temp in RDAC_TEMPS)} C")
 
     @classmethod
-    def from_netlist(cls, body, corner):
-        """Read the strings from the rdac subcircuit, whose bit b switch bypasses the segment of bit b."""
-        pieces = {}
-        for line in body:
-            if line.startswith("x") and instance(line)[2] in RESISTORS:
-                name, nodes, model, parameters = instance(line)
-                sizes = dict(parameter.split("=", 1) for parameter in parameters)
-                try:
-                    width, length = float(sizes["w"]), float(sizes["l"])
-                except (KeyError, ValueError):
-                    raise TrimError(f"{name} in rdac needs w and l as plain numbers") from None
-                if abs(width - RESISTOR_WIDTH) > 1e-6:
-                    raise TrimError(f"{name} in rdac is not {RESISTOR_WIDTH} um wide, the width of the resistor table")
-                per_um, ends, _ = RESISTORS[model][corner]
-                pieces[name] = (nodes[0], nodes[1], model, per_um * length + ends)
-        devices = [instance(line) for line in body if line.startswith("x")]
-        strings = {}
-        for port in ("cp", "cc"):
-            segments, models = [], set()
-            for bit in range(BITS):
-                inverter = [nodes[0] for _, nodes, model, _ in devices if "nfet" in model and nodes[1] == f"{port}{bit}"]
-                switch = [nodes for _, nodes, model, _ in devices if "nfet" in model and inverter and nodes[1] == inverter[0]]
-                if len(switch) != 1:
-                    raise TrimError(f"rdac has no single switch driven from {port}{bit}")
-                ohms, used = _chain(pieces, switch[0][0], switch[0][2])
-                if ohms is None:
-                    raise TrimError(f"the switch of {port}{bit} bypasses no chain of resistors")
-                segments.append(ohms)
-                models |= {pieces[name][2] for name in used}
-            if len(models) != 1:
-                raise TrimError(f"the {port} segments are not of one kit resistor")
-            strings[port] = [models.pop(), segments]
-        for port, (model, segments) in strings.items():
-            fixed = sum(piece[3] for piece in pieces.values() if piece[2] == model) - sum(segments)
-            strings[port] = (fixed, segments, model)
-        return cls(strings, corner)
+    def from_ohms(cls, measured):
+        """From {(temp, label): ohms} of the codes in rdac_codes()."""
+        fixed = [measured[temp, "none"] for temp in RDAC_TEMPS]
+        segments = {name: [[measured[temp, f"{name}{bit}"] - measured[temp, "none"] for bit in range(BITS)]
+                           for temp in RDAC_TEMPS] for name in ("cp", "cc")}
+        return cls(fixed, segments)
 
-    def ohms(self, name, code):
-        fixed, segments, _ = self.strings[name]
-        code = np.asarray(code)
-        return fixed + sum(((code >> bit) & 1) * segment for bit, segment in enumerate(segments))
+    def table(self):
+        return {"fixed": self.fixed.tolist(), **{name: value.tolist() for name, value in self.segments.items()}}
+
+    @classmethod
+    def from_table(cls, table):
+        return cls(table["fixed"], table)
+
+    def ohms(self, cp, cc, temp=NOMINAL[0]):
+        row = RDAC_TEMPS.index(temp)
+        cp, cc = np.asarray(cp), np.asarray(cc)
+        total = self.fixed[row] + np.zeros(np.broadcast(cp, cc).shape)
+        for bit in range(BITS):
+            total = total + ((cp >> bit) & 1) * self.segments["cp"][row, bit] + ((cc >> bit) & 1) * self.segments["cc"][row, bit]
+        return total
 
     def compound_tc(self, cp, cc):
-        """TC1 of the whole rdac in ppm/C."""
-        high, low = self.ohms("cp", cp), self.ohms("cc", cc)
-        tc_high, tc_low = (RESISTORS[self.strings[name][2]][self.corner][2] for name in ("cp", "cc"))
-        return (high * tc_high + low * tc_low) / (high + low)
+        """Box TC of the whole rdac from 0 to 70 C in ppm/C, against its ohms at 27 C."""
+        low, high = (self.ohms(cp, cc, temp) for temp in (RDAC_TEMPS[0], RDAC_TEMPS[-1]))
+        return (high - low) / (RDAC_TEMPS[-1] - RDAC_TEMPS[0]) / self.ohms(cp, cc) * 1e6
 
 
-def _chain(pieces, start, end, used=frozenset()):
-    """(ohms, names) of a chain of resistors from start to end, or (None, None)."""
-    if start == end:
-        return 0.0, used
-    for name, (first, second, _, ohms) in pieces.items():
-        if name not in used and start in (first, second):
-            rest, names = _chain(pieces, second if start == first else first, end, used | {name})
-            if rest is not None:
-                return ohms + rest, names
-    return None, None
+def rdac_codes():
+    """{label: (cp, cc)}: no bit, each bit alone, and two codes that check the sum."""
+    codes = {"none": (0, 0)}
+    codes |= {f"cp{bit}": (1 << bit, 0) for bit in range(BITS)}
+    codes |= {f"cc{bit}": (0, 1 << bit) for bit in range(BITS)}
+    return codes | {"nominal": PROBE_CODE[:2], "full": (2 ** BITS - 1, 2 ** BITS - 1)}
 
 
 # netlists
@@ -212,7 +189,7 @@ class Design:
     rtop: str
     vbp: str
     has_vbn: bool
-    rdac_body: list
+    rdac_ports: list
 
     @classmethod
     def load(cls, header, cells, root):
@@ -246,7 +223,7 @@ class Design:
             raise TrimError(f"osc32k uses the bench's node names {', '.join(sorted(clash))} inside")
         has_vbn = any("vbn" in instance(line)[1] for line in found["core"][1] if line.startswith("x"))
         return cls(header, cells, levels, ports, body, core, rdac, rtop, core[1][core_ports.index("vbp")], has_vbn,
-                   found["rdac"][1])
+                   rdac_ports)
 
     def probes(self, block):
         """{role: ngspice vector} of the mismatch-sensitive voltages."""
@@ -308,7 +285,7 @@ def conditions(point):
 class Session:
     """One ngspice run: a deck whose control script is built step by step."""
 
-    def __init__(self, design, folder, name, block=False, options=()):
+    def __init__(self, design, folder, name, block=False, options=(f"reltol={RELTOL:g}",)):
         self.design, self.folder, self.name, self.block = design, Path(folder), name, block
         self.options = [f"option {option}" for option in options]
         self.lines = ["set numdgt=10", "set wr_vecnames", "set wr_singlescale"]
@@ -346,23 +323,28 @@ class Session:
 
     def run(self, timeout=None):
         """Run the session. Returns the log; an ngspice failure or a failed step raises TrimError."""
-        deck, log = self.folder / f"{self.name}.sp", self.folder / f"{self.name}.log"
-        deck.write_text(self.deck())
-        environment = dict(os.environ)
-        if "SPICE_USERINIT_DIR" not in environment:
-            (self.folder / ".spiceinit").write_text(SPICEINIT)
-            environment["SPICE_USERINIT_DIR"] = str(self.folder)
-        try:
-            with open(log, "w") as stream:
-                subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, env=environment,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout, check=False)
-        except subprocess.TimeoutExpired:
-            raise TrimError(f"{deck} ran longer than {timeout} s") from None
-        text = log.read_text(errors="replace")
-        check_log(text, log)
-        if "trim_session_done" not in text:
-            raise TrimError(f"{deck} stopped before its end; see {log}")
-        return text
+        return run_deck(self.folder, self.name, self.deck(), timeout)
+
+
+def run_deck(folder, name, deck, timeout=None):
+    """Run a deck that ends its control script with echo trim_session_done, and check its log."""
+    path, log = Path(folder) / f"{name}.sp", Path(folder) / f"{name}.log"
+    path.write_text(deck)
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        with open(log, "w") as stream:
+            subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=stream, env=environment,
+                           stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout, check=False)
+    except subprocess.TimeoutExpired:
+        raise TrimError(f"{path} ran longer than {timeout} s") from None
+    text = log.read_text(errors="replace")
+    check_log(text, log)
+    if "trim_session_done" not in text:
+        raise TrimError(f"{path} stopped before its end; see {log}")
+    return text
 
 
 def check_log(text, log):
@@ -375,6 +357,67 @@ def check_log(text, log):
             raise TrimError(f"the operating point converged only by ngspice's transient fallback, which can leave "
                             f"a false state; see {log}")
         raise TrimError(f"ngspice: {line}; see {log}")
+
+
+# the rdac alone
+
+def rdac_deck(design):
+    pins = ["vdd", "vss", "rtop", *(f"{name}{bit}" for name in ("cp", "cc") for bit in range(BITS))]
+    if sorted(design.rdac_ports) != sorted(pins):
+        raise TrimError(f"rdac has the ports {' '.join(design.rdac_ports)}, not {' '.join(pins)}")
+    nets = {"vss": "0"}
+    codes = rdac_codes()
+    harness = [
+        ".param " + " ".join(f"b_{pin}=0" for pin in pins[3:]),
+        f"vsupply vdd 0 {TRIM_VDD:g}",
+        *(f"v{pin} {pin} 0 {{{TRIM_VDD:g}*b_{pin}}}" for pin in pins[3:]),
+        f"itest 0 rtop {TEST_CURRENT:g}",
+        f"xrdac {' '.join(nets.get(port, port) for port in design.rdac_ports)} rdac",
+    ]
+
+    # gmin stepping first, because plain Newton can settle a res_xhigh_po string on a false
+    # point with inner nodes far outside the supply
+    control = ["set numdgt=10"]
+    for temp in RDAC_TEMPS:
+        for label, (cp, cc) in codes.items():
+            levels = bits((cp, cc, 0))
+            control += [*(f"alterparam b_{pin}={levels[pin]}" for pin in pins[3:]), "reset", f"option temp={temp:g}",
+                        "option noopiter", "op", f"let {rdac_name(temp, label)} = v(rtop)/{TEST_CURRENT:g}",
+                        f"print {rdac_name(temp, label)}", "destroy all"]
+    return "\n".join(["* osc32k trim, rdac alone", f'.include "{design.header}"', f'.include "{design.cells}"',
+                      *harness, ".control", *control, "echo trim_session_done", ".endc", ".end", ""])
+
+
+def rdac_name(temp, label):
+    return f"rdac_t{temp:g}_{label}"
+
+
+# A mismatch sample draws other numbers for the rdac alone than inside osc32k, since the draw
+# follows the netlist. The resistors are large, so R and its TC move little; the oscillator
+# session's own draw is still checked by the compare step.
+def measure_rdac(design, folder, corner, timeout=600):
+    """The rdac at the corner, from its operating points with a test current into rtop."""
+    try:
+        log = run_deck(folder, "rdac", rdac_deck(design), timeout)
+        names = [rdac_name(temp, label) for temp in RDAC_TEMPS for label in rdac_codes()]
+        printed = measure.parse_print(log, names)
+        measured = {(temp, label): printed[rdac_name(temp, label)] for temp in RDAC_TEMPS for label in rdac_codes()}
+        top = TRIM_VDD / TEST_CURRENT
+        if bad := [f"{label} at {temp:g} C" for (temp, label), ohms in measured.items() if not 0 < ohms < top]:
+            raise TrimError(f"false operating points, rtop outside the supply ({', '.join(bad[:3])})")
+        rdac = Rdac.from_ohms(measured)
+        for name, value in rdac.segments.items():
+            if np.any(value <= 0):
+                raise TrimError(f"a bit of {name} inserts no resistance")
+        for label in ("nominal", "full"):
+            for temp in RDAC_TEMPS:
+                found, summed = measured[temp, label], float(rdac.ohms(*rdac_codes()[label], temp))
+                if abs(summed / found - 1) > SUPERPOSITION:
+                    raise TrimError(f"the segments at {temp:g} C add up to {summed:.6g} ohm at code "
+                                    f"{rdac_codes()[label]} and the rdac measures {found:.6g}")
+    except (TrimError, MeasureError) as error:
+        raise TrimError(f"the rdac can't be measured at corner {corner}: {error}") from None
+    return rdac
 
 
 def write_step_script(folder):
@@ -394,26 +437,27 @@ def write_raw(path, values):
 # measurements of a session
 
 def window(folder, label, vdd, names=()):
-    """(data, start, end): the first PERIODS periods of clk after SETTLE_TIME, checked for settling."""
+    """(data, start, end): two windows of PERIODS periods of clk after SETTLE_TIME, whose mean periods must agree."""
     try:
         data = measure.read_wrdata(Path(folder) / f"{label}.txt", ["v(clk)", *names])
         found = measure.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
     except MeasureError as error:
         raise TrimError(f"{label}: {error}") from None
     found = found[found >= SETTLE_TIME]
-    if found.size < PERIODS + 1:
+    if found.size < 2 * PERIODS + 1:
         raise TrimError(f"{label}: {found.size} rising edges of clk after {SETTLE_TIME * 1e6:g} us, "
-                        f"and {PERIODS + 1} are needed")
-    periods = np.diff(found[:PERIODS + 1])
-    if np.max(np.abs(periods / np.median(periods) - 1)) > SETTLED:
-        raise TrimError(f"{label}: the periods spread by more than {SETTLED:.1%}, so the oscillator has not settled "
+                        f"and {2 * PERIODS + 1} are needed")
+    first, second = (found[PERIODS] - found[0]) / PERIODS, (found[2 * PERIODS] - found[PERIODS]) / PERIODS
+    if abs(second / first - 1) * 1e6 > SETTLED_PPM:
+        raise TrimError(f"{label}: the mean period moves by {(second / first - 1) * 1e6:+.0f} ppm from one window of "
+                        f"{PERIODS} periods to the next, more than {SETTLED_PPM:g} ppm, so the oscillator has not settled "
                         "or the time step is too coarse for it")
-    return data, found[0], found[PERIODS]
+    return data, found[0], found[2 * PERIODS]
 
 
 def frequency(folder, label, vdd):
     _, start, end = window(folder, label, vdd)
-    return PERIODS / (end - start)
+    return 2 * PERIODS / (end - start)
 
 
 def start_values(folder, label, vectors):
@@ -515,7 +559,7 @@ def check_points(corner_temp, corner_vdd):
 
 def load_state(folder):
     state = json.loads((Path(folder) / "state.json").read_text())
-    return state, Rdac({name: tuple(value) for name, value in state["rdac"].items()}, state["corner"])
+    return state, Rdac.from_table(state["rdac"])
 
 
 def step_compare(folder):
@@ -531,12 +575,12 @@ def step_compare(folder):
 def step_plan(folder):
     state, rdac = load_state(folder)
     period = 1 / frequency(folder, "start", TRIM_VDD)
-    base = rdac.ohms("cp", PROBE_CODE[0]) + rdac.ohms("cc", PROBE_CODE[1])
+    base = rdac.ohms(*PROBE_CODE[:2])
     stops = {}
     for index, (temp, code) in enumerate(state["probe_order"]):
-        ratio = (rdac.ohms("cp", code[0]) + rdac.ohms("cc", code[1])) / base
+        ratio = rdac.ohms(*code[:2]) / base
         ratio *= CR_RATIO_BOUND if code[2] else 1
-        stops[f"stop_probe{index}"] = SETTLE_TIME + period * ratio * (PERIODS + 1.5) * STOP_MARGIN
+        stops[f"stop_probe{index}"] = SETTLE_TIME + period * ratio * (2 * PERIODS + 1.5) * STOP_MARGIN
     write_raw(Path(folder) / "plan.raw", stops)
 
 
@@ -548,7 +592,7 @@ def step_choose(folder):
     alpha = optimum_tc(periods, rdac)
     values = {f"chosen_{pin}": level for pin, level in bits(chosen["code"]).items()}
     for index, (label, temp, vdd) in enumerate(state["checks"]):
-        values[f"stop_check{index}"] = SETTLE_TIME + float(fit.period(temp, *chosen["code"])) * (PERIODS + 1.5) * STOP_MARGIN
+        values[f"stop_check{index}"] = SETTLE_TIME + float(fit.period(temp, *chosen["code"])) * (2 * PERIODS + 1.5) * STOP_MARGIN
     write_raw(Path(folder) / "choose.raw", values)
     record = chosen | {"alpha_opt": alpha, "probe_periods": {f"{temp:g} {code}": value for (temp, code), value in periods.items()},
                        "planes": {f"{temp:g}": list(fit.planes[temp]) for temp in PROBE_TEMPS},
@@ -612,14 +656,14 @@ def main():
     began = time.monotonic()
     try:
         design = Design.load(header.resolve(), cells.resolve(), Path.cwd())
-        rdac = Rdac.from_netlist(design.rdac_body, corner)
         folder.mkdir(parents=True, exist_ok=True)
+        rdac = measure_rdac(design, folder, corner)
         write_step_script(folder)
         start = Point(NOMINAL[0], TRIM_VDD, PROBE_CODE)
         block, iref = block_session(design, folder, start)
 
         session, probe_order, checks = trim_session(design, folder, corner_temp, corner_vdd)
-        state = {"corner": corner, "rdac": rdac.strings, "probes": design.probes(False), "block": block,
+        state = {"corner": corner, "rdac": rdac.table(), "probes": design.probes(False), "block": block,
                  "probe_order": probe_order, "checks": checks}
         Path(folder, "state.json").write_text(json.dumps(state, indent=1))
         session.run()
@@ -648,11 +692,14 @@ def main():
         "supply_pct_per_v": supply,
         "model_error_pct": abs(fit["frequency"] / nominal - 1) * 100,
         "alpha_opt": fit["alpha_opt"],
+        "tc_headroom_ppm": min(fit["window"][1] - fit["alpha_opt"], fit["alpha_opt"] - fit["window"][0]),
         "tc_window_lo": fit["window"][0],
         "tc_window_hi": fit["window"][1],
         "cp": cp, "cc": cc, "cr": cr,
         "freq_khz": nominal / 1e3,
         "iref_na": iref * 1e9,
+        "rdac_nominal_mohm": float(rdac.ohms(*PROBE_CODE[:2])) / 1e6,
+        "rdac_nominal_tc_ppm": float(rdac.compound_tc(*PROBE_CODE[:2])),
     }
     record = figures | {"frequencies": {f"{temp:g} C {vdd:g} V": value for (temp, vdd), value in measured.items()},
                         "start": first, "seconds": time.monotonic() - began}
