@@ -23,7 +23,7 @@ Benches
      - tools/trim.py: one ngspice session a corner or sample, probe codes at 0 and 70 C, a
        linear fit of the period that chooses cp, cc and cr, then checks on the transistors
      - freq_error_pct, drift_ppm_per_c, drift_within_250, supply_pct_per_v, model_error_pct,
-       alpha_opt, tc_window_lo, tc_window_hi
+       alpha_opt, tc_headroom_ppm, tc_window_lo, tc_window_hi
    * - startup
      - supply ramps of 10 us and 1 ms through 100 ohm
      - first_cycle_us, ref_settle_us, the worse ramp
@@ -98,10 +98,187 @@ Model agreement misses 0.3% at ss_cold because the linear fit interpolates the p
 Checks outside CI
 -----------------
 
-The trim bench uses a 10 ns maximum step. At ff_hot, 0 C and 1.98 V a 20 ns step scattered
-the period by 0.4%. In one run at tt, a 20 ns step read 1070 ppm and a 5 ns step 580 ppm
-below the frequency of a 1 ns step, so trimmed frequencies here are about 0.1% high. The
-10 ppm agreement aimed at has not been reached.
+Time step and tolerance of the trim bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make convergence` (tools/convergence.py) runs the whole oscillator at the nominal code, from
+the supply ramp to 1 ms, at the corner's own temperature and supply, with the trim bench's
+session. Every case is compared with a 1 ns maximum step at reltol 1e-4. "Trim windows" is the
+mean period of the first twelve periods after the settling time, as the trim bench measures
+it, and "late" the mean of the last six periods before 1 ms. The creep is the change of the
+mean period from the first six of those periods to the next six. In this run the windows
+started at 200 us, and the trim bench now starts them at 300 us.
+
+The run below was made on commit 4862a31 (netlists as of b248942), with two cases at a time.
+The 10 ns step at reltol 1e-5 was run afterwards on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - max step (ns)
+     - reltol
+     - trim windows (us)
+     - off (ppm)
+     - late (us)
+     - off (ppm)
+     - creep (ppm)
+     - run time (s)
+   * - tt
+     - 1
+     - 0.0001
+     - 30.1821
+     - +0
+     - 30.1830
+     - +0
+     - +50
+     - 588
+   * - tt
+     - 5
+     - 0.001
+     - 30.1824
+     - +10
+     - 30.1814
+     - -54
+     - +56
+     - 127
+   * - tt
+     - 5
+     - 0.0001
+     - 30.1824
+     - +8
+     - 30.1842
+     - +38
+     - +36
+     - 134
+   * - tt
+     - 10
+     - 0.001
+     - 30.1954
+     - +439
+     - 30.1971
+     - +469
+     - -4
+     - 65
+   * - tt
+     - 10
+     - 0.0001
+     - 30.1842
+     - +67
+     - 30.1821
+     - -28
+     - -140
+     - 66
+   * - tt
+     - 10
+     - 1e-05
+     - 30.1835
+     - +45
+     - 30.1844
+     - +46
+     - +54
+     - 70
+   * - tt
+     - 20
+     - 0.001
+     - 30.1928
+     - +352
+     - 30.2053
+     - +738
+     - +558
+     - 31
+   * - tt
+     - 20
+     - 0.0001
+     - 30.1889
+     - +223
+     - 30.1879
+     - +161
+     - -413
+     - 34
+   * - ss_cold
+     - 1
+     - 0.0001
+     - 36.9627
+     - +0
+     - 36.9653
+     - +0
+     - +146
+     - 582
+   * - ss_cold
+     - 5
+     - 0.001
+     - 36.9644
+     - +44
+     - 36.9716
+     - +170
+     - +205
+     - 139
+   * - ss_cold
+     - 5
+     - 0.0001
+     - 36.9696
+     - +185
+     - 36.9717
+     - +175
+     - +50
+     - 141
+   * - ss_cold
+     - 10
+     - 0.001
+     - 36.9860
+     - +629
+     - 36.9880
+     - +615
+     - +746
+     - 77
+   * - ss_cold
+     - 10
+     - 0.0001
+     - 36.9736
+     - +294
+     - 36.9776
+     - +334
+     - +169
+     - 73
+   * - ss_cold
+     - 10
+     - 1e-05
+     - 36.9652
+     - +66
+     - 36.9674
+     - +56
+     - +125
+     - 67
+   * - ss_cold
+     - 20
+     - 0.001
+     - 36.9912
+     - +769
+     - 36.9802
+     - +403
+     - +1080
+     - 46
+   * - ss_cold
+     - 20
+     - 0.0001
+     - 36.9763
+     - +367
+     - 36.9822
+     - +458
+     - +147
+     - 42
+
+The cheapest case within 100 ppm of the reference at both corners is the 10 ns step at
+reltol 1e-5, and the trim bench uses it. It costs no more time than the default reltol of
+1e-3, which read the period 440 ppm (tt) and 630 ppm (ss_cold) long and scattered single
+periods by 300 to 800 ppm. At reltol 1e-5 single periods scatter by 4 ppm (tt) and 8 ppm
+(ss_cold) after 300 us. The 1 ns reference itself was not checked against a finer step, and
+ff_hot was not run.
+
+The mean period at ss_cold moved by 146 ppm between the windows from 200 us even with the
+1 ns step, and by 26 ppm between those from 300 us, so the settling time is 300 us. The trim
+bench fails a transient whose two windows differ by more than 100 ppm.
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply,
 passives against transistors) have not been run on the current netlists. An earlier RDAC,
