@@ -96,13 +96,96 @@ Where the covering part is not built yet, the row says so and the part is on the
        res_xhigh_po at zero TC), and a switched Cint segment recovers the frequency range.
      - rtc bench (card_tc_error_ppm, rel_error_25_ppm) at every corner; rdac and trim
        benches use the wrapper.
+   * - L1
+     - tt, ss_cold, ff_hot: the comparator took 4.15 us of 30.19 us (delay share 15.4%), so
+       alpha_opt sat at 480 to 550 ppm/C against a window top of +493.
+     - high
+     - The CS stage is one lvt device of 0.2 um2 instead of two 4 um2 units, which halves
+       the comparator delay. A cascode on the M6 drains was tried and removed (see Design
+       failures). The delay share is 10.8% at tt against the 9% aimed at; alpha_opt is held
+       inside the window by the headroom row instead (see P1).
+     - osc bench (ramp_share, delay_share, tau_cmp_ns); trim bench tc_headroom_ppm, the
+       project row tc_headroom at every corner.
+   * - L2
+     - tt, 10 seeds: alpha_opt spread from 279 to 989 ppm/C.
+     - high
+     - Not done: the pair that moves alpha_opt has not been found, so no pair was resized.
+       The shorter comparator delay shrinks the trip-point share.
+     - Project row alpha_opt_sigma (sigma over the 10 samples, at most 100 ppm/C) and
+       drift_mismatch. The one-pair-at-a-time study is on the pending list.
+   * - L3, P2
+     - ss_cold and tt after trim: 2.46 and 2.30 %/V; a reset pulse that ignores VDD can
+       leave charge on Cint at ss, 1.62 V.
+     - high
+     - The reset pulse is held by a latch until a timer ends: 3 Iref charges a small MIM
+       capacitor from the rising edge of rst to the threshold of a unit at Iref, so the pulse
+       scales with Iref and not with VDD (0.41 us at tt). The discharge switch (W = 2,
+       L = 0.2) has a driver stage of its own, and voutp is clamped for the whole pulse.
+     - cmpbuf bench over 1.62, 1.8 and 1.98 V at every corner (delay_supply_pct_per_v);
+       osc bench vint_residue_uv, the project row reset_residue (at most 50 uV) at every
+       corner; supply_sensitivity of the trim bench.
+   * - L4, P5
+     - tt, every period: rtop swung 3.8 mV (6% of Vref) after each reset.
+     - medium
+     - Not met. The path was found by replacing gate lines with ideal sources in scratch
+       runs: the inversion charge of M6 (about 10 fC) moves onto vbn when vint is reset, and
+       rtop follows vbn. M6's gate stays on vbn. The cascode, a larger vbn capacitor and
+       shorter M1, M2 and M6 units were simulated and none reached 1% (see Design failures).
+     - osc bench rtop_ripple_pct, the project row rtop_ripple (at most 1%), on the pending
+       list.
+   * - L5
+     - tt, 1.2 ms: a 10 ns step read 560 ppm long against 2 ns, and the settling test passed
+       0.5% of spread.
+     - medium
+     - A convergence study against a 1 ns step (tools/convergence.py, make convergence)
+       chose a 10 ns step with reltol 1e-5, within 66 ppm at tt and ss_cold. The trim bench
+       fails when two successive windows of six periods differ by more than 100 ppm.
+     - Study recorded in Verification, section Convergence; tests of the settling check in
+       tests/test_trim_sessions.py.
+   * - L6, P3
+     - any disturbance that drops the reference to zero current after power-up; a detector
+       with no static current relies on leakage.
+     - medium
+     - A detector senses the reference current all the time: a weak-inversion PMOS copy
+       pulls a sense node up (0.53 nA at tt with its bias), two M1 units on vbn pull it
+       down with 10.7 to 1600 times margin over the corners, and while the reference is dead
+       it empties the start-up capacitor so the injector fires again.
+     - startup bench re-arm case (vbn pulled to vss for 1 us while running), the project row
+       reference_rearm (at most 3 ms) at every corner, 0 and 70 C.
+   * - L7
+     - any corner not named tt, ss_cold or ff_hot: the trim command held its resistors in a
+       table keyed by corner name.
+     - medium
+     - The trim command simulates the rdac alone at the corner (13 operating points at each
+       of 0, 27 and 70 C) and builds R and TC at every code from them. A corner whose
+       models are missing fails with a message that names it.
+     - tests/test_trim_sessions.py: an unseen corner (sf_mid) and an unservable one
+       (sf_nokit).
+   * - P1
+     - tt, 10 samples, extracted core: a 9% delay share alone leaves the worst sample about
+       60 ppm/C under the window's top.
+     - high
+     - 989 kohm of the res_high_po fixed part is built in res_generic_po (eleven pieces of
+       548 um at W = 0.35, 2110 um2 of body), which moves the window at tt from -85 to +494
+       up to +3 to +581 ppm/C.
+     - rdac bench tc_window_lo and tc_window_hi; trim bench tc_headroom_ppm at every corner
+       and each sample's alpha_opt.
+   * - P4
+     - tt, extracted core: voutp reaching M6 through the arrays adds 10 to 15 fF and couples
+       to rtop.
+     - high
+     - layout/core.py places the M6 units in one diffusion between the two M2 halves, the
+       M5 pair under them with a shared drain, and prints the extracted wiring against the
+       budget: voutp 12.0 fF against 10 (missed), voutp to rtop 0.019 fF against 0.05.
+     - Extraction printed by layout/core.py --extract; the drawn core's own configuration
+       signoff/core.toml.
 
 Changes made after the review
 -----------------------------
 
 The circuit work moved the design away from the reviewed plan in the points below. They were
-made to fix failures seen in simulation (see Design failures) and have not yet been through a
-review of their own.
+made to fix failures seen in simulation (see Design failures). The changes after the review of
+the first landing, listed last, have not been through a review of their own.
 
 - The reference loop has its dominant pole on vbp (2 pF to vdd) instead of a Miller
   capacitor, and MR, a channel from n2 to vbn with no DC current, limits the M4 stage gain.
@@ -110,6 +193,10 @@ review of their own.
   the delay share down. The reference draws about 36 nA against its 30 nA budget, and the
   whole oscillator about 71 nA against 83 nA.
 - The RDAC is sized to the card TC (R1), and the Cint range pin cr was added.
-- rst discharges Cint, and voutp is clamped only while both rst and rstd (clk inverted) are
-  high. The plan's reset assist pull-up on cmpo was dropped.
-- Decoupling capacitors hold vbn (2 pF to vss) and vbp (1 pF to vdd) at the comparator.
+- A latch holds rst from the comparator's trip until a timer at 3 Iref ends the pulse, and
+  voutp is clamped while rst is high. The discharge switch has a driver stage of its own.
+- The CS stage is an lvt device, so the trip sits about 0.1 V under vbn.
+- vbn has 2 pF to vss at the comparator, and vbp one capacitor of 2 pF to vdd in the
+  reference; the second vbp capacitor (1 pF) was merged into it.
+- The range segment is two Cint units (about +25% of the period), so the slow and fast
+  corners trim away from the ends of the cp string.

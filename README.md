@@ -20,12 +20,15 @@ Delay (Jiang et al., Sections II and III).
 
 The reference forces Iref through the RDAC, so Vref = Iref R is PTAT (about 1.19 UT ln 8,
 64 mV at 27 C). The charging mirror sources 2 Iref into Cint through the common-gate device
-M6. When Vint reaches Vref, M6 starves, voutp rises, and the common-source stage trips at vbn.
-Four current-starved stages fire the discharge switch (rst) and then clk, which clamps voutp
-and ends the reset. The period is Cint R / 2 plus the comparator, buffer and reset delays,
-which all scale as R and are CTAT. The res_high_po string (cp) trims frequency, the
-res_xhigh_po string (cc) trims the compound resistor TC, and cr adds a seventh of Cint for
-corners whose RC is low (ff_hot took cr = 1).
+M6. When Vint reaches Vref, M6 starves, voutp rises, and a small lvt common-source stage
+trips. Two current-starved stages set a latch (rst), which clamps voutp, fires the discharge
+switch through its own driver and starts a timer: 3 Iref charges a small capacitor to the
+threshold of a unit at Iref, so the reset pulse scales with Iref and not with the supply. The
+period is Cint R / 2 plus the comparator, buffer and reset delays, which all scale as R and
+are CTAT. The res_high_po string (cp) trims frequency, the res_xhigh_po string (cc) trims the
+compound resistor TC, 989 kohm of res_generic_po in the fixed part lifts the reachable TC
+window, and cr adds two sevenths of Cint for corners whose RC is low. A detector of the
+reference current re-arms the start-up whenever the reference stops.
 
 ## Pins
 
