@@ -144,7 +144,7 @@ def contact_column(cell, x, y0, y1):
 def mos(cell, x, y, w, l, bar):
     """One transistor with its diffusion's lower left corner at (x, y); the gate runs up to the bar at y + bar.
 
-    Returns the centres of the source and drain columns and the met1 top of both.
+    Returns the centres of both contact columns and their met1's bottom and top.
     """
     width = SD + l + SD
     box(cell, "diff", x, y, x + width, y + w)
@@ -152,7 +152,7 @@ def mos(cell, x, y, w, l, bar):
     left, right = x + 0.06, x + SD + l + 0.06
     low, high = contact_column(cell, left, y, y + w)
     contact_column(cell, right, y, y + w)
-    return left + CONTACT / 2, right + CONTACT / 2, high
+    return left + CONTACT / 2, right + CONTACT / 2, low, high
 
 
 def gate_bar(cell, x0, x1, y):
@@ -168,48 +168,95 @@ def gate_bar(cell, x0, x1, y):
     return y + 0.165, xs[0] - 0.06, xs[-1] + CONTACT + 0.06
 
 
-def mos_row(cell, x, y, kind, units, tracks, rail, gap=0.6):
-    """A row of transistors with one diffusion each, a gate bar above and met2 tracks below.
+def pad_contact(cell, x, y):
+    """Poly contact of a gate bar at centre x, bar bottom y; returns the met1 pad's x range."""
+    box(cell, "npc", x - 0.2, y - 0.02, x + 0.2, y + 0.35)
+    box(cell, "licon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+    box(cell, "mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+    box(cell, "li", x - 0.165, y + 0.05, x + 0.165, y + 0.28)
+    box(cell, "met1", x - 0.145, y + 0.02, x + 0.145, y + 0.31)
 
-    units: (name, w, l, drain, gate, source); a unit whose gate is the rail is a dummy and is tied off with li.
-    tracks: nets of the met2 tracks, top first. Returns (right edge, {net: track centre y}, {gate net: [met1 spans]}).
+
+def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
+    """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
+
+    units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
+    top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
+    its net, up where the net is in top. With any strip running up, the active gates share one bar contacted at
+    its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [y]} and the outline.
     """
-    tallest = max(w for _, w, _, _, _, _ in units)
-    bar = tallest + 0.25
-    track_y = {net: snap(y - 0.6 - k * TRACK_PITCH) for k, net in enumerate(tracks)}
-    lowest = min(track_y.values()) - TRACK / 2
-    spans = {}
-    cursor = x
-    groups = []
-    for name, w, l, drain, gate, source in units:
+    sizes = [SIZE[device][1:3] for device, *_ in units]
+    tallest = max(w for w, _ in sizes)
+    bar = tallest + 0.35
+    ends = any(net in top for _, left, _, right in units for net in (left, right) if net != rail) or \
+        any(net in top for _, left, _, right in units for net in (left, right) if net == rail and rail not in bottom)
+    bar_top = y + bar + 0.33
+    top_y = {net: snap(bar_top + 0.8 + k * TRACK_PITCH) for k, net in enumerate(top)}
+    bottom_y = {net: snap(y - 0.7 - k * TRACK_PITCH) for k, net in enumerate(bottom)}
+    dummy = [left == gate == right == rail for _, left, gate, right in units]
+    cursor, groups, placed = x, [], []
+    for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
+        if ends and k and dummy[k] != dummy[k - 1]:
+            cursor += 1.4 - gap
         width = SD + l + SD
-        if groups and groups[-1][0] == gate and gate != rail:
+        placed.append((cursor, width))
+        if groups and groups[-1][0] == gate and not dummy[k] and not groups[-1][3]:
             groups[-1][2] = cursor + width
         else:
-            groups.append([gate, cursor, cursor + width])
-        left, right, high = mos(cell, cursor, y, w, l, bar)
-        for column, net in ((left, source), (right, drain)):
-            box(cell, "met1", column - 0.145, track_y[net] - 0.13, column + 0.145, high)
-            via1(cell, column, track_y[net])
-        if gate == rail:
+            groups.append([gate, cursor, cursor + width, dummy[k]])
+        left_x, right_x, low, high = mos(cell, cursor, y, w, l, bar)
+        for column, net in ((left_x, left), (right_x, right)):
+            if net in top and not dummy[k]:
+                track = top_y[net]
+                box(cell, "met1", column - 0.145, low, column + 0.145, track + 0.16)
+            else:
+                track = bottom_y[net]
+                box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
+            via1(cell, column, track)
+        if dummy[k]:
             box(cell, "li", cursor + 0.06, y + w / 2, cursor + 0.23, y + bar + 0.28)
             box(cell, "li", cursor + SD + l + 0.06, y + w / 2, cursor + SD + l + 0.23, y + bar + 0.28)
             box(cell, "li", cursor + 0.06, y + bar + 0.05, cursor + SD + l + 0.23, y + bar + 0.28)
         cursor += width + gap
-    for gate, x0, x1 in groups:
-        if x1 - x0 < 0.33:
-            middle = (x0 + x1) / 2
-            x0, x1 = middle - 0.165, middle + 0.165
-        centre, m1_low, m1_high = gate_bar(cell, x0, x1, y + bar)
-        spans.setdefault(gate, []).append((m1_low, m1_high, centre))
     right_edge = cursor - gap
-    for net, track in track_y.items():
-        box(cell, "met2", x - 0.3, track - TRACK / 2, right_edge + 0.3, track + TRACK / 2)
+    for gate, x0, x1, is_dummy in groups:
+        if is_dummy or not ends:
+            if x1 - x0 < 0.33:
+                middle = (x0 + x1) / 2
+                x0, x1 = middle - 0.165, middle + 0.165
+            _, m1_low, _ = gate_bar(cell, x0, x1, y + bar)
+            if not is_dummy:
+                track = top_y[gate]
+                box(cell, "met1", m1_low, y + bar + 0.02, m1_low + 0.29, track + 0.16)
+                via1(cell, m1_low + 0.145, track)
+    if ends:
+        active = [position for position, is_dummy in zip(placed, dummy) if not is_dummy]
+        low, high = active[0][0] - 0.55, active[-1][0] + active[-1][1] + 0.55
+        box(cell, "poly", low - 0.2, y + bar, high + 0.2, y + bar + 0.33)
+        gate = {gate for (_, _, gate, _), is_dummy in zip(units, dummy) if not is_dummy}
+        assert len(gate) == 1, "a row with strips running up takes one gate net"
+        gate = gate.pop()
+        for middle in (low, high):
+            pad_contact(cell, middle, y + bar)
+            if gate in top:
+                box(cell, "met1", middle - 0.145, y + bar + 0.02, middle + 0.145, top_y[gate] + 0.16)
+                via1(cell, middle, top_y[gate])
+            else:
+                box(cell, "met1", middle - 0.145, bottom_y[gate] - 0.16, middle + 0.145, y + bar + 0.31)
+                via1(cell, middle, bottom_y[gate])
     implant = "nsdm" if kind == "n" else "psdm"
     box(cell, implant, x - 0.125, y - 0.125, right_edge + 0.125, y + tallest + 0.125)
-    top = y + bar + 0.35
-    ring = guard_ring(cell, x - 1.0, lowest - 0.6, right_edge + 1.0, top + 0.6, kind)
-    return right_edge, track_y, spans, ring
+    lowest = min(bottom_y.values()) - TRACK / 2
+    highest = max(top_y.values()) + TRACK / 2 if top_y else bar_top
+    outline = (x - 1.6, lowest - 0.8, right_edge + 1.6, highest + 0.7)
+    guard_ring(cell, *outline, kind)
+    box(cell, "met1", x - 0.9, outline[1] + 0.06, x - 0.61, bottom_y[rail] + 0.16)
+    via1(cell, x - 0.755, bottom_y[rail])
+    tracks = {}
+    for net, track in list(top_y.items()) + list(bottom_y.items()):
+        box(cell, "met2", x - 1.0, track - TRACK / 2, right_edge + 0.5, track + TRACK / 2)
+        tracks.setdefault(net, []).append(track)
+    return tracks, outline
 
 
 def guard_ring(cell, x0, y0, x1, y1, kind):
@@ -234,7 +281,6 @@ def guard_ring(cell, x0, y0, x1, y1, kind):
     box(cell, "met1", a + 0.05, b + 0.06, c - 0.05, d - 0.06)
     if kind == "p":
         box(cell, "nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    return (x0, y0, x1, y1)
 
 
 # capacitors
@@ -288,16 +334,15 @@ def mim_array(cell, x, y, w, l, columns, rows, nets, gap=2.0):
 
 def unit_arrays(library):
     cell = library.new_cell("mos_arrays")
-    units = [("d0", 2, 2, "vss", "vss", "vss")]
-    units += [(f"m{k}", 2, 2, "n2" if k % 2 else "voutp", "vbn", "rtop" if k % 2 else "vint") for k in range(4)]
-    units += [("d1", 2, 2, "vss", "vss", "vss")]
-    mos_row(cell, 0, 0, "n", units, ["vss", "n2", "rtop", "voutp", "vint"], "vss")
-    units = [("d0", 0.55, 20, "vdd", "vdd", "vdd"), ("m3", 0.55, 20, "vg", "vbp", "vdd"),
-             ("m4", 0.55, 20, "n2", "vbp", "vdd"), ("d1", 0.55, 20, "vdd", "vdd", "vdd")]
-    mos_row(cell, 0, 8, "p", units, ["vdd", "vg", "n2"], "vdd")
-    units = [("d0", 0.42, 0.15, "vss", "vss", "vss"), ("n1", 0.42, 0.15, "s1", "cmpo", "n1"),
-             ("d1", 0.42, 0.15, "vss", "vss", "vss")]
-    mos_row(cell, 0, 16, "n", units, ["vss", "s1", "n1"], "vss")
+    units = [("m2", "vss", "vss", "vss"), ("m2", "vss", "vbn", "vbn")]
+    units += [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 2
+    units += [("m2", "vss", "vss", "vss")]
+    mos_row(cell, 0, 0, "n", units, ["vss", "rtop", "vss", "n2", "vss", "vbn"], ["vint", "voutp", "vss"], "vss")
+    units = [("m3", "vdd", "vdd", "vdd"), ("m3", "vdd", "vbp", "vg"), ("m4", "n2", "vbp", "vdd"), ("m3", "vdd", "vdd", "vdd")]
+    mos_row(cell, 0, 12, "p", units, ["vbp"], ["vdd", "vg", "n2"], "vdd")
+    units = [("n1", "vss", "vss", "vss"), ("n1", "n1", "cmpo", "s1"), ("mrst", "vint", "rst", "vss"),
+             ("n1", "vss", "vss", "vss")]
+    mos_row(cell, 0, 22, "n", units, ["cmpo", "rst"], ["vss", "s1", "n1", "vint"], "vss")
 
     caps = library.new_cell("mim_array")
     mim_array(caps, 0, 0, 10, 10, 4, 3, {(1, 1): ("vint", "vss"), (2, 1): ("vint", "cbot")})
