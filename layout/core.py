@@ -182,14 +182,14 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
-    its net, up where the net is in top. With any strip running up, the active gates share one bar contacted at
+    its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
     its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [y]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
     tallest = max(w for w, _ in sizes)
     bar = tallest + 0.35
-    ends = any(net in top for _, left, _, right in units for net in (left, right) if net != rail) or \
-        any(net in top for _, left, _, right in units for net in (left, right) if net == rail and rail not in bottom)
+    rising = set(top) - set(bottom)
+    ends = any(net in rising for _, left, _, right in units for net in (left, right))
     bar_top = y + bar + 0.33
     top_y = {net: snap(bar_top + 0.8 + k * TRACK_PITCH) for k, net in enumerate(top)}
     bottom_y = {net: snap(y - 0.7 - k * TRACK_PITCH) for k, net in enumerate(bottom)}
@@ -206,7 +206,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
             groups.append([gate, cursor, cursor + width, dummy[k]])
         left_x, right_x, low, high = mos(cell, cursor, y, w, l, bar)
         for column, net in ((left_x, left), (right_x, right)):
-            if net in top and not dummy[k]:
+            if net in rising and not dummy[k]:
                 track = top_y[net]
                 box(cell, "met1", column - 0.145, low, column + 0.145, track + 0.16)
             else:
@@ -294,59 +294,210 @@ def mim(cell, x, y, w, l):
             box(cell, "via3", cx, cy, cx + 0.2, cy + 0.2)
 
 
-def mim_array(cell, x, y, w, l, columns, rows, nets, gap=2.0):
-    """MIM units on a grid with a ring of dummies. nets maps inner (column, row) to (top, bottom); others are
-    dummies on the common bottom plate with their top plate tied to it. A unit whose bottom is not the plate's
-    net gets a plate of its own. Returns the plate's net, the unit origins and the outline."""
+def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
+    """MIM units on a grid, those of nets inside a ring of dummies. nets maps (column, row) to (top, bottom).
+
+    Every top plate of nets is joined in met4, and the dummies sit on the common bottom plate with their top plate
+    tied to it. A unit with a bottom of its own gets its own plate, led out in met2. Returns the terminals
+    (net, x, y), each a via stack down to met1 above the array.
+    """
     pitch_x, pitch_y = w + gap, l + gap
-    plate_net = "vss"
     outline = (x - gap, y - gap, x + columns * pitch_x, y + rows * pitch_y)
-    origins = {}
+    above = outline[3] + 1.6
+    terminals = []
     separate = []
     for column in range(columns):
         for row in range(rows):
             ux, uy = x + column * pitch_x, y + row * pitch_y
-            origins[column, row] = (ux, uy)
             mim(cell, ux, uy, w, l)
-            top, bottom = nets.get((column, row), (plate_net, plate_net))
-            if bottom != plate_net:
-                separate.append((ux, uy))
-            if (column, row) not in nets:
-                # dummy top plate down to the shared plate outside the array
-                cx, cy = ux + w / 2, uy + l / 2
-                if row in (0, rows - 1):
-                    cy = uy - gap / 2 if row == 0 else uy + l + gap / 2
-                else:
-                    cx = ux - gap / 2 if column == 0 else ux + w + gap / 2
-                box(cell, "met4", min(cx, ux + w / 2) - 0.5, min(cy, uy + l / 2) - 0.5,
-                    max(cx, ux + w / 2) + 0.5, max(cy, uy + l / 2) + 0.5)
-                via3(cell, cx, cy)
+            if (column, row) in nets:
+                top, bottom = nets[column, row]
+                if (column + 1, row) in nets:
+                    box(cell, "met4", ux + w / 2, uy + l / 2 - 0.3, ux + pitch_x + w / 2, uy + l / 2 + 0.3)
+                if (column, row + 1) in nets:
+                    box(cell, "met4", ux + w / 2 - 0.3, uy + l / 2, ux + w / 2 + 0.3, uy + pitch_y + l / 2)
+                if bottom != plate_net:
+                    separate.append((ux, uy, bottom))
+                continue
+            # dummy top plate down to the shared plate outside the array
+            cx, cy = ux + w / 2, uy + l / 2
+            if row in (0, rows - 1):
+                cy = uy - gap / 2 if row == 0 else uy + l + gap / 2
+            else:
+                cx = ux - gap / 2 if column == 0 else ux + w + gap / 2
+            box(cell, "met4", min(cx, ux + w / 2) - 0.5, min(cy, uy + l / 2) - 0.5,
+                max(cx, ux + w / 2) + 0.5, max(cy, uy + l / 2) + 0.5)
+            via3(cell, cx, cy)
+
+    # common top plate out through the gap right of the first unit of the top row of nets
+    column, row = min(key for key in nets if key[1] == max(r for _, r in nets))
+    ux, uy = x + column * pitch_x, y + row * pitch_y
+    exit_x = ux + w + gap / 2
+    box(cell, "met4", ux + w / 2, uy + l / 2 - 0.3, exit_x + 0.3, uy + l / 2 + 0.3)
+    box(cell, "met4", exit_x - 0.3, uy + l / 2, exit_x + 0.3, above + 0.25)
+    stack(cell, exit_x, above, 4)
+    terminals.append((nets[column, row][0], exit_x, above))
+
+    # own plates: extended up by 0.66 for a via2, then met2 up beside the units
     plate = gdstk.rectangle(outline[:2], outline[2:])
-    holes = [gdstk.rectangle((ux - 1.34, uy - 1.34), (ux + w + 1.34, uy + l + 1.34)) for ux, uy in separate]
+    holes = [gdstk.rectangle((ux - 1.34, uy - 1.34), (ux + w + 1.34, uy + l + 1.86)) for ux, uy, _ in separate]
     for shape in gdstk.boolean(plate, holes, "not", layer=LAYERS["met3"][0], datatype=LAYERS["met3"][1]):
         cell.add(shape)
-    for ux, uy in separate:
-        box(cell, "met3", ux - 0.14, uy - 0.14, ux + w + 0.14, uy + l + 0.14)
-    return plate_net, origins, outline
+    for ux, uy, net in separate:
+        box(cell, "met3", ux - 0.14, uy - 0.14, ux + w + 0.14, uy + l + 0.66)
+        riser = ux + 1.0
+        via2(cell, riser, uy + l + 0.4)
+        box(cell, "met2", riser - 0.15, uy + l + 0.4, riser + 0.15, above)
+        via1(cell, riser, above)
+        terminals.append((net, riser, above))
+
+    corner_x, corner_y = outline[0] + 1.0, outline[3] - 0.6
+    via2(cell, corner_x, corner_y)
+    box(cell, "met2", corner_x - 0.15, corner_y, corner_x + 0.15, above)
+    via1(cell, corner_x, above)
+    terminals.append((plate_net, corner_x, above))
+    return terminals, outline
 
 
-# test cells
+def decap(cell, x, y, w, l, top, bottom):
+    """One MIM capacitor on its own plate with both terminals led up to met1; returns the terminals and outline."""
+    mim(cell, x, y, w, l)
+    box(cell, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 1.0)
+    via2(cell, x + 1.0, y + l + 0.6)
+    via1(cell, x + 1.0, y + l + 0.6)
+    strap = x + w - 1.7
+    box(cell, "met4", strap - 0.3, y + l - 1.0, strap + 0.3, y + l + 2.6)
+    stack(cell, strap, y + l + 2.6, 4)
+    return [(bottom, x + 1.0, y + l + 0.6), (top, strap, y + l + 2.6)], (x - 0.14, y - 0.14, x + w + 0.14, y + l + 2.85)
 
-def unit_arrays(library):
-    cell = library.new_cell("mos_arrays")
-    units = [("m2", "vss", "vss", "vss"), ("m2", "vss", "vbn", "vbn")]
-    units += [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 2
-    units += [("m2", "vss", "vss", "vss")]
-    mos_row(cell, 0, 0, "n", units, ["vss", "rtop", "vss", "n2", "vss", "vbn"], ["vint", "voutp", "vss"], "vss")
-    units = [("m3", "vdd", "vdd", "vdd"), ("m3", "vdd", "vbp", "vg"), ("m4", "n2", "vbp", "vdd"), ("m3", "vdd", "vdd", "vdd")]
-    mos_row(cell, 0, 12, "p", units, ["vbp"], ["vdd", "vg", "n2"], "vdd")
-    units = [("n1", "vss", "vss", "vss"), ("n1", "n1", "cmpo", "s1"), ("mrst", "vint", "rst", "vss"),
-             ("n1", "vss", "vss", "vss")]
-    mos_row(cell, 0, 22, "n", units, ["cmpo", "rst"], ["vss", "s1", "n1", "vint"], "vss")
 
-    caps = library.new_cell("mim_array")
-    mim_array(caps, 0, 0, 10, 10, 4, 3, {(1, 1): ("vint", "vss"), (2, 1): ("vint", "cbot")})
-    return cell, caps
+# core
+
+def n_dummy(device):
+    return (device, "vss", "vss", "vss")
+
+
+def p_dummy(device):
+    return (device, "vdd", "vdd", "vdd")
+
+
+# rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
+ROWS = [
+    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
+           ("msc", "s", "vbp", "vdd"), ("mld", "cmpo", "vbp", "vdd"), ("pas", "vdd", "vbp", "pas"),
+           ("p1s", "vdd", "vbp", "bp1"), ("p2s", "bp2", "vbp", "vdd"), ("p3s", "vdd", "vbp", "bp3"),
+           ("p4s", "bp4", "vbp", "vdd"), ("pa", "pas", "clk", "rstd"), ("p1", "bp1", "cmpo", "s1"),
+           ("p2", "s2", "s1", "bp2"), ("p3", "bp3", "s2", "rst"), ("p4", "clk", "rst", "bp4"), p_dummy("p4")],
+     ["na", "s", "vbp", "clk", "cmpo", "s1", "s2", "rst"],
+     ["vdd", "na", "vbp_amp", "vbn", "s", "cmpo", "pas", "bp1", "bp2", "bp3", "bp4", "rstd", "s1", "s2", "rst", "clk"],
+     "vdd"),
+    ("n", [n_dummy("n1"), ("nas", "nas", "vbn", "vss"), ("n1s", "vss", "vbn", "bn1"), ("n2s", "bn2", "vbn", "vss"),
+           ("n3s", "vss", "vbn", "bn3"), ("n4s", "bn4", "vbn", "vss"), ("n1", "bn1", "cmpo", "s1"),
+           ("n2", "s2", "s1", "bn2"), ("n3", "bn3", "s2", "rst"), ("n4", "clk", "rst", "bn4"), n_dummy("n4")],
+     ["vbn", "cmpo", "s1", "s2", "rst"],
+     ["vss", "nas", "bn1", "bn2", "bn3", "bn4", "s1", "s2", "rst", "clk"],
+     "vss"),
+    ("n", [n_dummy("mcs"), ("mcs", "vss", "voutp", "cmpo"), ("mcs", "cmpo", "voutp", "vss"),
+           ("mclampa", "voutp", "rstd", "clampm"), ("mclampb", "clampm", "rst", "vss"), ("mrst", "vint", "rst", "vss"),
+           ("mseg", "cbot", "cr", "vss"), ("na", "rstd", "clk", "nas"), n_dummy("na")],
+     ["voutp", "vss", "rstd", "rst", "cr", "clk"],
+     ["vss", "cmpo", "clampm", "voutp", "vint", "cbot", "rstd", "nas"],
+     "vss"),
+    ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")]
+     + [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 8
+     + [n_dummy("m2")],
+     ["vss", "rtop", "vss", "n2", "vss", "vbn"],
+     ["vint", "voutp", "vss"],
+     "vss"),
+    ("p", [p_dummy("m5"), ("m5", "voutp", "vbp", "vdd"), ("m3", "vdd", "vbp", "vg"), ("m4", "n2", "vbp", "vdd"),
+           ("m5", "vdd", "vbp", "voutp"), p_dummy("m5")],
+     ["voutp"],
+     ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
+     "vdd"),
+    ("n", [n_dummy("mg"), ("mg", "vbn", "vg", "vg"), ("mr", "vbn", "vg", "n2"), ("ma1", "vss", "vbn", "vbp_amp"),
+           ("ma2", "na", "n2", "vss"), n_dummy("ma2")],
+     ["vg", "vbn", "vss", "n2", "vss"],
+     ["vss", "vbp_amp", "na", "vg", "vbn", "vss", "n2", "vss"],
+     "vss"),
+]
+
+# channel columns from the rows outwards; n2 and vbn between vss shields, voutp and vint apart from them
+COLUMNS = ["vss", "n2", "vss", "vbn", "vss", "voutp", "vss", "vint", "vss", "vdd", "vbp", "vg", "vbp_amp", "na", "s",
+           "cmpo", "rstd", "rst", "clk", "nas", "s1", "s2", "cbot"]
+PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
+COLUMN_PITCH = 1.0
+
+
+def core(library):
+    top = library.new_cell("core")
+    tracks = []
+    ceiling = 0.0
+    rows = []
+    drawn = []
+    for index, (kind, units, above, below, rail) in enumerate(ROWS):
+        cell = library.new_cell(f"core_row{index}")
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail)))
+    channel = max(outline[2] for _, _, outline in drawn) + 2.0
+
+    # rows flush right against the channel
+    for cell, row_tracks, outline in drawn:
+        dx, dy = channel - 2.0 - outline[2], ceiling - outline[3]
+        top.add(gdstk.Reference(cell, (dx, dy)))
+        outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
+        rows.append((row_tracks, outline, dy))
+        ceiling = outline[1] - 2.0
+    columns = [(net, channel + k * COLUMN_PITCH) for k, net in enumerate(COLUMNS)]
+    reach = {net: max(x for name, x in columns if name == net) for net, _ in columns}
+
+    # capacitors below the bus lines
+    caps_top = ceiling - 14.0
+    cint = SIZE["cint"]
+    terminals, outline = mim_array(top, 2.0, 0, cint[1], cint[2], 6, 4,
+                                   {(1, 1): ("vint", "vss"), (2, 1): ("vint", "vss"), (3, 1): ("vint", "vss"),
+                                    (4, 1): ("vint", "vss"), (1, 2): ("vint", "vss"), (2, 2): ("vint", "cbot"),
+                                    (3, 2): ("vint", "vss"), (4, 2): ("vint", "vss")})
+    cursor = outline[2] + 4.0
+    for name, top_net, bottom_net in (("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cdp", "vdd", "vbp"),
+                                      ("cs", "s", "vss")):
+        _, w, l, _ = SIZE[name]
+        found, box_outline = decap(top, cursor + 0.14, outline[3] - l - 2.0, w, l, top_net, bottom_net)
+        terminals += found
+        cursor = box_outline[2] + 4.0
+    lift = caps_top - max(y for _, _, y in terminals)
+    shifted = []
+    for shape in list(top.polygons):
+        shape.translate(0, lift)
+    terminals = [(net, x, y + lift) for net, x, y in terminals]
+
+    # bus lines from the capacitors to the channel
+    for k, (net, x, y) in enumerate(sorted(terminals, key=lambda item: item[1])):
+        line = snap(ceiling - 1.5 - k * 0.8)
+        box(top, "met1", x - 0.145, y, x + 0.145, line + 0.16)
+        via1(top, x, line)
+        box(top, "met2", min(x, reach[net]) - 0.3, line - TRACK / 2, max(x, reach[net]) + 0.3, line + TRACK / 2)
+        tracks.append((net, line))
+
+    # row tracks out to the channel
+    for row_tracks, outline, offset in rows:
+        for net, ys in row_tracks.items():
+            for y in ys:
+                if net in reach:
+                    box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, reach[net] + 0.3, y + offset + TRACK / 2)
+                    tracks.append((net, y + offset))
+                elif net in PORTS:
+                    box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, outline[2], y + offset + TRACK / 2)
+                    label(top, "met2", net, outline[2] - 0.5, y + offset)
+
+    # columns
+    for net, x in columns:
+        ys = [y for name, y in tracks if name == net]
+        assert ys, f"column {net} has no tap"
+        box(top, "met3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+        for y in ys:
+            via2(top, x, y)
+        if net in PORTS and x == reach[net]:
+            label(top, "met3", net, x, max(ys))
+    return top
 
 
 def main():
@@ -354,7 +505,7 @@ def main():
     parser.add_argument("--out", default="build/layout/core.gds")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    unit_arrays(library)
+    core(library)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
 
