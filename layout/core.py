@@ -2,7 +2,9 @@
 """Layout of the timing core of osc32k (SKY130), drawn with gdstk."""
 
 import argparse
-import math
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import gdstk
@@ -56,6 +58,10 @@ DEVICES = [
     ("buf", "n4", "n", 0.42, 0.15, 1),
     ("buf", "n4s", "n", 16, 2, 1),
 ]
+# wiring budget in fF: net, other net (None for the total), limit
+BUDGET = [("voutp", None, 10.0), ("voutp", "rtop", 0.05), ("voutp", "vbn", None),
+          ("vint", None, None), ("vint", "rtop", None), ("vint", "vbn", None)]
+
 SIZE = {name: (kind, w, l, units) for _, name, kind, w, l, units in DEVICES}
 
 LAYERS = {
@@ -69,8 +75,8 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met
 GRID = 0.005
 CONTACT = 0.17
 SD = 0.29
-TRACK = 0.3
-TRACK_PITCH = 0.6
+TRACK = 0.26
+TRACK_PITCH = 0.8
 
 
 def snap(value):
@@ -128,31 +134,33 @@ def stack(cell, x, y, top):
 
 # transistors
 
-def contact_column(cell, x, y0, y1):
-    """Licons, li, mcons and a met1 strip over a diffusion column whose licons start at x."""
+def contact_column(cell, x, y0, y1, up):
+    """Licons and li over a diffusion column whose licons start at x, with one mcon at its top or bottom end.
+
+    Returns the met1 span that the mcon needs. A single mcon keeps the met1 strip off the length of the device.
+    """
     ys = centered(y0, y1, CONTACT, CONTACT, 0.06)
     for y in ys:
         box(cell, "licon", x, y, x + CONTACT, y + CONTACT)
     li_low, li_high = ys[0] - 0.09, ys[-1] + CONTACT + 0.09
     box(cell, "li", x, li_low, x + CONTACT, li_high)
-    for y in centered(li_low, li_high, CONTACT, 0.19, 0.0):
-        box(cell, "mcon", x, y, x + CONTACT, y + CONTACT)
-    mcons = centered(li_low, li_high, CONTACT, 0.19, 0.0)
-    return mcons[0] - 0.06, mcons[-1] + CONTACT + 0.06
+    y = li_high - CONTACT if up else li_low
+    box(cell, "mcon", x, y, x + CONTACT, y + CONTACT)
+    return y - 0.06, y + CONTACT + 0.06
 
 
-def mos(cell, x, y, w, l, bar):
+def mos(cell, x, y, w, l, bar, up=(False, False)):
     """One transistor with its diffusion's lower left corner at (x, y); the gate runs up to the bar at y + bar.
 
-    Returns the centres of both contact columns and their met1's bottom and top.
+    up tells for the left and right column whether its met1 leaves upwards. Returns the centres of both contact
+    columns and the met1 spans of their mcons.
     """
     width = SD + l + SD
     box(cell, "diff", x, y, x + width, y + w)
     box(cell, "poly", x + SD, y - 0.13, x + SD + l, y + bar)
     left, right = x + 0.06, x + SD + l + 0.06
-    low, high = contact_column(cell, left, y, y + w)
-    contact_column(cell, right, y, y + w)
-    return left + CONTACT / 2, right + CONTACT / 2, low, high
+    spans = [contact_column(cell, column, y, y + w, rising) for column, rising in zip((left, right), up)]
+    return left + CONTACT / 2, right + CONTACT / 2, spans
 
 
 def gate_bar(cell, x0, x1, y):
@@ -183,7 +191,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
-    its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [y]} and the outline.
+    its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [(y, first tap x)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
     tallest = max(w for w, _ in sizes)
@@ -194,6 +202,12 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     top_y = {net: snap(bar_top + 0.8 + k * TRACK_PITCH) for k, net in enumerate(top)}
     bottom_y = {net: snap(y - 0.7 - k * TRACK_PITCH) for k, net in enumerate(bottom)}
     dummy = [left == gate == right == rail for _, left, gate, right in units]
+    start = {}
+
+    def tap(at, track):
+        via1(cell, at, track)
+        start[track] = min(start.get(track, at), at)
+
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
         if ends and k and dummy[k] != dummy[k - 1]:
@@ -204,15 +218,16 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
             groups[-1][2] = cursor + width
         else:
             groups.append([gate, cursor, cursor + width, dummy[k]])
-        left_x, right_x, low, high = mos(cell, cursor, y, w, l, bar)
-        for column, net in ((left_x, left), (right_x, right)):
-            if net in rising and not dummy[k]:
+        up = [net in rising and not dummy[k] for net in (left, right)]
+        left_x, right_x, spans = mos(cell, cursor, y, w, l, bar, up)
+        for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
+            if rises:
                 track = top_y[net]
                 box(cell, "met1", column - 0.145, low, column + 0.145, track + 0.16)
             else:
                 track = bottom_y[net]
                 box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
-            via1(cell, column, track)
+            tap(column, track)
         if dummy[k]:
             box(cell, "li", cursor + 0.06, y + w / 2, cursor + 0.23, y + bar + 0.28)
             box(cell, "li", cursor + SD + l + 0.06, y + w / 2, cursor + SD + l + 0.23, y + bar + 0.28)
@@ -228,7 +243,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
             if not is_dummy:
                 track = top_y[gate]
                 box(cell, "met1", m1_low, y + bar + 0.02, m1_low + 0.29, track + 0.16)
-                via1(cell, m1_low + 0.145, track)
+                tap(m1_low + 0.145, track)
     if ends:
         active = [position for position, is_dummy in zip(placed, dummy) if not is_dummy]
         low, high = active[0][0] - 0.55, active[-1][0] + active[-1][1] + 0.55
@@ -240,10 +255,10 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
             pad_contact(cell, middle, y + bar)
             if gate in top:
                 box(cell, "met1", middle - 0.145, y + bar + 0.02, middle + 0.145, top_y[gate] + 0.16)
-                via1(cell, middle, top_y[gate])
+                tap(middle, top_y[gate])
             else:
                 box(cell, "met1", middle - 0.145, bottom_y[gate] - 0.16, middle + 0.145, y + bar + 0.31)
-                via1(cell, middle, bottom_y[gate])
+                tap(middle, bottom_y[gate])
     implant = "nsdm" if kind == "n" else "psdm"
     box(cell, implant, x - 0.125, y - 0.125, right_edge + 0.125, y + tallest + 0.125)
     lowest = min(bottom_y.values()) - TRACK / 2
@@ -251,11 +266,12 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     outline = (x - 1.6, lowest - 0.8, right_edge + 1.6, highest + 0.7)
     guard_ring(cell, *outline, kind)
     box(cell, "met1", x - 0.9, outline[1] + 0.06, x - 0.61, bottom_y[rail] + 0.16)
-    via1(cell, x - 0.755, bottom_y[rail])
+    tap(x - 0.755, bottom_y[rail])
     tracks = {}
     for net, track in list(top_y.items()) + list(bottom_y.items()):
-        box(cell, "met2", x - 1.0, track - TRACK / 2, right_edge + 0.5, track + TRACK / 2)
-        tracks.setdefault(net, []).append(track)
+        # a track runs from its first tap to the channel side; shields without taps run the whole row
+        box(cell, "met2", start.get(track, x - 0.8) - 0.2, track - TRACK / 2, right_edge + 0.5, track + TRACK / 2)
+        tracks.setdefault(net, []).append((track, start.get(track, x - 0.8)))
     return tracks, outline
 
 
@@ -286,12 +302,19 @@ def guard_ring(cell, x0, y0, x1, y1, kind):
 # capacitors
 
 def mim(cell, x, y, w, l):
-    """MIM capacitor with its capm's lower left corner at (x, y): capm, via3 grid and a met4 top plate."""
+    """MIM capacitor with its capm's lower left corner at (x, y): capm, via3 columns and met4 over them.
+
+    met4 covers the columns and one strip across the middle only. Magic adds met4 to met3 overlap capacitance over
+    the capm, which a full met4 plate would turn into about 4% more Cint.
+    """
     box(cell, "capm", x, y, x + w, y + l)
-    box(cell, "met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
-    for cx in centered(x, x + w, 0.2, 1.8, 0.3):
+    box(cell, "met4", x + 0.1, y + l / 2 - 0.3, x + w - 0.1, y + l / 2 + 0.3)
+    columns = centered(x, x + w, 0.2, 3.8, 0.3)
+    for cx in columns:
+        box(cell, "met4", cx - 0.15, y + 0.2, cx + 0.35, y + l - 0.2)
         for cy in centered(y, y + l, 0.2, 1.8, 0.3):
             box(cell, "via3", cx, cy, cx + 0.2, cy + 0.2)
+    return [snap(cx + 0.1) for cx in columns]
 
 
 def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
@@ -309,7 +332,7 @@ def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
     for column in range(columns):
         for row in range(rows):
             ux, uy = x + column * pitch_x, y + row * pitch_y
-            mim(cell, ux, uy, w, l)
+            columns_m4 = mim(cell, ux, uy, w, l)
             if (column, row) in nets:
                 top, bottom = nets[column, row]
                 if (column + 1, row) in nets:
@@ -320,13 +343,13 @@ def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
                     separate.append((ux, uy, bottom))
                 continue
             # dummy top plate down to the shared plate outside the array
-            cx, cy = ux + w / 2, uy + l / 2
             if row in (0, rows - 1):
+                cx = min(columns_m4, key=lambda value: abs(value - ux - w / 2))
                 cy = uy - gap / 2 if row == 0 else uy + l + gap / 2
+                box(cell, "met4", cx - 0.25, min(cy, uy + l / 2), cx + 0.25, max(cy, uy + l / 2))
             else:
-                cx = ux - gap / 2 if column == 0 else ux + w + gap / 2
-            box(cell, "met4", min(cx, ux + w / 2) - 0.5, min(cy, uy + l / 2) - 0.5,
-                max(cx, ux + w / 2) + 0.5, max(cy, uy + l / 2) + 0.5)
+                cx, cy = (ux - gap / 2 if column == 0 else ux + w + gap / 2), uy + l / 2
+                box(cell, "met4", min(cx, ux + w / 2), cy - 0.3, max(cx, ux + w / 2), cy + 0.3)
             via3(cell, cx, cy)
 
     # common top plate out through the gap right of the first unit of the top row of nets
@@ -361,12 +384,11 @@ def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
 
 def decap(cell, x, y, w, l, top, bottom):
     """One MIM capacitor on its own plate with both terminals led up to met1; returns the terminals and outline."""
-    mim(cell, x, y, w, l)
+    strap = mim(cell, x, y, w, l)[-1]
     box(cell, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 1.0)
     via2(cell, x + 1.0, y + l + 0.6)
     via1(cell, x + 1.0, y + l + 0.6)
-    strap = x + w - 1.7
-    box(cell, "met4", strap - 0.3, y + l - 1.0, strap + 0.3, y + l + 2.6)
+    box(cell, "met4", strap - 0.25, y + l / 2, strap + 0.25, y + l + 2.6)
     stack(cell, strap, y + l + 2.6, 4)
     return [(bottom, x + 1.0, y + l + 0.6), (top, strap, y + l + 2.6)], (x - 0.14, y - 0.14, x + w + 0.14, y + l + 2.85)
 
@@ -407,10 +429,10 @@ ROWS = [
      + [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 8
      + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "voutp", "vss"],
+     ["vint", "vss", "voutp", "vss"],
      "vss"),
-    ("p", [p_dummy("m5"), ("m5", "voutp", "vbp", "vdd"), ("m3", "vdd", "vbp", "vg"), ("m4", "n2", "vbp", "vdd"),
-           ("m5", "vdd", "vbp", "voutp"), p_dummy("m5")],
+    ("p", [p_dummy("m5"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
+           ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
      ["voutp"],
      ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
      "vdd"),
@@ -424,6 +446,8 @@ ROWS = [
 # channel columns from the rows outwards; n2 and vbn between vss shields, voutp and vint apart from them
 COLUMNS = ["vss", "n2", "vss", "vbn", "vss", "voutp", "vss", "vint", "vss", "vdd", "vbp", "vg", "vbp_amp", "na", "s",
            "cmpo", "rstd", "rst", "clk", "nas", "s1", "s2", "cbot"]
+# net, row whose track is reached, row whose track is linked up to it instead of running to the channel
+LINKS = [("voutp", 3, 4)]
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -444,7 +468,7 @@ def core(library):
         dx, dy = channel - 2.0 - outline[2], ceiling - outline[3]
         top.add(gdstk.Reference(cell, (dx, dy)))
         outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
-        rows.append((row_tracks, outline, dy))
+        rows.append((row_tracks, outline, dy, dx))
         ceiling = outline[1] - 2.0
     columns = [(net, channel + k * COLUMN_PITCH) for k, net in enumerate(COLUMNS)]
     reach = {net: max(x for name, x in columns if name == net) for net, _ in columns}
@@ -477,10 +501,24 @@ def core(library):
         box(top, "met2", min(x, reach[net]) - 0.3, line - TRACK / 2, max(x, reach[net]) + 0.3, line + TRACK / 2)
         tracks.append((net, line))
 
+    # short links in met3 between rows, in place of a track out to the channel
+    linked = set()
+    for net, upper, lower in LINKS:
+        (y_up, x_up), = rows[upper][0][net]
+        (y_low, x_low), = rows[lower][0][net]
+        x = max(x_up + rows[upper][3], x_low + rows[lower][3]) + 0.6
+        y_up, y_low = y_up + rows[upper][2], y_low + rows[lower][2]
+        box(top, "met3", x - 0.15, y_low, x + 0.15, y_up)
+        via2(top, x, y_up)
+        via2(top, x, y_low)
+        linked.add((lower, net))
+
     # row tracks out to the channel
-    for row_tracks, outline, offset in rows:
-        for net, ys in row_tracks.items():
-            for y in ys:
+    for index, (row_tracks, outline, offset, _) in enumerate(rows):
+        for net, found in row_tracks.items():
+            for y, _ in found:
+                if (index, net) in linked:
+                    continue
                 if net in reach:
                     box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, reach[net] + 0.3, y + offset + TRACK / 2)
                     tracks.append((net, y + offset))
@@ -500,14 +538,103 @@ def core(library):
     return top
 
 
+# extracted capacitance
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)\w*", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def wiring(netlist):
+    """Capacitors of an extracted netlist: ({net: total F}, {(net, net): F}) over C elements only."""
+    total, between = {}, {}
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0][0] in "cC":
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"short capacitor line: {line}")
+        a, b, value = fields[1], fields[2], spice_number(fields[3])
+        for net in (a, b):
+            total[net] = total.get(net, 0.0) + value
+        key = tuple(sorted((a, b)))
+        between[key] = between.get(key, 0.0) + value
+    return total, between
+
+
+def budget_table(netlist):
+    """Rows (net, other, fF, limit, verdict) of BUDGET; a net that the netlist lacks is an error."""
+    total, between = wiring(netlist)
+    rows = []
+    for net, other, limit in BUDGET:
+        for name in (net, other):
+            if name is not None and name not in total:
+                raise ValueError(f"{name} has no capacitance in {netlist}")
+        value = 1e15 * (total[net] if other is None else between.get(tuple(sorted((net, other))), 0.0))
+        verdict = "" if limit is None else ("met" if value <= limit else "missed")
+        rows.append((net, other or "all", value, limit, verdict))
+    return rows
+
+
+# picture
+
+COLOURS = [("nwell", "#d0d0d0"), ("diff", "#3a9a3a"), ("tap", "#7a7a2a"), ("poly", "#d03030"), ("li", "#8060c0"),
+           ("met1", "#3060d0"), ("met2", "#d040d0"), ("met3", "#30b0b0"), ("capm", "#c09030"), ("met4", "#e0e060")]
+
+
+def picture(cell, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    flat = cell.copy("picture").flatten()
+    figure, axes = plt.subplots(figsize=(8, 6.5), dpi=110)
+    for layer, colour in COLOURS:
+        number, datatype = LAYERS[layer]
+        shapes = [shape.points for shape in flat.polygons if (shape.layer, shape.datatype) == (number, datatype)]
+        fill = layer not in ("nwell", "met4", "capm")
+        axes.add_collection(PolyCollection(shapes, facecolors=colour if fill else "none", edgecolors=colour,
+                                           linewidths=0.3, alpha=0.55 if fill else 0.9, label=layer))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    axes.set_xlim(x0 - 2, x1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.legend(loc="lower right", fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/core.gds")
+    parser.add_argument("--png", help="also draw the layout into this PNG")
+    parser.add_argument("--extract", action="store_true",
+                        help="extract with signoff and print the wiring of voutp and vint against the budget")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    core(library)
+    top = core(library)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
+    if args.png:
+        picture(top, args.png)
+    if args.extract:
+        netlist = Path("build/extracted/core.spice")
+        netlist.unlink(missing_ok=True)
+        subprocess.run(["signoff", "extract", "signoff/core.toml", "core"], check=True)
+        missed = False
+        print(f"{'net':6} {'to':5} {'fF':>8} {'limit':>6}")
+        for net, other, value, limit, verdict in budget_table(netlist):
+            print(f"{net:6} {other:5} {value:8.3f} {'' if limit is None else limit:>6} {verdict}")
+            missed |= verdict == "missed"
+        sys.exit(1 if missed else 0)
 
 
 if __name__ == "__main__":
