@@ -135,11 +135,13 @@ def stack(cell, x, y, top):
 # transistors
 
 def contact_column(cell, x, y0, y1, up):
-    """Licons and li over a diffusion column whose licons start at x, with one mcon at its top or bottom end.
+    """Licons and li at the top or bottom end of a diffusion column whose licons start at x, with one mcon.
 
     Returns the met1 span that the mcon needs. A single mcon keeps the met1 strip off the length of the device.
     """
     ys = centered(y0, y1, CONTACT, CONTACT, 0.06)
+    # two licons at the end that leaves; at these currents the rest of the column only adds wiring to the net
+    ys = ys[-2:] if up else ys[:2]
     for y in ys:
         box(cell, "licon", x, y, x + CONTACT, y + CONTACT)
     li_low, li_high = ys[0] - 0.09, ys[-1] + CONTACT + 0.09
@@ -185,13 +187,13 @@ def pad_contact(cell, x, y):
     box(cell, "met1", x - 0.145, y + 0.02, x + 0.145, y + 0.31)
 
 
-def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
+def mos_row(cell, x, y, kind, units, top, bottom, rail, local=(), gap=0.6):
     """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
-    its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [(y, first tap x)]} and the outline.
+    its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
     tallest = max(w for w, _ in sizes)
@@ -202,11 +204,12 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     top_y = {net: snap(bar_top + 0.8 + k * TRACK_PITCH) for k, net in enumerate(top)}
     bottom_y = {net: snap(y - 0.7 - k * TRACK_PITCH) for k, net in enumerate(bottom)}
     dummy = [left == gate == right == rail for _, left, gate, right in units]
-    start = {}
+    start, stop = {}, {}
 
     def tap(at, track):
         via1(cell, at, track)
         start[track] = min(start.get(track, at), at)
+        stop[track] = max(stop.get(track, at), at)
 
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
@@ -229,8 +232,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
                 box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
             tap(column, track)
         if dummy[k]:
-            box(cell, "li", cursor + 0.06, y + w / 2, cursor + 0.23, y + bar + 0.28)
-            box(cell, "li", cursor + SD + l + 0.06, y + w / 2, cursor + SD + l + 0.23, y + bar + 0.28)
+            box(cell, "li", cursor + 0.06, y + 0.2, cursor + 0.23, y + bar + 0.28)
+            box(cell, "li", cursor + SD + l + 0.06, y + 0.2, cursor + SD + l + 0.23, y + bar + 0.28)
             box(cell, "li", cursor + 0.06, y + bar + 0.05, cursor + SD + l + 0.23, y + bar + 0.28)
         cursor += width + gap
     right_edge = cursor - gap
@@ -270,8 +273,11 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     tracks = {}
     for net, track in list(top_y.items()) + list(bottom_y.items()):
         # a track runs from its first tap to the channel side; shields without taps run the whole row
-        box(cell, "met2", start.get(track, x - 0.8) - 0.2, track - TRACK / 2, right_edge + 0.5, track + TRACK / 2)
-        tracks.setdefault(net, []).append((track, start.get(track, x - 0.8)))
+        # tracks of local nets span their taps only, for a link to the row above
+        low = start.get(track, x - 0.8) - 0.2
+        high = stop[track] + 0.2 if net in local else right_edge + 0.5
+        box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
+        tracks.setdefault(net, []).append((track, low, high))
     return tracks, outline
 
 
@@ -419,9 +425,9 @@ ROWS = [
      ["vbn", "cmpo", "s1", "s2", "rst"],
      ["vss", "nas", "bn1", "bn2", "bn3", "bn4", "s1", "s2", "rst", "clk"],
      "vss"),
-    ("n", [n_dummy("mcs"), ("mcs", "vss", "voutp", "cmpo"), ("mcs", "cmpo", "voutp", "vss"),
-           ("mclampa", "voutp", "rstd", "clampm"), ("mclampb", "clampm", "rst", "vss"), ("mrst", "vint", "rst", "vss"),
-           ("mseg", "cbot", "cr", "vss"), ("na", "rstd", "clk", "nas"), n_dummy("na")],
+    ("n", [n_dummy("na"), ("mseg", "cbot", "cr", "vss"), ("na", "rstd", "clk", "nas"), ("mrst", "vint", "rst", "vss"),
+           ("mclampb", "vss", "rst", "clampm"), ("mclampa", "clampm", "rstd", "voutp"), ("mcs", "cmpo", "voutp", "vss"),
+           ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
      ["voutp", "vss", "rstd", "rst", "cr", "clk"],
      ["vss", "cmpo", "clampm", "voutp", "vint", "cbot", "rstd", "nas"],
      "vss"),
@@ -435,7 +441,7 @@ ROWS = [
            ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
      ["voutp"],
      ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
-     "vdd"),
+     "vdd", ["voutp"]),
     ("n", [n_dummy("mg"), ("mg", "vbn", "vg", "vg"), ("mr", "vbn", "vg", "n2"), ("ma1", "vss", "vbn", "vbp_amp"),
            ("ma2", "na", "n2", "vss"), n_dummy("ma2")],
      ["vg", "vbn", "vss", "n2", "vss"],
@@ -443,8 +449,8 @@ ROWS = [
      "vss"),
 ]
 
-# channel columns from the rows outwards; n2 and vbn between vss shields, voutp and vint apart from them
-COLUMNS = ["vss", "n2", "vss", "vbn", "vss", "voutp", "vss", "vint", "vss", "vdd", "vbp", "vg", "vbp_amp", "na", "s",
+# channel columns from the rows outwards; voutp near the rows, n2 and vbn between vss shields
+COLUMNS = ["vss", "voutp", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp", "vg", "vbp_amp", "na", "s",
            "cmpo", "rstd", "rst", "clk", "nas", "s1", "s2", "cbot"]
 # net, row whose track is reached, row whose track is linked up to it instead of running to the channel
 LINKS = [("voutp", 3, 4)]
@@ -458,9 +464,9 @@ def core(library):
     ceiling = 0.0
     rows = []
     drawn = []
-    for index, (kind, units, above, below, rail) in enumerate(ROWS):
+    for index, (kind, units, above, below, rail, *local) in enumerate(ROWS):
         cell = library.new_cell(f"core_row{index}")
-        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail)))
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, *local)))
     channel = max(outline[2] for _, _, outline in drawn) + 2.0
 
     # rows flush right against the channel
@@ -504,9 +510,10 @@ def core(library):
     # short links in met3 between rows, in place of a track out to the channel
     linked = set()
     for net, upper, lower in LINKS:
-        (y_up, x_up), = rows[upper][0][net]
-        (y_low, x_low), = rows[lower][0][net]
-        x = max(x_up + rows[upper][3], x_low + rows[lower][3]) + 0.6
+        (y_up, low_up, _), = rows[upper][0][net]
+        (y_low, low, high), = rows[lower][0][net]
+        x = (low + high) / 2 + rows[lower][3]
+        assert x > low_up + rows[upper][3] + 0.5, f"the {net} link misses the track above"
         y_up, y_low = y_up + rows[upper][2], y_low + rows[lower][2]
         box(top, "met3", x - 0.15, y_low, x + 0.15, y_up)
         via2(top, x, y_up)
@@ -516,15 +523,14 @@ def core(library):
     # row tracks out to the channel
     for index, (row_tracks, outline, offset, _) in enumerate(rows):
         for net, found in row_tracks.items():
-            for y, _ in found:
+            for y, _, _ in found:
                 if (index, net) in linked:
                     continue
                 if net in reach:
                     box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, reach[net] + 0.3, y + offset + TRACK / 2)
                     tracks.append((net, y + offset))
                 elif net in PORTS:
-                    box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, outline[2], y + offset + TRACK / 2)
-                    label(top, "met2", net, outline[2] - 0.5, y + offset)
+                    label(top, "met2", net, outline[2] - 1.4, y + offset)
 
     # columns
     for net, x in columns:
