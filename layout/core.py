@@ -458,7 +458,29 @@ PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
 
+CINT = {(1, 1): ("vint", "vss", "cint"), (2, 1): ("vint", "vss", "cint"), (3, 1): ("vint", "vss", "cint"),
+        (4, 1): ("vint", "vss", "cint"), (1, 2): ("vint", "vss", "cint"), (2, 2): ("vint", "cbot", "cseg"),
+        (3, 2): ("vint", "vss", "cint"), (4, 2): ("vint", "vss", "cint")}
+DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cdp", "vdd", "vbp"), ("cs", "s", "vss")]
+
+
+def check_table():
+    """Every device of the table is placed as often as it has units; dummies are not counted."""
+    placed = {}
+    for _, units, *_ in ROWS:
+        for device, left, gate, right in units:
+            if not left == gate == right:
+                placed[device] = placed.get(device, 0) + 1
+    for _, _, device in CINT.values():
+        placed[device] = placed.get(device, 0) + 1
+    for device, _, _ in DECAPS:
+        placed[device] = placed.get(device, 0) + 1
+    wanted = {name: units for name, (_, _, _, units) in SIZE.items()}
+    assert placed == wanted, f"placed {placed}, table {wanted}"
+
+
 def core(library):
+    check_table()
     top = library.new_cell("core")
     tracks = []
     ceiling = 0.0
@@ -482,19 +504,16 @@ def core(library):
     # capacitors below the bus lines
     caps_top = ceiling - 14.0
     cint = SIZE["cint"]
+    assert SIZE["cseg"][1:3] == cint[1:3], "the range segment is a unit of the Cint array"
     terminals, outline = mim_array(top, 2.0, 0, cint[1], cint[2], 6, 4,
-                                   {(1, 1): ("vint", "vss"), (2, 1): ("vint", "vss"), (3, 1): ("vint", "vss"),
-                                    (4, 1): ("vint", "vss"), (1, 2): ("vint", "vss"), (2, 2): ("vint", "cbot"),
-                                    (3, 2): ("vint", "vss"), (4, 2): ("vint", "vss")})
+                                   {key: nets[:2] for key, nets in CINT.items()})
     cursor = outline[2] + 4.0
-    for name, top_net, bottom_net in (("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cdp", "vdd", "vbp"),
-                                      ("cs", "s", "vss")):
+    for name, top_net, bottom_net in DECAPS:
         _, w, l, _ = SIZE[name]
         found, box_outline = decap(top, cursor + 0.14, outline[3] - l - 2.0, w, l, top_net, bottom_net)
         terminals += found
         cursor = box_outline[2] + 4.0
     lift = caps_top - max(y for _, _, y in terminals)
-    shifted = []
     for shape in list(top.polygons):
         shape.translate(0, lift)
     terminals = [(net, x, y + lift) for net, x, y in terminals]
