@@ -23,24 +23,33 @@ DEVICES = [
     ("ref", "ma4", "p", 0.55, 5, 1),
     ("ref", "msi", "p", 0.55, 20, 1),
     ("ref", "msc", "p", 0.55, 20, 1),
+    ("ref", "mb1a", "p", 0.55, 20, 1),
+    ("ref", "mb1b", "p", 0.55, 20, 1),
+    ("ref", "mb2a", "p", 0.55, 20, 1),
+    ("ref", "mb2b", "p", 0.55, 20, 1),
+    ("ref", "mpa", "p", 0.55, 20, 1),
+    ("ref", "mpb", "p", 0.55, 20, 1),
+    ("ref", "mna", "n", 2, 2, 1),
+    ("ref", "mnb", "n", 2, 2, 1),
+    ("ref", "mds", "n", 0.42, 1, 1),
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
     ("chg", "m5", "p", 0.55, 20, 2),
-    ("chg", "cint", "mim", 28, 28, 7),
-    ("chg", "cseg", "mim", 28, 28, 1),
+    ("chg", "cint", "mim", 29.4, 29.4, 7),
+    ("chg", "cseg", "mim", 29.4, 29.4, 1),
     ("chg", "mseg", "n", 2, 1, 1),
     ("chg", "mrst", "n", 1, 0.2, 1),
     ("cmp", "m6", "n", 2, 2, 16),
-    ("cmp", "mcs", "n", 2, 2, 2),
+    ("cmp", "mcas", "n", 0.42, 1, 1),
+    ("cmp", "pb1", "p", 0.55, 20, 1),
+    ("cmp", "pb2", "p", 0.55, 20, 1),
+    ("cmp", "nb1", "n", 2, 1, 1),
+    ("cmp", "nb2", "nlvt", 2, 1, 1),
+    ("cmp", "cb", "mim", 8, 8, 1),
+    ("cmp", "mcs", "nlvt", 0.42, 0.5, 1),
     ("cmp", "mld", "p", 0.55, 10, 1),
-    ("cmp", "pas", "p", 0.55, 2.5, 1),
-    ("cmp", "pa", "p", 0.55, 0.15, 1),
-    ("cmp", "na", "n", 0.42, 0.15, 1),
-    ("cmp", "nas", "n", 16, 2, 1),
-    ("cmp", "mclampa", "n", 0.42, 0.5, 1),
-    ("cmp", "mclampb", "n", 0.42, 0.5, 1),
+    ("cmp", "mclamp", "n", 0.42, 0.5, 1),
     ("cmp", "cdn", "mim", 31.5, 31.5, 1),
-    ("cmp", "cdp", "mim", 22.2, 22.2, 1),
     ("buf", "p1s", "p", 0.55, 5, 1),
     ("buf", "p1", "p", 0.55, 0.15, 1),
     ("buf", "n1", "n", 0.42, 0.15, 1),
@@ -50,13 +59,31 @@ DEVICES = [
     ("buf", "n2", "n", 0.42, 0.15, 1),
     ("buf", "n2s", "n", 16, 2, 1),
     ("buf", "p3s", "p", 0.55, 2.5, 1),
-    ("buf", "p3", "p", 0.55, 0.15, 1),
-    ("buf", "n3", "n", 0.42, 0.15, 1),
+    ("buf", "p3a", "p", 0.55, 0.15, 1),
+    ("buf", "p3b", "p", 0.55, 0.15, 1),
+    ("buf", "n3a", "n", 0.42, 0.15, 1),
+    ("buf", "n3b", "n", 0.42, 0.15, 1),
     ("buf", "n3s", "n", 16, 2, 1),
+    ("buf", "p5s", "p", 0.55, 2.5, 1),
+    ("buf", "p5a", "p", 0.55, 0.15, 1),
+    ("buf", "p5b", "p", 0.55, 0.15, 1),
+    ("buf", "n5a", "n", 0.42, 0.15, 1),
+    ("buf", "n5b", "n", 0.42, 0.15, 1),
+    ("buf", "n5s", "n", 16, 2, 1),
+    ("buf", "pt1", "p", 0.55, 20, 2),
+    ("buf", "pt2", "p", 0.55, 0.15, 1),
+    ("buf", "ntr", "n", 0.42, 0.15, 1),
+    ("buf", "ct", "mim", 2.4, 2.4, 1),
+    ("buf", "mt", "n", 2, 2, 1),
+    ("buf", "mtl", "p", 0.55, 20, 1),
     ("buf", "p4s", "p", 0.55, 2.5, 1),
     ("buf", "p4", "p", 0.55, 0.15, 1),
     ("buf", "n4", "n", 0.42, 0.15, 1),
     ("buf", "n4s", "n", 16, 2, 1),
+    ("buf", "p6s", "p", 0.55, 2.5, 1),
+    ("buf", "p6", "p", 0.55, 0.15, 1),
+    ("buf", "n6", "n", 0.42, 0.15, 1),
+    ("buf", "n6s", "n", 16, 2, 1),
 ]
 # wiring budget in fF: net, other net (None for the total), limit
 BUDGET = [("voutp", None, 10.0), ("voutp", "rtop", 0.05), ("voutp", "vbn", None),
@@ -68,7 +95,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "boundary": (235, 4),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -187,7 +214,7 @@ def pad_contact(cell, x, y):
     box(cell, "met1", x - 0.145, y + 0.02, x + 0.145, y + 0.31)
 
 
-def mos_row(cell, x, y, kind, units, top, bottom, rail, local=(), gap=0.6):
+def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
@@ -204,12 +231,11 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, local=(), gap=0.6):
     top_y = {net: snap(bar_top + 0.8 + k * TRACK_PITCH) for k, net in enumerate(top)}
     bottom_y = {net: snap(y - 0.7 - k * TRACK_PITCH) for k, net in enumerate(bottom)}
     dummy = [left == gate == right == rail for _, left, gate, right in units]
-    start, stop = {}, {}
+    start = {}
 
     def tap(at, track):
         via1(cell, at, track)
         start[track] = min(start.get(track, at), at)
-        stop[track] = max(stop.get(track, at), at)
 
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
@@ -223,6 +249,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, local=(), gap=0.6):
             groups.append([gate, cursor, cursor + width, dummy[k]])
         up = [net in rising and not dummy[k] for net in (left, right)]
         left_x, right_x, spans = mos(cell, cursor, y, w, l, bar, up)
+        if SIZE[device][0] == "nlvt":
+            box(cell, "lvtn", cursor - gap / 2, y - 0.18, cursor + width + gap / 2, y + w + 0.18)
         for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
             if rises:
                 track = top_y[net]
@@ -273,9 +301,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, local=(), gap=0.6):
     tracks = {}
     for net, track in list(top_y.items()) + list(bottom_y.items()):
         # a track runs from its first tap to the channel side; shields without taps run the whole row
-        # tracks of local nets span their taps only, for a link to the row above
-        low = start.get(track, x - 0.8) - 0.2
-        high = stop[track] + 0.2 if net in local else right_edge + 0.5
+        low, high = start.get(track, x - 0.8) - 0.2, right_edge + 0.5
         box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
         tracks.setdefault(net, []).append((track, low, high))
     return tracks, outline
@@ -392,11 +418,11 @@ def decap(cell, x, y, w, l, top, bottom):
     """One MIM capacitor on its own plate with both terminals led up to met1; returns the terminals and outline."""
     strap = mim(cell, x, y, w, l)[-1]
     box(cell, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 1.0)
-    via2(cell, x + 1.0, y + l + 0.6)
-    via1(cell, x + 1.0, y + l + 0.6)
+    via2(cell, x + 0.3, y + l + 0.6)
+    via1(cell, x + 0.3, y + l + 0.6)
     box(cell, "met4", strap - 0.25, y + l / 2, strap + 0.25, y + l + 2.6)
     stack(cell, strap, y + l + 2.6, 4)
-    return [(bottom, x + 1.0, y + l + 0.6), (top, strap, y + l + 2.6)], (x - 0.14, y - 0.14, x + w + 0.14, y + l + 2.85)
+    return [(bottom, x + 0.3, y + l + 0.6), (top, strap, y + l + 2.6)], (x - 0.14, y - 0.14, x + w + 0.14, y + l + 2.85)
 
 
 # core
@@ -411,37 +437,56 @@ def p_dummy(device):
 
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
-    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
-           ("msc", "s", "vbp", "vdd"), ("mld", "cmpo", "vbp", "vdd"), ("pas", "vdd", "vbp", "pas"),
+    ("p", [p_dummy("p1"), ("pt1", "vdd", "vbp", "tsrc"), ("pt1", "tsrc", "vbp", "vdd"), ("mtl", "vdd", "vbp", "te"),
            ("p1s", "vdd", "vbp", "bp1"), ("p2s", "bp2", "vbp", "vdd"), ("p3s", "vdd", "vbp", "bp3"),
-           ("p4s", "bp4", "vbp", "vdd"), ("pa", "pas", "clk", "rstd"), ("p1", "bp1", "cmpo", "s1"),
-           ("p2", "s2", "s1", "bp2"), ("p3", "bp3", "s2", "rst"), ("p4", "clk", "rst", "bp4"), p_dummy("p4")],
-     ["na", "s", "vbp", "clk", "cmpo", "s1", "s2", "rst"],
-     ["vdd", "na", "vbp_amp", "vbn", "s", "cmpo", "pas", "bp1", "bp2", "bp3", "bp4", "rstd", "s1", "s2", "rst", "clk"],
+           ("p5s", "bp5", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
+           ("pt2", "tsrc", "clk", "tm"), ("p1", "bp1", "cmpo", "s1"), ("p2", "s2", "s1", "bp2"),
+           ("p3a", "bp3", "s2", "rst"), ("p3b", "rst", "hold", "bp3"), ("p5b", "bp5", "te", "hold"),
+           ("p5a", "hold", "rst", "bp5"), ("p4", "bp4", "rst", "clk"), ("p6", "bp6", "clk", "rsw"), p_dummy("p1")],
+     ["vbp", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
+     ["vdd", "tsrc", "te", "bp1", "bp2", "bp3", "bp5", "bp4", "bp6", "tm", "s1", "s2", "rst", "hold", "clk", "rsw"],
      "vdd"),
-    ("n", [n_dummy("n1"), ("nas", "nas", "vbn", "vss"), ("n1s", "vss", "vbn", "bn1"), ("n2s", "bn2", "vbn", "vss"),
-           ("n3s", "vss", "vbn", "bn3"), ("n4s", "bn4", "vbn", "vss"), ("n1", "bn1", "cmpo", "s1"),
-           ("n2", "s2", "s1", "bn2"), ("n3", "bn3", "s2", "rst"), ("n4", "clk", "rst", "bn4"), n_dummy("n4")],
-     ["vbn", "cmpo", "s1", "s2", "rst"],
-     ["vss", "nas", "bn1", "bn2", "bn3", "bn4", "s1", "s2", "rst", "clk"],
+    # the tall current sources sit at both ends, within the latch-up distance of the ring's sides
+    ("n", [n_dummy("n1"), ("n1s", "bn1", "vbn", "vss"), ("n2s", "vss", "vbn", "bn2"), ("n3s", "bn3", "vbn", "vss"),
+           ("mt", "vss", "tm", "te"), ("ntr", "tm", "clk", "vss"), ("n1", "s1", "cmpo", "bn1"),
+           ("n2", "bn2", "s1", "s2"), ("n3a", "rst", "s2", "n3m"), ("n3b", "n3m", "hold", "bn3"),
+           ("n5b", "bn5", "te", "n5m"), ("n5a", "n5m", "rst", "hold"), ("n4", "clk", "rst", "bn4"),
+           ("n6", "rsw", "clk", "bn6"), ("n5s", "vss", "vbn", "bn5"), ("n4s", "bn4", "vbn", "vss"),
+           ("n6s", "vss", "vbn", "bn6"), n_dummy("n1")],
+     ["vbn", "tm", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
+     ["vss", "bn1", "bn2", "bn3", "bn5", "bn4", "bn6", "te", "tm", "s1", "s2", "rst", "n3m", "n5m", "hold", "clk",
+      "rsw"],
      "vss"),
-    ("n", [n_dummy("na"), ("mseg", "cbot", "cr", "vss"), ("na", "rstd", "clk", "nas"), ("mrst", "vint", "rst", "vss"),
-           ("mclampb", "vss", "rst", "clampm"), ("mclampa", "clampm", "rstd", "voutp"), ("mcs", "cmpo", "voutp", "vss"),
+    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
+           ("msc", "s", "vbp", "vdd"), ("pb1", "vdd", "vbp", "pb1"), ("pb2", "pb1", "vbp", "vcg"),
+           ("mld", "cmpo", "vbp", "vdd"), p_dummy("mld")],
+     ["na", "s", "vbp"],
+     ["vdd", "na", "vbp_amp", "vbn", "s", "pb1", "vcg", "cmpo"],
+     "vdd"),
+    ("p", [p_dummy("mb1a"), ("mb1a", "vdd", "bias", "bias1"), ("mb1b", "bias1", "bias", "bias"),
+           ("mpa", "vdd", "bias", "sense1"), ("mpb", "sense1", "bias", "sense"), ("mb2a", "bias", "vss", "bias2"),
+           ("mb2b", "bias2", "vss", "vss"), p_dummy("mb2b")],
+     ["bias", "vss"],
+     ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
+     "vdd"),
+    ("n", [n_dummy("mclamp"), ("mseg", "cbot", "cr", "vss"), ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"),
+           ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), ("nb1", "vcg", "vcg", "nb"),
+           ("nb2", "nb", "nb", "vss"), ("mclamp", "vss", "rst", "voutp"), ("mcas", "voutp", "vcg", "vx"),
            ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
-     ["voutp", "vss", "rstd", "rst", "cr", "clk"],
-     ["vss", "cmpo", "clampm", "voutp", "vint", "cbot", "rstd", "nas"],
+     ["cr", "rsw", "sense", "vbn", "vcg", "nb", "rst", "voutp"],
+     ["vss", "cbot", "vint", "s", "sense", "vcg", "nb", "voutp", "vx", "cmpo"],
      "vss"),
     ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")]
-     + [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 8
+     + [("m6", "vint", "vbn", "vx"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "vx")] * 8
      + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "vss", "voutp", "vss"],
+     ["vint", "vss", "vx", "vss"],
      "vss"),
     ("p", [p_dummy("m5"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
            ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
      ["voutp"],
      ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
-     "vdd", ["voutp"]),
+     "vdd"),
     ("n", [n_dummy("mg"), ("mg", "vbn", "vg", "vg"), ("mr", "vbn", "vg", "n2"), ("ma1", "vss", "vbn", "vbp_amp"),
            ("ma2", "na", "n2", "vss"), n_dummy("ma2")],
      ["vg", "vbn", "vss", "n2", "vss"],
@@ -449,11 +494,8 @@ ROWS = [
      "vss"),
 ]
 
-# channel columns from the rows outwards; voutp near the rows, n2 and vbn between vss shields
-COLUMNS = ["vss", "voutp", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp", "vg", "vbp_amp", "na", "s",
-           "cmpo", "rstd", "rst", "clk", "nas", "s1", "s2", "cbot"]
-# net, row whose track is reached, row whose track is linked up to it instead of running to the channel
-LINKS = [("voutp", 3, 4)]
+# channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
+COLUMNS = ["vss", "voutp", "vss", "vx", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -461,7 +503,7 @@ COLUMN_PITCH = 1.0
 CINT = {(1, 1): ("vint", "vss", "cint"), (2, 1): ("vint", "vss", "cint"), (3, 1): ("vint", "vss", "cint"),
         (4, 1): ("vint", "vss", "cint"), (1, 2): ("vint", "vss", "cint"), (2, 2): ("vint", "cbot", "cseg"),
         (3, 2): ("vint", "vss", "cint"), (4, 2): ("vint", "vss", "cint")}
-DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cdp", "vdd", "vbp"), ("cs", "s", "vss")]
+DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss"), ("cb", "vcg", "vss"), ("ct", "tm", "vss")]
 
 
 def check_table():
@@ -486,9 +528,9 @@ def core(library):
     ceiling = 0.0
     rows = []
     drawn = []
-    for index, (kind, units, above, below, rail, *local) in enumerate(ROWS):
+    for index, (kind, units, above, below, rail) in enumerate(ROWS):
         cell = library.new_cell(f"core_row{index}")
-        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, *local)))
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail)))
     channel = max(outline[2] for _, _, outline in drawn) + 2.0
 
     # rows flush right against the channel
@@ -498,7 +540,18 @@ def core(library):
         outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
         rows.append((row_tracks, outline, dy, dx))
         ceiling = outline[1] - 2.0
-    columns = [(net, channel + k * COLUMN_PITCH) for k, net in enumerate(COLUMNS)]
+    # a net gets a column where it has more than one track or reaches a capacitor
+    places = {}
+    for _, row_tracks, _ in drawn:
+        for net, found in row_tracks.items():
+            places[net] = places.get(net, 0) + len(found)
+    for top_net, bottom_net, _ in CINT.values():
+        places[top_net] = places[bottom_net] = 2
+    for _, top_net, bottom_net in DECAPS:
+        places[top_net] = places[bottom_net] = 2
+    wanted = [net for net, count in places.items() if count > 1]
+    order = [net for net in COLUMNS if net in wanted] + sorted(set(wanted) - set(COLUMNS))
+    columns = [(net, channel + k * COLUMN_PITCH) for k, net in enumerate(order)]
     reach = {net: max(x for name, x in columns if name == net) for net, _ in columns}
 
     # capacitors below the bus lines
@@ -526,25 +579,10 @@ def core(library):
         box(top, "met2", min(x, reach[net]) - 0.3, line - TRACK / 2, max(x, reach[net]) + 0.3, line + TRACK / 2)
         tracks.append((net, line))
 
-    # short links in met3 between rows, in place of a track out to the channel
-    linked = set()
-    for net, upper, lower in LINKS:
-        (y_up, low_up, _), = rows[upper][0][net]
-        (y_low, low, high), = rows[lower][0][net]
-        x = (low + high) / 2 + rows[lower][3]
-        assert x > low_up + rows[upper][3] + 0.5, f"the {net} link misses the track above"
-        y_up, y_low = y_up + rows[upper][2], y_low + rows[lower][2]
-        box(top, "met3", x - 0.15, y_low, x + 0.15, y_up)
-        via2(top, x, y_up)
-        via2(top, x, y_low)
-        linked.add((lower, net))
-
     # row tracks out to the channel
-    for index, (row_tracks, outline, offset, _) in enumerate(rows):
+    for row_tracks, outline, offset, _ in rows:
         for net, found in row_tracks.items():
             for y, _, _ in found:
-                if (index, net) in linked:
-                    continue
                 if net in reach:
                     box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, reach[net] + 0.3, y + offset + TRACK / 2)
                     tracks.append((net, y + offset))
