@@ -469,18 +469,18 @@ ROWS = [
      ["bias", "vss"],
      ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
      "vdd"),
+    ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")]
+     + [("m6", "vint", "vbn", "vx"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "vx")] * 8
+     + [n_dummy("m2")],
+     ["vss", "rtop", "vss", "n2", "vss", "vbn"],
+     ["vint", "vss", "vx", "vss"],
+     "vss"),
     ("n", [n_dummy("mclamp"), ("mseg", "cbot", "cr", "vss"), ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"),
            ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), ("nb1", "vcg", "vcg", "nb"),
            ("nb2", "nb", "nb", "vss"), ("mclamp", "vss", "rst", "voutp"), ("mcas", "voutp", "vcg", "vx"),
            ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
      ["cr", "rsw", "sense", "vbn", "vcg", "nb", "rst", "voutp"],
      ["vss", "cbot", "vint", "s", "sense", "vcg", "nb", "voutp", "vx", "cmpo"],
-     "vss"),
-    ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")]
-     + [("m6", "vint", "vbn", "vx"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "vx")] * 8
-     + [n_dummy("m2")],
-     ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "vss", "vx", "vss"],
      "vss"),
     ("p", [p_dummy("m5"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
            ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
