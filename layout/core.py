@@ -35,17 +35,11 @@ DEVICES = [
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
     ("chg", "m5", "p", 0.55, 20, 2),
-    ("chg", "cint", "mim", 29.4, 29.4, 7),
-    ("chg", "cseg", "mim", 29.4, 29.4, 1),
+    ("chg", "cint", "mim", 29, 29, 7),
+    ("chg", "cseg", "mim", 29, 29, 1),
     ("chg", "mseg", "n", 2, 1, 1),
     ("chg", "mrst", "n", 1, 0.2, 1),
     ("cmp", "m6", "n", 2, 2, 16),
-    ("cmp", "mcas", "n", 0.42, 1, 1),
-    ("cmp", "pb1", "p", 0.55, 20, 1),
-    ("cmp", "pb2", "p", 0.55, 20, 1),
-    ("cmp", "nb1", "n", 2, 1, 1),
-    ("cmp", "nb2", "nlvt", 2, 1, 1),
-    ("cmp", "cb", "mim", 8, 8, 1),
     ("cmp", "mcs", "nlvt", 0.42, 0.5, 1),
     ("cmp", "mld", "p", 0.55, 10, 1),
     ("cmp", "mclamp", "n", 0.42, 0.5, 1),
@@ -70,7 +64,7 @@ DEVICES = [
     ("buf", "n5a", "n", 0.42, 0.15, 1),
     ("buf", "n5b", "n", 0.42, 0.15, 1),
     ("buf", "n5s", "n", 16, 2, 1),
-    ("buf", "pt1", "p", 0.55, 20, 2),
+    ("buf", "pt1", "p", 0.55, 20, 3),
     ("buf", "pt2", "p", 0.55, 0.15, 1),
     ("buf", "ntr", "n", 0.42, 0.15, 1),
     ("buf", "ct", "mim", 2.4, 2.4, 1),
@@ -437,7 +431,8 @@ def p_dummy(device):
 
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
-    ("p", [p_dummy("p1"), ("pt1", "vdd", "vbp", "tsrc"), ("pt1", "tsrc", "vbp", "vdd"), ("mtl", "vdd", "vbp", "te"),
+    ("p", [p_dummy("p1"), ("pt1", "vdd", "vbp", "tsrc"), ("pt1", "tsrc", "vbp", "vdd"),
+           ("pt1", "vdd", "vbp", "tsrc"), ("mtl", "vdd", "vbp", "te"),
            ("p1s", "vdd", "vbp", "bp1"), ("p2s", "bp2", "vbp", "vdd"), ("p3s", "vdd", "vbp", "bp3"),
            ("p5s", "bp5", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
            ("pt2", "tsrc", "clk", "tm"), ("p1", "bp1", "cmpo", "s1"), ("p2", "s2", "s1", "bp2"),
@@ -458,10 +453,9 @@ ROWS = [
       "rsw"],
      "vss"),
     ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
-           ("msc", "s", "vbp", "vdd"), ("pb1", "vdd", "vbp", "pb1"), ("pb2", "pb1", "vbp", "vcg"),
-           ("mld", "cmpo", "vbp", "vdd"), p_dummy("mld")],
+           ("msc", "s", "vbp", "vdd"), ("mld", "cmpo", "vbp", "vdd"), p_dummy("mld")],
      ["na", "s", "vbp"],
-     ["vdd", "na", "vbp_amp", "vbn", "s", "pb1", "vcg", "cmpo"],
+     ["vdd", "na", "vbp_amp", "vbn", "s", "cmpo"],
      "vdd"),
     ("p", [p_dummy("mb1a"), ("mb1a", "vdd", "bias", "bias1"), ("mb1b", "bias1", "bias", "bias"),
            ("mpa", "vdd", "bias", "sense1"), ("mpb", "sense1", "bias", "sense"), ("mb2a", "bias", "vss", "bias2"),
@@ -470,17 +464,16 @@ ROWS = [
      ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
      "vdd"),
     ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")]
-     + [("m6", "vint", "vbn", "vx"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "vx")] * 8
+     + [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 8
      + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "vss", "vx", "vss"],
+     ["vint", "vss", "voutp", "vss"],
      "vss"),
     ("n", [n_dummy("mclamp"), ("mseg", "cbot", "cr", "vss"), ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"),
-           ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), ("nb1", "vcg", "vcg", "nb"),
-           ("nb2", "nb", "nb", "vss"), ("mclamp", "vss", "rst", "voutp"), ("mcas", "voutp", "vcg", "vx"),
+           ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), ("mclamp", "vss", "rst", "voutp"),
            ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
-     ["cr", "rsw", "sense", "vbn", "vcg", "nb", "rst", "voutp"],
-     ["vss", "cbot", "vint", "s", "sense", "vcg", "nb", "voutp", "vx", "cmpo"],
+     ["cr", "rsw", "sense", "vbn", "rst", "voutp"],
+     ["vss", "cbot", "vint", "s", "sense", "voutp", "cmpo"],
      "vss"),
     ("p", [p_dummy("m5"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
            ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
@@ -495,7 +488,7 @@ ROWS = [
 ]
 
 # channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
-COLUMNS = ["vss", "voutp", "vss", "vx", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
+COLUMNS = ["vss", "voutp", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -503,7 +496,7 @@ COLUMN_PITCH = 1.0
 CINT = {(1, 1): ("vint", "vss", "cint"), (2, 1): ("vint", "vss", "cint"), (3, 1): ("vint", "vss", "cint"),
         (4, 1): ("vint", "vss", "cint"), (1, 2): ("vint", "vss", "cint"), (2, 2): ("vint", "cbot", "cseg"),
         (3, 2): ("vint", "vss", "cint"), (4, 2): ("vint", "vss", "cint")}
-DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss"), ("cb", "vcg", "vss"), ("ct", "tm", "vss")]
+DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss"), ("ct", "tm", "vss")]
 
 
 def check_table():
