@@ -208,13 +208,25 @@ def pad_contact(cell, x, y):
     box(cell, "met1", x - 0.145, y + 0.02, x + 0.145, y + 0.31)
 
 
-def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
+def track_positions(nets, first, sign, local):
+    """Track centres from first outwards; a local net's track keeps a free pitch to its neighbours."""
+    positions, y = [], first
+    for k, net in enumerate(nets):
+        if k and (net in local or nets[k - 1] in local):
+            y += sign * TRACK_PITCH
+        positions.append(snap(y))
+        y += sign * TRACK_PITCH
+    return positions
+
+
+def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
     """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
-    its ends only, and the dummies must stand at the row's ends. Returns the tracks {net: [(y, x from, x to)]} and the outline.
+    its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
+    instead of the channel side. Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
     tallest = max(w for w, _ in sizes)
@@ -222,14 +234,15 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     rising = set(top) - set(bottom)
     ends = any(net in rising for _, left, _, right in units for net in (left, right))
     bar_top = y + bar + 0.33
-    top_y = {net: snap(bar_top + 0.8 + k * TRACK_PITCH) for k, net in enumerate(top)}
-    bottom_y = {net: snap(y - 0.7 - k * TRACK_PITCH) for k, net in enumerate(bottom)}
+    top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
+    bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
     dummy = [left == gate == right == rail for _, left, gate, right in units]
-    start = {}
+    start, end = {}, {}
 
     def tap(at, track):
         via1(cell, at, track)
         start[track] = min(start.get(track, at), at)
+        end[track] = max(end.get(track, at), at)
 
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
@@ -296,6 +309,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6):
     for net, track in list(top_y.items()) + list(bottom_y.items()):
         # a track runs from its first tap to the channel side; shields without taps run the whole row
         low, high = start.get(track, x - 0.8) - 0.2, right_edge + 0.5
+        if net in local:
+            high = end[track] + 0.2
         box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
         tracks.setdefault(net, []).append((track, low, high))
     return tracks, outline
@@ -328,19 +343,18 @@ def guard_ring(cell, x0, y0, x1, y1, kind):
 # capacitors
 
 def mim(cell, x, y, w, l):
-    """MIM capacitor with its capm's lower left corner at (x, y): capm, via3 columns and met4 over them.
+    """MIM capacitor with its capm's lower left corner at (x, y): capm and a via3 pad at the centre.
 
-    met4 covers the columns and one strip across the middle only. Magic adds met4 to met3 overlap capacitance over
-    the capm, which a full met4 plate would turn into about 4% more Cint.
+    Magic adds about 1 fF/um2 of met4 to met3 capacitance over the capm, so the top plate is contacted in one pad at
+    the centre and the callers lead it out in thin met4. Returns the pad's x.
     """
     box(cell, "capm", x, y, x + w, y + l)
-    box(cell, "met4", x + 0.1, y + l / 2 - 0.3, x + w - 0.1, y + l / 2 + 0.3)
-    columns = centered(x, x + w, 0.2, 3.8, 0.3)
-    for cx in columns:
-        box(cell, "met4", cx - 0.15, y + 0.2, cx + 0.35, y + l - 0.2)
-        for cy in centered(y, y + l, 0.2, 1.8, 0.3):
-            box(cell, "via3", cx, cy, cx + 0.2, cy + 0.2)
-    return [snap(cx + 0.1) for cx in columns]
+    cx, cy = snap(x + w / 2), snap(y + l / 2)
+    box(cell, "met4", cx - 0.6, cy - 0.6, cx + 0.6, cy + 0.6)
+    for vx in (cx - 0.4, cx + 0.2):
+        for vy in (cy - 0.4, cy + 0.2):
+            box(cell, "via3", vx, vy, vx + 0.2, vy + 0.2)
+    return [cx]
 
 
 def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
@@ -362,9 +376,9 @@ def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
             if (column, row) in nets:
                 top, bottom = nets[column, row]
                 if (column + 1, row) in nets:
-                    box(cell, "met4", ux + w / 2, uy + l / 2 - 0.3, ux + pitch_x + w / 2, uy + l / 2 + 0.3)
-                if (column, row + 1) in nets:
-                    box(cell, "met4", ux + w / 2 - 0.3, uy + l / 2, ux + w / 2 + 0.3, uy + pitch_y + l / 2)
+                    box(cell, "met4", ux + w / 2, uy + l / 2 - 0.15, ux + pitch_x + w / 2, uy + l / 2 + 0.15)
+                if (column, row + 1) in nets and (column - 1, row + 1) not in nets:
+                    box(cell, "met4", ux + w / 2 - 0.15, uy + l / 2, ux + w / 2 + 0.15, uy + pitch_y + l / 2)
                 if bottom != plate_net:
                     separate.append((ux, uy, bottom))
                 continue
@@ -467,13 +481,13 @@ ROWS = [
      + [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 8
      + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "vss", "voutp", "vss"],
+     ["vint", "voutp", "vss"],
      "vss"),
     ("n", [n_dummy("mclamp"), ("mseg", "cbot", "cr", "vss"), ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"),
            ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), ("mclamp", "vss", "rst", "voutp"),
            ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
-     ["cr", "rsw", "sense", "vbn", "rst", "voutp"],
-     ["vss", "cbot", "vint", "s", "sense", "voutp", "cmpo"],
+     ["voutp", "cr", "rsw", "sense", "vbn", "rst"],
+     ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
      "vss"),
     ("p", [p_dummy("m5"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
            ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
@@ -488,7 +502,9 @@ ROWS = [
 ]
 
 # channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
-COLUMNS = ["vss", "voutp", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
+COLUMNS = ["vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
+# voutp stays off the channel: links in met3 join its row tracks where the rows overlap
+LOCAL = {"voutp"}
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -523,7 +539,7 @@ def core(library):
     drawn = []
     for index, (kind, units, above, below, rail) in enumerate(ROWS):
         cell = library.new_cell(f"core_row{index}")
-        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail)))
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=LOCAL)))
     channel = max(outline[2] for _, _, outline in drawn) + 2.0
 
     # rows flush right against the channel
@@ -542,7 +558,7 @@ def core(library):
         places[top_net] = places[bottom_net] = 2
     for _, top_net, bottom_net in DECAPS:
         places[top_net] = places[bottom_net] = 2
-    wanted = [net for net, count in places.items() if count > 1]
+    wanted = [net for net, count in places.items() if count > 1 and net not in LOCAL]
     order = [net for net in COLUMNS if net in wanted] + sorted(set(wanted) - set(COLUMNS))
     columns = [(net, channel + k * COLUMN_PITCH) for k, net in enumerate(order)]
     reach = {net: max(x for name, x in columns if name == net) for net, _ in columns}
@@ -581,6 +597,23 @@ def core(library):
                     tracks.append((net, y + offset))
                 elif net in PORTS:
                     label(top, "met2", net, outline[2] - 1.4, y + offset)
+
+    # local nets: each track joins the nearest one above that reaches it, else the longest
+    for net in LOCAL:
+        spans = sorted(((y + offset, low + dx, high + dx) for row_tracks, _, offset, dx in rows
+                        for y, low, high in row_tracks.get(net, [])), reverse=True)
+        spine = max(spans, key=lambda span: span[2] - span[1])
+        for k, (y, low, high) in enumerate(spans):
+            if (y, low, high) == spine:
+                continue
+            x = snap((low + high) / 2)
+            above = [span for span in spans[:k] if span[1] - 2.0 <= x <= span[2] + 2.0]
+            target = above[-1] if above else spine
+            assert target[1] <= x <= target[2] or above, f"{net} track at {y} is out of reach"
+            box(top, "met2", min(x, target[1]), target[0] - TRACK / 2, max(x, target[2]), target[0] + TRACK / 2)
+            box(top, "met3", x - 0.15, y, x + 0.15, target[0])
+            via2(top, x, y)
+            via2(top, x, target[0])
 
     # columns
     for net, x in columns:
