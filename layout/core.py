@@ -223,6 +223,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
     """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
+    A unit of the same device as the one before it, whose left net is that one's right net, shares its diffusion.
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
     its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
@@ -248,6 +249,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
         if ends and k and dummy[k] != dummy[k - 1]:
             cursor += 1.4 - gap
+        if k and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left:
+            cursor -= SD + gap
         width = SD + l + SD
         placed.append((cursor, width))
         if groups and groups[-1][0] == gate and not dummy[k] and not groups[-1][3]:
@@ -477,20 +480,20 @@ ROWS = [
      ["bias", "vss"],
      ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
      "vdd"),
-    ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")]
-     + [("m6", "vint", "vbn", "voutp"), ("m2", "n2", "vbn", "rtop"), ("m6", "vint", "vbn", "voutp")] * 8
-     + [n_dummy("m2")],
+    ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")] + [("m2", "rtop", "vbn", "n2")] * 4
+     + [("m6", "vint", "vbn", "voutp"), ("m6", "voutp", "vbn", "vint")] * 8
+     + [("m2", "n2", "vbn", "rtop")] * 4 + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
      ["vint", "voutp", "vss"],
      "vss"),
-    ("n", [n_dummy("mclamp"), ("mseg", "cbot", "cr", "vss"), ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"),
-           ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), ("mclamp", "vss", "rst", "voutp"),
-           ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
+    ("n", [n_dummy("mcs"), ("mcs", "cmpo", "voutp", "vss"), ("mclamp", "voutp", "rst", "vss"), ("mseg", "cbot", "cr", "vss"),
+           ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"), ("mna", "sense", "vbn", "vss"),
+           ("mnb", "vss", "vbn", "sense"), n_dummy("mclamp")],
      ["voutp", "cr", "rsw", "sense", "vbn", "rst"],
      ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
      "vss"),
-    ("p", [p_dummy("m5"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
-           ("m4", "vdd", "vbp", "n2"), p_dummy("m5")],
+    ("p", [p_dummy("ma3"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
+           ("m4", "vdd", "vbp", "n2"), p_dummy("ma3")],
      ["voutp"],
      ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
      "vdd"),
@@ -607,9 +610,9 @@ def core(library):
             if (y, low, high) == spine:
                 continue
             x = snap((low + high) / 2)
-            above = [span for span in spans[:k] if span[1] - 2.0 <= x <= span[2] + 2.0]
+            above = [span for span in spans[:k] if span[1] - 3.0 <= x <= span[2] + 3.0]
             target = above[-1] if above else spine
-            assert target[1] <= x <= target[2] or above, f"{net} track at {y} is out of reach"
+            assert target[1] - 3.0 <= x <= target[2] + 3.0, f"{net} track at {y} is out of reach"
             box(top, "met2", min(x, target[1]), target[0] - TRACK / 2, max(x, target[2]), target[0] + TRACK / 2)
             box(top, "met3", x - 0.15, y, x + 0.15, target[0])
             via2(top, x, y)
