@@ -601,7 +601,7 @@ def core(library):
                 elif net in PORTS:
                     label(top, "met2", net, outline[2] - 1.4, y + offset)
 
-    # local nets: each track joins the nearest one above that reaches it, else the longest
+    # local nets: each track joins the nearest one above within reach, else the longest, inside its ends
     for net in LOCAL:
         spans = sorted(((y + offset, low + dx, high + dx) for row_tracks, _, offset, dx in rows
                         for y, low, high in row_tracks.get(net, [])), reverse=True)
@@ -609,11 +609,12 @@ def core(library):
         for k, (y, low, high) in enumerate(spans):
             if (y, low, high) == spine:
                 continue
-            x = snap((low + high) / 2)
-            above = [span for span in spans[:k] if span[1] - 3.0 <= x <= span[2] + 3.0]
+            middle = snap((low + high) / 2)
+            above = [span for span in spans[:k] if span[1] - 3.0 <= middle <= span[2] + 3.0]
             target = above[-1] if above else spine
-            assert target[1] - 3.0 <= x <= target[2] + 3.0, f"{net} track at {y} is out of reach"
-            box(top, "met2", min(x, target[1]), target[0] - TRACK / 2, max(x, target[2]), target[0] + TRACK / 2)
+            x = min(max(middle, target[1] + 0.2), target[2] - 0.2)
+            assert abs(x - middle) <= 3.0, f"{net} track at {y} is out of reach"
+            box(top, "met2", min(x, middle) - 0.2, y - TRACK / 2, max(x, middle) + 0.2, y + TRACK / 2)
             box(top, "met3", x - 0.15, y, x + 0.15, target[0])
             via2(top, x, y)
             via2(top, x, target[0])
