@@ -53,9 +53,4 @@ xp6s p6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=2.5 ad=0.16 as=0.16 pd=1.68
 xp6 rsw clk p6 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xn6 rsw clk n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xn6s n6 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* estimated wire loads, removed when the core is drawn
-cwire_rst rst vss 3f
-cwire_rsw rsw vss 2f
-cwire_clk clk vss 2f
 .ends buf
