@@ -505,7 +505,7 @@ ROWS = [
 ]
 
 # channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
-COLUMNS = ["vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
+COLUMNS = ["cmpo", "rst", "clk", "s1", "s2", "hold", "te", "tm", "rsw", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
 # voutp stays off the channel: links in met3 join its row tracks where the rows overlap
 LOCAL = {"voutp"}
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
@@ -515,7 +515,9 @@ COLUMN_PITCH = 1.0
 CINT = {(1, 1): ("vint", "vss", "cint"), (2, 1): ("vint", "vss", "cint"), (3, 1): ("vint", "vss", "cint"),
         (4, 1): ("vint", "vss", "cint"), (1, 2): ("vint", "vss", "cint"), (2, 2): ("vint", "cbot", "cseg"),
         (3, 2): ("vint", "vss", "cint"), (4, 2): ("vint", "vss", "cint")}
-DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss"), ("ct", "tm", "vss")]
+DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
+# the timer capacitor sits left of the buffer n row, on its own tracks: name, top net, bottom net, row
+BESIDE = [("ct", "tm", "vss", 1)]
 
 
 def check_table():
@@ -527,7 +529,7 @@ def check_table():
                 placed[device] = placed.get(device, 0) + 1
     for _, _, device in CINT.values():
         placed[device] = placed.get(device, 0) + 1
-    for device, _, _ in DECAPS:
+    for device, *_ in DECAPS + BESIDE:
         placed[device] = placed.get(device, 0) + 1
     wanted = {name: units for name, (_, _, _, units) in SIZE.items()}
     assert placed == wanted, f"placed {placed}, table {wanted}"
@@ -618,6 +620,26 @@ def core(library):
             box(top, "met3", x - 0.15, y, x + 0.15, target[0])
             via2(top, x, y)
             via2(top, x, target[0])
+
+    # capacitors beside a row: top plate to the row's lowest track of its net, bottom plate to the rail
+    for name, top_net, bottom_net, index in BESIDE:
+        row_tracks, outline, offset, dx = rows[index]
+        rail_y, rail_low, _ = row_tracks[bottom_net][0]
+        below = [track for track in row_tracks[top_net] if track[0] < rail_y]
+        top_y, top_low, _ = max(below)
+        rail_y, rail_low, top_y, top_low = rail_y + offset, rail_low + dx, top_y + offset, top_low + dx
+        _, w, l, _ = SIZE[name]
+        x, y = snap(outline[0] - 4.0 - w), snap(top_y - 2.0 - l)
+        mim(top, x, y, w, l)
+        box(top, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+        box(top, "met3", x - 0.14, y, x + 0.36, rail_y + 0.25)
+        via2(top, x + 0.11, rail_y)
+        box(top, "met2", x - 0.1, rail_y - TRACK / 2, rail_low + 0.3, rail_y + TRACK / 2)
+        strap = snap(x + w / 2 + 0.4)
+        box(top, "met4", strap - 0.15, y + l / 2, strap + 0.15, top_y + 0.25)
+        via3(top, strap, top_y)
+        via2(top, strap, top_y)
+        box(top, "met2", strap - 0.2, top_y - TRACK / 2, top_low + 0.3, top_y + TRACK / 2)
 
     # columns
     for net, x in columns:
