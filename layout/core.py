@@ -219,7 +219,7 @@ def track_positions(nets, first, sign, local):
     return positions
 
 
-def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
+def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots=None):
     """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
@@ -227,7 +227,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
     its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
-    instead of the channel side. Returns the tracks {net: [(y, x from, x to)]} and the outline.
+    instead of the channel side. slots, a pair of {net: index} for top and bottom, lets nets share a track.
+    Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
     tallest = max(w for w, _ in sizes)
@@ -235,15 +236,19 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
     rising = set(top) - set(bottom)
     ends = any(net in rising for _, left, _, right in units for net in (left, right))
     bar_top = y + bar + 0.33
-    top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
-    bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
+    if slots:
+        top_y = {net: snap(bar_top + 0.8 + slots[0][net] * TRACK_PITCH) for net in top}
+        bottom_y = {net: snap(y - 0.7 - slots[1][net] * TRACK_PITCH) for net in bottom}
+    else:
+        top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
+        bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
     dummy = [left == gate == right == rail for _, left, gate, right in units]
     start, end = {}, {}
 
-    def tap(at, track):
+    def tap(at, net, track):
         via1(cell, at, track)
-        start[track] = min(start.get(track, at), at)
-        end[track] = max(end.get(track, at), at)
+        start[net, track] = min(start.get((net, track), at), at)
+        end[net, track] = max(end.get((net, track), at), at)
 
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
@@ -268,7 +273,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
             else:
                 track = bottom_y[net]
                 box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
-            tap(column, track)
+            tap(column, net, track)
         if dummy[k]:
             box(cell, "li", cursor + 0.06, y + 0.2, cursor + 0.23, y + bar + 0.28)
             box(cell, "li", cursor + SD + l + 0.06, y + 0.2, cursor + SD + l + 0.23, y + bar + 0.28)
@@ -284,7 +289,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
             if not is_dummy:
                 track = top_y[gate]
                 box(cell, "met1", m1_low, y + bar + 0.02, m1_low + 0.29, track + 0.16)
-                tap(m1_low + 0.145, track)
+                tap(m1_low + 0.145, gate, track)
     if ends:
         active = [position for position, is_dummy in zip(placed, dummy) if not is_dummy]
         low, high = active[0][0] - 0.55, active[-1][0] + active[-1][1] + 0.55
@@ -296,10 +301,10 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
             pad_contact(cell, middle, y + bar)
             if gate in top:
                 box(cell, "met1", middle - 0.145, y + bar + 0.02, middle + 0.145, top_y[gate] + 0.16)
-                tap(middle, top_y[gate])
+                tap(middle, gate, top_y[gate])
             else:
                 box(cell, "met1", middle - 0.145, bottom_y[gate] - 0.16, middle + 0.145, y + bar + 0.31)
-                tap(middle, bottom_y[gate])
+                tap(middle, gate, bottom_y[gate])
     implant = "nsdm" if kind == "n" else "psdm"
     box(cell, implant, x - 0.125, y - 0.125, right_edge + 0.125, y + tallest + 0.125)
     lowest = min(bottom_y.values()) - TRACK / 2
@@ -307,13 +312,13 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=()):
     outline = (x - 1.6, lowest - 0.8, right_edge + 1.6, highest + 0.7)
     guard_ring(cell, *outline, kind)
     box(cell, "met1", x - 0.9, outline[1] + 0.06, x - 0.61, bottom_y[rail] + 0.16)
-    tap(x - 0.755, bottom_y[rail])
+    tap(x - 0.755, rail, bottom_y[rail])
     tracks = {}
     for net, track in list(top_y.items()) + list(bottom_y.items()):
         # a track runs from its first tap to the channel side; shields without taps run the whole row
-        low, high = start.get(track, x - 0.8) - 0.2, right_edge + 0.5
+        low, high = start.get((net, track), x - 0.8) - 0.2, right_edge + 0.5
         if net in local:
-            high = end[track] + 0.2
+            high = end[net, track] + 0.2
         box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
         tracks.setdefault(net, []).append((track, low, high))
     return tracks, outline
@@ -535,8 +540,28 @@ def check_table():
     assert placed == wanted, f"placed {placed}, table {wanted}"
 
 
+def pack(nets, spans):
+    """Track index of each net, nearest first, on the first track where its span keeps clear of the others."""
+    slots, taken = {}, []
+    for net in nets:
+        low, high = spans[net]
+        for index, found in enumerate(taken):
+            if all(high + 0.6 < other_low or low > other_high + 0.6 for other_low, other_high in found):
+                break
+        else:
+            index = len(taken)
+            taken.append([])
+        taken[index].append((low, high))
+        slots[net] = index
+    return slots
+
+
 def core(library):
     check_table()
+    once = [net for _, _, above, below, _ in ROWS for net in above + below]
+    capacitor_nets = {net for nets in CINT.values() for net in nets[:2]}
+    capacitor_nets |= {net for _, *nets in DECAPS for net in nets} | {net for _, top_net, bottom_net, _ in BESIDE
+                                                                      for net in (top_net, bottom_net)}
     top = library.new_cell("core")
     tracks = []
     ceiling = 0.0
@@ -544,7 +569,15 @@ def core(library):
     drawn = []
     for index, (kind, units, above, below, rail) in enumerate(ROWS):
         cell = library.new_cell(f"core_row{index}")
-        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=LOCAL)))
+        if LOCAL & set(above + below):
+            drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=LOCAL)))
+            continue
+        # nets of one track end at their last tap and share tracks where their spans leave room
+        inner = {net for net in above + below if once.count(net) == 1} - set(PORTS) - capacitor_nets
+        trial, _ = mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=inner)
+        slots = (pack(above, {net: span for net, found in trial.items() for y, *span in found if y > 0}),
+                 pack(below, {net: span for net, found in trial.items() for y, *span in found if y < 0}))
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=inner, slots=slots)))
     channel = max(outline[2] for _, _, outline in drawn) + 2.0
 
     # rows flush right against the channel
