@@ -1,6 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORE_NETLISTS := netlist/core.spice netlist/ref.spice netlist/chg.spice netlist/cmp.spice netlist/buf.spice
+LAYOUT := build/layout/core.gds build/lvs/core.spice
 
 .PHONY: all setup osc test signoff pytest tables rdac
 
@@ -16,14 +18,14 @@ setup:
 	done
 
 # main job: whole oscillator at typical
-osc: setup
+osc: setup $(LAYOUT)
 	signoff sim signoff/osc32k.toml osc --corner tt
 
 # tests: signoff on every configuration, then the project's own tests
 test: setup
 	$(MAKE) signoff pytest
 
-signoff:
+signoff: $(LAYOUT)
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -31,7 +33,7 @@ signoff:
 	exit $$status
 
 pytest: build/tables/resistor_fits.csv build/tables/switches.csv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests layout/test_core.py
 
 tables:
 	$(PYTHON) tools/tables.py
@@ -41,6 +43,14 @@ build/tables/resistor_fits.csv: tools/tables.py netlist/res_xhigh_tc.spice
 
 build/tables/switches.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --only switch
+
+# drawn core, and its lvs schematic without the estimated wire loads, which netgen refuses
+build/layout/core.gds: layout/core.py
+	$(PYTHON) layout/core.py --out build/layout/core.gds
+
+build/lvs/core.spice: $(CORE_NETLISTS)
+	mkdir -p build/lvs
+	grep -hv '^cwire_' $(CORE_NETLISTS) > $@
 
 rdac: build/tables/resistor_fits.csv build/tables/switches.csv
 	$(PYTHON) tools/rdac.py

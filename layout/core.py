@@ -35,10 +35,12 @@ DEVICES = [
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
     ("chg", "m5", "p", 0.55, 20, 2),
-    ("chg", "cint", "mim", 29, 29, 7),
-    ("chg", "cseg", "mim", 29, 29, 1),
-    ("chg", "mseg", "n", 2, 1, 1),
-    ("chg", "mrst", "n", 1, 0.2, 1),
+    ("chg", "cint", "mim", 28.4, 28.4, 7),
+    ("chg", "csega", "mim", 28.4, 28.4, 1),
+    ("chg", "csegb", "mim", 28.4, 28.4, 1),
+    # mseg in two fingers, so its row keeps the height of the 2 um devices
+    ("chg", "mseg", "n", 2, 1, 2),
+    ("chg", "mrst", "n", 2, 0.2, 1),
     ("cmp", "m6", "n", 2, 2, 16),
     ("cmp", "mcs", "nlvt", 0.42, 0.5, 1),
     ("cmp", "mld", "p", 0.55, 10, 1),
@@ -64,7 +66,7 @@ DEVICES = [
     ("buf", "n5a", "n", 0.42, 0.15, 1),
     ("buf", "n5b", "n", 0.42, 0.15, 1),
     ("buf", "n5s", "n", 16, 2, 1),
-    ("buf", "pt1", "p", 0.55, 20, 3),
+    ("buf", "pt1", "p", 0.55, 6.7, 1),
     ("buf", "pt2", "p", 0.55, 0.15, 1),
     ("buf", "ntr", "n", 0.42, 0.15, 1),
     ("buf", "ct", "mim", 2.4, 2.4, 1),
@@ -453,15 +455,14 @@ def p_dummy(device):
 
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
-    ("p", [p_dummy("p1"), ("pt1", "vdd", "vbp", "tsrc"), ("pt1", "tsrc", "vbp", "vdd"),
-           ("pt1", "vdd", "vbp", "tsrc"), ("mtl", "vdd", "vbp", "te"),
+    ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"),
            ("p1s", "vdd", "vbp", "bp1"), ("p2s", "bp2", "vbp", "vdd"), ("p3s", "vdd", "vbp", "bp3"),
            ("p5s", "bp5", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
-           ("pt2", "tsrc", "clk", "tm"), ("p1", "bp1", "cmpo", "s1"), ("p2", "s2", "s1", "bp2"),
+           ("pt1", "tm", "vbp", "tsw"), ("pt2", "tsw", "clk", "vdd"), ("p1", "bp1", "cmpo", "s1"), ("p2", "s2", "s1", "bp2"),
            ("p3a", "bp3", "s2", "rst"), ("p3b", "rst", "hold", "bp3"), ("p5b", "bp5", "te", "hold"),
            ("p5a", "hold", "rst", "bp5"), ("p4", "bp4", "rst", "clk"), ("p6", "bp6", "clk", "rsw"), p_dummy("p1")],
      ["vbp", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
-     ["vdd", "tsrc", "te", "bp1", "bp2", "bp3", "bp5", "bp4", "bp6", "tm", "s1", "s2", "rst", "hold", "clk", "rsw"],
+     ["vdd", "tsw", "te", "bp1", "bp2", "bp3", "bp5", "bp4", "bp6", "tm", "s1", "s2", "rst", "hold", "clk", "rsw"],
      "vdd"),
     # the tall current sources sit at both ends, within the latch-up distance of the ring's sides
     ("n", [n_dummy("n1"), ("n1s", "bn1", "vbn", "vss"), ("n2s", "vss", "vbn", "bn2"), ("n3s", "bn3", "vbn", "vss"),
@@ -492,6 +493,7 @@ ROWS = [
      ["vint", "voutp", "vss"],
      "vss"),
     ("n", [n_dummy("mcs"), ("mcs", "cmpo", "voutp", "vss"), ("mclamp", "voutp", "rst", "vss"), ("mseg", "cbot", "cr", "vss"),
+           ("mseg", "vss", "cr", "cbot"),
            ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"), ("mna", "sense", "vbn", "vss"),
            ("mnb", "vss", "vbn", "sense"), n_dummy("mclamp")],
      ["voutp", "cr", "rsw", "sense", "vbn", "rst"],
@@ -517,9 +519,10 @@ PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
 
-CINT = {(1, 1): ("vint", "vss", "cint"), (2, 1): ("vint", "vss", "cint"), (3, 1): ("vint", "vss", "cint"),
-        (4, 1): ("vint", "vss", "cint"), (1, 2): ("vint", "vss", "cint"), (2, 2): ("vint", "cbot", "cseg"),
-        (3, 2): ("vint", "vss", "cint"), (4, 2): ("vint", "vss", "cint")}
+# range segment at both ends of the middle row, so it shares the centroid of the cint units
+CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row in (1, 2, 3)}
+CINT[1, 2] = ("vint", "cbot", "csega")
+CINT[3, 2] = ("vint", "cbot", "csegb")
 DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
 # the timer capacitor sits left of the buffer n row, on its own tracks: name, top net, bottom net, row
 BESIDE = [("ct", "tm", "vss", 1)]
@@ -604,8 +607,8 @@ def core(library):
     # capacitors below the bus lines
     caps_top = ceiling - 14.0
     cint = SIZE["cint"]
-    assert SIZE["cseg"][1:3] == cint[1:3], "the range segment is a unit of the Cint array"
-    terminals, outline = mim_array(top, 2.0, 0, cint[1], cint[2], 6, 4,
+    assert SIZE["csega"][1:3] == SIZE["csegb"][1:3] == cint[1:3], "the range segment is two units of the Cint array"
+    terminals, outline = mim_array(top, 2.0, 0, cint[1], cint[2], 5, 5,
                                    {key: nets[:2] for key, nets in CINT.items()})
     cursor = outline[2] + 4.0
     for name, top_net, bottom_net in DECAPS:
