@@ -1,0 +1,792 @@
+#!/usr/bin/env python3
+"""Layout of the timing core of osc32k (SKY130), drawn with gdstk."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# device table: block, name, type, w, l, units
+DEVICES = [
+    ("ref", "m1", "n", 2, 2, 1),
+    ("ref", "mg", "n", 2, 2, 1),
+    ("ref", "m2", "n", 2, 2, 8),
+    ("ref", "m3", "p", 0.55, 20, 1),
+    ("ref", "m4", "p", 0.55, 20, 1),
+    ("ref", "mr", "n", 0.42, 10, 1),
+    ("ref", "ma1", "n", 2, 20, 1),
+    ("ref", "ma2", "n", 2, 20, 1),
+    ("ref", "ma3", "p", 0.55, 5, 1),
+    ("ref", "ma4", "p", 0.55, 5, 1),
+    ("ref", "msi", "p", 0.55, 20, 1),
+    ("ref", "msc", "p", 0.55, 20, 1),
+    ("ref", "mb1a", "p", 0.55, 20, 1),
+    ("ref", "mb1b", "p", 0.55, 20, 1),
+    ("ref", "mb2a", "p", 0.55, 20, 1),
+    ("ref", "mb2b", "p", 0.55, 20, 1),
+    ("ref", "mpa", "p", 0.55, 20, 1),
+    ("ref", "mpb", "p", 0.55, 20, 1),
+    ("ref", "mna", "n", 2, 2, 1),
+    ("ref", "mnb", "n", 2, 2, 1),
+    ("ref", "mds", "n", 0.42, 1, 1),
+    ("ref", "cd", "mim", 31.5, 31.5, 1),
+    ("ref", "cs", "mim", 15.7, 15.7, 1),
+    ("chg", "m5", "p", 0.55, 20, 2),
+    ("chg", "cint", "mim", 28.4, 28.4, 7),
+    ("chg", "csega", "mim", 28.4, 28.4, 1),
+    ("chg", "csegb", "mim", 28.4, 28.4, 1),
+    # mseg in two fingers, so its row keeps the height of the 2 um devices
+    ("chg", "mseg", "n", 2, 1, 2),
+    ("chg", "mrst", "n", 2, 0.2, 1),
+    ("cmp", "m6", "n", 2, 2, 16),
+    ("cmp", "mcs", "nlvt", 0.42, 0.5, 1),
+    ("cmp", "mld", "p", 0.55, 10, 1),
+    ("cmp", "mclamp", "n", 0.42, 0.5, 1),
+    ("cmp", "cdn", "mim", 31.5, 31.5, 1),
+    ("buf", "p1s", "p", 0.55, 5, 1),
+    ("buf", "p1", "p", 0.55, 0.15, 1),
+    ("buf", "n1", "n", 0.42, 0.15, 1),
+    ("buf", "n1s", "n", 8, 2, 1),
+    ("buf", "p2s", "p", 0.55, 2.5, 1),
+    ("buf", "p2", "p", 0.55, 0.15, 1),
+    ("buf", "n2", "n", 0.42, 0.15, 1),
+    ("buf", "n2s", "n", 16, 2, 1),
+    ("buf", "p3s", "p", 0.55, 2.5, 1),
+    ("buf", "p3a", "p", 0.55, 0.15, 1),
+    ("buf", "p3b", "p", 0.55, 0.15, 1),
+    ("buf", "n3a", "n", 0.42, 0.15, 1),
+    ("buf", "n3b", "n", 0.42, 0.15, 1),
+    ("buf", "n3s", "n", 16, 2, 1),
+    ("buf", "p5s", "p", 0.55, 2.5, 1),
+    ("buf", "p5a", "p", 0.55, 0.15, 1),
+    ("buf", "p5b", "p", 0.55, 0.15, 1),
+    ("buf", "n5a", "n", 0.42, 0.15, 1),
+    ("buf", "n5b", "n", 0.42, 0.15, 1),
+    ("buf", "n5s", "n", 16, 2, 1),
+    ("buf", "pt1", "p", 0.55, 6.7, 1),
+    ("buf", "pt2", "p", 0.55, 0.15, 1),
+    ("buf", "ntr", "n", 0.42, 0.15, 1),
+    ("buf", "ct", "mim", 2.4, 2.4, 1),
+    ("buf", "mt", "n", 2, 2, 1),
+    ("buf", "mtl", "p", 0.55, 20, 1),
+    ("buf", "p4s", "p", 0.55, 2.5, 1),
+    ("buf", "p4", "p", 0.55, 0.15, 1),
+    ("buf", "n4", "n", 0.42, 0.15, 1),
+    ("buf", "n4s", "n", 16, 2, 1),
+    ("buf", "p6s", "p", 0.55, 2.5, 1),
+    ("buf", "p6", "p", 0.55, 0.15, 1),
+    ("buf", "n6", "n", 0.42, 0.15, 1),
+    ("buf", "n6s", "n", 16, 2, 1),
+]
+# wiring budget in fF: net, other net (None for the total), limit
+BUDGET = [("voutp", None, 10.0), ("voutp", "rtop", 0.05), ("voutp", "vbn", None),
+          ("vint", None, None), ("vint", "rtop", None), ("vint", "vbn", None)]
+
+SIZE = {name: (kind, w, l, units) for _, name, kind, w, l, units in DEVICES}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+CONTACT = 0.17
+SD = 0.29
+TRACK = 0.26
+TRACK_PITCH = 0.8
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def label(cell, layer, text, x, y):
+    number, datatype = LABELS[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+def centered(low, high, size, space, margin):
+    """Positions of cuts of size and space, centred in [low, high] with margin at both ends."""
+    count = max(1, int((high - low - 2 * margin + space) // (size + space)))
+    span = count * size + (count - 1) * space
+    start = (low + high - span) / 2
+    return [snap(start + k * (size + space)) for k in range(count)]
+
+
+# vias
+
+def via1(cell, x, y):
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(cell, x, y):
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15)
+    box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(cell, x, y):
+    box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    box(cell, "met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def stack(cell, x, y, top):
+    """Vias from met1 up to met2, met3 or met4 at one point."""
+    via1(cell, x, y)
+    if top >= 3:
+        via2(cell, x, y)
+    if top >= 4:
+        via3(cell, x, y)
+
+
+# transistors
+
+def contact_column(cell, x, y0, y1, up):
+    """Licons and li at the top or bottom end of a diffusion column whose licons start at x, with one mcon.
+
+    Returns the met1 span that the mcon needs. A single mcon keeps the met1 strip off the length of the device.
+    """
+    ys = centered(y0, y1, CONTACT, CONTACT, 0.06)
+    # two licons at the end that leaves; at these currents the rest of the column only adds wiring to the net
+    ys = ys[-2:] if up else ys[:2]
+    for y in ys:
+        box(cell, "licon", x, y, x + CONTACT, y + CONTACT)
+    li_low, li_high = ys[0] - 0.09, ys[-1] + CONTACT + 0.09
+    box(cell, "li", x, li_low, x + CONTACT, li_high)
+    y = li_high - CONTACT if up else li_low
+    box(cell, "mcon", x, y, x + CONTACT, y + CONTACT)
+    return y - 0.06, y + CONTACT + 0.06
+
+
+def mos(cell, x, y, w, l, bar, up=(False, False)):
+    """One transistor with its diffusion's lower left corner at (x, y); the gate runs up to the bar at y + bar.
+
+    up tells for the left and right column whether its met1 leaves upwards. Returns the centres of both contact
+    columns and the met1 spans of their mcons.
+    """
+    width = SD + l + SD
+    box(cell, "diff", x, y, x + width, y + w)
+    box(cell, "poly", x + SD, y - 0.13, x + SD + l, y + bar)
+    left, right = x + 0.06, x + SD + l + 0.06
+    spans = [contact_column(cell, column, y, y + w, rising) for column, rising in zip((left, right), up)]
+    return left + CONTACT / 2, right + CONTACT / 2, spans
+
+
+def gate_bar(cell, x0, x1, y):
+    """Poly bar from x0 to x1 with its bottom at y, contacted along its length; returns the met1 strip's centre."""
+    box(cell, "poly", x0, y, x1, y + 0.33)
+    box(cell, "npc", x0 - 0.05, y - 0.02, x1 + 0.05, y + 0.35)
+    xs = centered(x0, x1, CONTACT, 0.4, 0.08)
+    for x in xs:
+        box(cell, "licon", x, y + 0.08, x + CONTACT, y + 0.25)
+        box(cell, "mcon", x, y + 0.08, x + CONTACT, y + 0.25)
+    box(cell, "li", xs[0] - 0.08, y + 0.05, xs[-1] + CONTACT + 0.08, y + 0.28)
+    box(cell, "met1", xs[0] - 0.06, y + 0.02, xs[-1] + CONTACT + 0.06, y + 0.31)
+    return y + 0.165, xs[0] - 0.06, xs[-1] + CONTACT + 0.06
+
+
+def pad_contact(cell, x, y):
+    """Poly contact of a gate bar at centre x, bar bottom y; returns the met1 pad's x range."""
+    box(cell, "npc", x - 0.2, y - 0.02, x + 0.2, y + 0.35)
+    box(cell, "licon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+    box(cell, "mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+    box(cell, "li", x - 0.165, y + 0.05, x + 0.165, y + 0.28)
+    box(cell, "met1", x - 0.145, y + 0.02, x + 0.145, y + 0.31)
+
+
+def track_positions(nets, first, sign, local):
+    """Track centres from first outwards; a local net's track keeps a free pitch to its neighbours."""
+    positions, y = [], first
+    for k, net in enumerate(nets):
+        if k and (net in local or nets[k - 1] in local):
+            y += sign * TRACK_PITCH
+        positions.append(snap(y))
+        y += sign * TRACK_PITCH
+    return positions
+
+
+def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots=None):
+    """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
+
+    units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
+    A unit of the same device as the one before it, whose left net is that one's right net, shares its diffusion.
+    top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
+    its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
+    its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
+    instead of the channel side. slots, a pair of {net: index} for top and bottom, lets nets share a track.
+    Returns the tracks {net: [(y, x from, x to)]} and the outline.
+    """
+    sizes = [SIZE[device][1:3] for device, *_ in units]
+    tallest = max(w for w, _ in sizes)
+    bar = tallest + 0.35
+    rising = set(top) - set(bottom)
+    ends = any(net in rising for _, left, _, right in units for net in (left, right))
+    bar_top = y + bar + 0.33
+    if slots:
+        top_y = {net: snap(bar_top + 0.8 + slots[0][net] * TRACK_PITCH) for net in top}
+        bottom_y = {net: snap(y - 0.7 - slots[1][net] * TRACK_PITCH) for net in bottom}
+    else:
+        top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
+        bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
+    dummy = [left == gate == right == rail for _, left, gate, right in units]
+    start, end = {}, {}
+
+    def tap(at, net, track):
+        via1(cell, at, track)
+        start[net, track] = min(start.get((net, track), at), at)
+        end[net, track] = max(end.get((net, track), at), at)
+
+    cursor, groups, placed = x, [], []
+    for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
+        if ends and k and dummy[k] != dummy[k - 1]:
+            cursor += 1.4 - gap
+        if k and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left:
+            cursor -= SD + gap
+        width = SD + l + SD
+        placed.append((cursor, width))
+        if groups and groups[-1][0] == gate and not dummy[k] and not groups[-1][3]:
+            groups[-1][2] = cursor + width
+        else:
+            groups.append([gate, cursor, cursor + width, dummy[k]])
+        up = [net in rising and not dummy[k] for net in (left, right)]
+        left_x, right_x, spans = mos(cell, cursor, y, w, l, bar, up)
+        if SIZE[device][0] == "nlvt":
+            box(cell, "lvtn", cursor - gap / 2, y - 0.18, cursor + width + gap / 2, y + w + 0.18)
+        for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
+            if rises:
+                track = top_y[net]
+                box(cell, "met1", column - 0.145, low, column + 0.145, track + 0.16)
+            else:
+                track = bottom_y[net]
+                box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
+            tap(column, net, track)
+        if dummy[k]:
+            box(cell, "li", cursor + 0.06, y + 0.2, cursor + 0.23, y + bar + 0.28)
+            box(cell, "li", cursor + SD + l + 0.06, y + 0.2, cursor + SD + l + 0.23, y + bar + 0.28)
+            box(cell, "li", cursor + 0.06, y + bar + 0.05, cursor + SD + l + 0.23, y + bar + 0.28)
+        cursor += width + gap
+    right_edge = cursor - gap
+    for gate, x0, x1, is_dummy in groups:
+        if is_dummy or not ends:
+            if x1 - x0 < 0.33:
+                middle = (x0 + x1) / 2
+                x0, x1 = middle - 0.165, middle + 0.165
+            _, m1_low, _ = gate_bar(cell, x0, x1, y + bar)
+            if not is_dummy:
+                track = top_y[gate]
+                box(cell, "met1", m1_low, y + bar + 0.02, m1_low + 0.29, track + 0.16)
+                tap(m1_low + 0.145, gate, track)
+    if ends:
+        active = [position for position, is_dummy in zip(placed, dummy) if not is_dummy]
+        low, high = active[0][0] - 0.55, active[-1][0] + active[-1][1] + 0.55
+        box(cell, "poly", low - 0.2, y + bar, high + 0.2, y + bar + 0.33)
+        gate = {gate for (_, _, gate, _), is_dummy in zip(units, dummy) if not is_dummy}
+        assert len(gate) == 1, "a row with strips running up takes one gate net"
+        gate = gate.pop()
+        for middle in (low, high):
+            pad_contact(cell, middle, y + bar)
+            if gate in top:
+                box(cell, "met1", middle - 0.145, y + bar + 0.02, middle + 0.145, top_y[gate] + 0.16)
+                tap(middle, gate, top_y[gate])
+            else:
+                box(cell, "met1", middle - 0.145, bottom_y[gate] - 0.16, middle + 0.145, y + bar + 0.31)
+                tap(middle, gate, bottom_y[gate])
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(cell, implant, x - 0.125, y - 0.125, right_edge + 0.125, y + tallest + 0.125)
+    lowest = min(bottom_y.values()) - TRACK / 2
+    highest = max(top_y.values()) + TRACK / 2 if top_y else bar_top
+    outline = (x - 1.6, lowest - 0.8, right_edge + 1.6, highest + 0.7)
+    guard_ring(cell, *outline, kind)
+    box(cell, "met1", x - 0.9, outline[1] + 0.06, x - 0.61, bottom_y[rail] + 0.16)
+    tap(x - 0.755, rail, bottom_y[rail])
+    tracks = {}
+    for net, track in list(top_y.items()) + list(bottom_y.items()):
+        # a track runs from its first tap to the channel side; shields without taps run the whole row
+        low, high = start.get((net, track), x - 0.8) - 0.2, right_edge + 0.5
+        if net in local:
+            high = end[net, track] + 0.2
+        box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
+        tracks.setdefault(net, []).append((track, low, high))
+    return tracks, outline
+
+
+def guard_ring(cell, x0, y0, x1, y1, kind):
+    """Tap ring with li on it, and met1 along its bottom side. kind n gives a p tap ring, kind p an n tap ring in nwell."""
+    width = 0.41
+    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    implant = "psdm" if kind == "n" else "nsdm"
+    for a, b, c, d in sides:
+        box(cell, "tap", a, b, c, d)
+        box(cell, implant, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        box(cell, "li", a + 0.04, b + 0.04, c - 0.04, d - 0.04)
+    for a, b, c, d in sides[:2]:
+        for x in centered(a + 0.12, c - 0.12, CONTACT, 0.23, 0.0):
+            box(cell, "licon", x, b + 0.12, x + CONTACT, b + 0.29)
+    for a, b, c, d in sides[2:]:
+        for y in centered(b + 0.6, d - 0.6, CONTACT, 0.23, 0.0):
+            box(cell, "licon", a + 0.12, y, a + 0.29, y + CONTACT)
+    a, b, c, d = sides[0]
+    for x in centered(a + 0.2, c - 0.2, CONTACT, 0.3, 0.0):
+        box(cell, "mcon", x, b + 0.12, x + CONTACT, b + 0.29)
+    box(cell, "met1", a + 0.05, b + 0.06, c - 0.05, d - 0.06)
+    if kind == "p":
+        box(cell, "nwell", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+
+# capacitors
+
+def mim(cell, x, y, w, l):
+    """MIM capacitor with its capm's lower left corner at (x, y): capm and a via3 pad at the centre.
+
+    Magic adds about 1 fF/um2 of met4 to met3 capacitance over the capm, so the top plate is contacted in one pad at
+    the centre and the callers lead it out in thin met4. Returns the pad's x.
+    """
+    box(cell, "capm", x, y, x + w, y + l)
+    cx, cy = snap(x + w / 2), snap(y + l / 2)
+    box(cell, "met4", cx - 0.6, cy - 0.6, cx + 0.6, cy + 0.6)
+    for vx in (cx - 0.4, cx + 0.2):
+        for vy in (cy - 0.4, cy + 0.2):
+            box(cell, "via3", vx, vy, vx + 0.2, vy + 0.2)
+    return [cx]
+
+
+def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
+    """MIM units on a grid, those of nets inside a ring of dummies. nets maps (column, row) to (top, bottom).
+
+    Every top plate of nets is joined in met4, and the dummies sit on the common bottom plate with their top plate
+    tied to it. A unit with a bottom of its own gets its own plate, led out in met2. Returns the terminals
+    (net, x, y), each a via stack down to met1 above the array.
+    """
+    pitch_x, pitch_y = w + gap, l + gap
+    outline = (x - gap, y - gap, x + columns * pitch_x, y + rows * pitch_y)
+    above = outline[3] + 1.6
+    terminals = []
+    separate = []
+    for column in range(columns):
+        for row in range(rows):
+            ux, uy = x + column * pitch_x, y + row * pitch_y
+            columns_m4 = mim(cell, ux, uy, w, l)
+            if (column, row) in nets:
+                top, bottom = nets[column, row]
+                if (column + 1, row) in nets:
+                    box(cell, "met4", ux + w / 2, uy + l / 2 - 0.15, ux + pitch_x + w / 2, uy + l / 2 + 0.15)
+                if (column, row + 1) in nets and (column - 1, row + 1) not in nets:
+                    box(cell, "met4", ux + w / 2 - 0.15, uy + l / 2, ux + w / 2 + 0.15, uy + pitch_y + l / 2)
+                if bottom != plate_net:
+                    separate.append((ux, uy, bottom))
+                continue
+            # dummy top plate down to the shared plate outside the array
+            if row in (0, rows - 1):
+                cx = min(columns_m4, key=lambda value: abs(value - ux - w / 2))
+                cy = uy - gap / 2 if row == 0 else uy + l + gap / 2
+                box(cell, "met4", cx - 0.25, min(cy, uy + l / 2), cx + 0.25, max(cy, uy + l / 2))
+            else:
+                cx, cy = (ux - gap / 2 if column == 0 else ux + w + gap / 2), uy + l / 2
+                box(cell, "met4", min(cx, ux + w / 2), cy - 0.3, max(cx, ux + w / 2), cy + 0.3)
+            via3(cell, cx, cy)
+
+    # common top plate out through the gap right of the first unit of the top row of nets
+    column, row = min(key for key in nets if key[1] == max(r for _, r in nets))
+    ux, uy = x + column * pitch_x, y + row * pitch_y
+    exit_x = ux + w + gap / 2
+    box(cell, "met4", ux + w / 2, uy + l / 2 - 0.3, exit_x + 0.3, uy + l / 2 + 0.3)
+    box(cell, "met4", exit_x - 0.3, uy + l / 2, exit_x + 0.3, above + 0.25)
+    stack(cell, exit_x, above, 4)
+    terminals.append((nets[column, row][0], exit_x, above))
+
+    # own plates: extended up by 0.66 for a via2, then met2 up beside the units
+    plate = gdstk.rectangle(outline[:2], outline[2:])
+    holes = [gdstk.rectangle((ux - 1.34, uy - 1.34), (ux + w + 1.34, uy + l + 1.86)) for ux, uy, _ in separate]
+    for shape in gdstk.boolean(plate, holes, "not", layer=LAYERS["met3"][0], datatype=LAYERS["met3"][1]):
+        cell.add(shape)
+    for ux, uy, net in separate:
+        box(cell, "met3", ux - 0.14, uy - 0.14, ux + w + 0.14, uy + l + 0.66)
+        riser = ux + 1.0
+        via2(cell, riser, uy + l + 0.4)
+        box(cell, "met2", riser - 0.15, uy + l + 0.4, riser + 0.15, above)
+        via1(cell, riser, above)
+        terminals.append((net, riser, above))
+
+    corner_x, corner_y = outline[0] + 1.0, outline[3] - 0.6
+    via2(cell, corner_x, corner_y)
+    box(cell, "met2", corner_x - 0.15, corner_y, corner_x + 0.15, above)
+    via1(cell, corner_x, above)
+    terminals.append((plate_net, corner_x, above))
+    return terminals, outline
+
+
+def decap(cell, x, y, w, l, top, bottom):
+    """One MIM capacitor on its own plate with both terminals led up to met1; returns the terminals and outline."""
+    strap = mim(cell, x, y, w, l)[-1]
+    box(cell, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 1.0)
+    via2(cell, x + 0.3, y + l + 0.6)
+    via1(cell, x + 0.3, y + l + 0.6)
+    box(cell, "met4", strap - 0.25, y + l / 2, strap + 0.25, y + l + 2.6)
+    stack(cell, strap, y + l + 2.6, 4)
+    return [(bottom, x + 0.3, y + l + 0.6), (top, strap, y + l + 2.6)], (x - 0.14, y - 0.14, x + w + 0.14, y + l + 2.85)
+
+
+# core
+
+def n_dummy(device):
+    return (device, "vss", "vss", "vss")
+
+
+def p_dummy(device):
+    return (device, "vdd", "vdd", "vdd")
+
+
+# rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
+ROWS = [
+    ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"),
+           ("p1s", "vdd", "vbp", "bp1"), ("p2s", "bp2", "vbp", "vdd"), ("p3s", "vdd", "vbp", "bp3"),
+           ("p5s", "bp5", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
+           ("pt1", "tm", "vbp", "tsw"), ("pt2", "tsw", "clk", "vdd"), ("p1", "bp1", "cmpo", "s1"), ("p2", "s2", "s1", "bp2"),
+           ("p3a", "bp3", "s2", "rst"), ("p3b", "rst", "hold", "bp3"), ("p5b", "bp5", "te", "hold"),
+           ("p5a", "hold", "rst", "bp5"), ("p4", "bp4", "rst", "clk"), ("p6", "bp6", "clk", "rsw"), p_dummy("p1")],
+     ["vbp", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
+     ["vdd", "tsw", "te", "bp1", "bp2", "bp3", "bp5", "bp4", "bp6", "tm", "s1", "s2", "rst", "hold", "clk", "rsw"],
+     "vdd"),
+    # the tall current sources sit at both ends, within the latch-up distance of the ring's sides
+    ("n", [n_dummy("n1"), ("n1s", "bn1", "vbn", "vss"), ("n2s", "vss", "vbn", "bn2"), ("n3s", "bn3", "vbn", "vss"),
+           ("mt", "vss", "tm", "te"), ("ntr", "tm", "clk", "vss"), ("n1", "s1", "cmpo", "bn1"),
+           ("n2", "bn2", "s1", "s2"), ("n3a", "rst", "s2", "n3m"), ("n3b", "n3m", "hold", "bn3"),
+           ("n5b", "bn5", "te", "n5m"), ("n5a", "n5m", "rst", "hold"), ("n4", "clk", "rst", "bn4"),
+           ("n6", "rsw", "clk", "bn6"), ("n5s", "vss", "vbn", "bn5"), ("n4s", "bn4", "vbn", "vss"),
+           ("n6s", "vss", "vbn", "bn6"), n_dummy("n1")],
+     ["vbn", "tm", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
+     ["vss", "bn1", "bn2", "bn3", "bn5", "bn4", "bn6", "te", "tm", "s1", "s2", "rst", "n3m", "n5m", "hold", "clk",
+      "rsw"],
+     "vss"),
+    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
+           ("msc", "s", "vbp", "vdd"), ("mld", "cmpo", "vbp", "vdd"), p_dummy("mld")],
+     ["na", "s", "vbp"],
+     ["vdd", "na", "vbp_amp", "vbn", "s", "cmpo"],
+     "vdd"),
+    ("p", [p_dummy("mb1a"), ("mb1a", "vdd", "bias", "bias1"), ("mb1b", "bias1", "bias", "bias"),
+           ("mpa", "vdd", "bias", "sense1"), ("mpb", "sense1", "bias", "sense"), ("mb2a", "bias", "vss", "bias2"),
+           ("mb2b", "bias2", "vss", "vss"), p_dummy("mb2b")],
+     ["bias", "vss"],
+     ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
+     "vdd"),
+    ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")] + [("m2", "rtop", "vbn", "n2")] * 4
+     + [("m6", "vint", "vbn", "voutp"), ("m6", "voutp", "vbn", "vint")] * 8
+     + [("m2", "n2", "vbn", "rtop")] * 4 + [n_dummy("m2")],
+     ["vss", "rtop", "vss", "n2", "vss", "vbn"],
+     ["vint", "voutp", "vss"],
+     "vss"),
+    ("n", [n_dummy("mcs"), ("mcs", "cmpo", "voutp", "vss"), ("mclamp", "voutp", "rst", "vss"), ("mseg", "cbot", "cr", "vss"),
+           ("mseg", "vss", "cr", "cbot"),
+           ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"), ("mna", "sense", "vbn", "vss"),
+           ("mnb", "vss", "vbn", "sense"), n_dummy("mclamp")],
+     ["voutp", "cr", "rsw", "sense", "vbn", "rst"],
+     ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
+     "vss"),
+    ("p", [p_dummy("ma3"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
+           ("m4", "vdd", "vbp", "n2"), p_dummy("ma3")],
+     ["voutp"],
+     ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
+     "vdd"),
+    ("n", [n_dummy("mg"), ("mg", "vbn", "vg", "vg"), ("mr", "vbn", "vg", "n2"), ("ma1", "vss", "vbn", "vbp_amp"),
+           ("ma2", "na", "n2", "vss"), n_dummy("ma2")],
+     ["vg", "vbn", "vss", "n2", "vss"],
+     ["vss", "vbp_amp", "na", "vg", "vbn", "vss", "n2", "vss"],
+     "vss"),
+]
+
+# channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
+COLUMNS = ["cmpo", "rst", "clk", "s1", "s2", "hold", "te", "tm", "rsw", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
+# voutp stays off the channel: links in met3 join its row tracks where the rows overlap
+LOCAL = {"voutp"}
+PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
+COLUMN_PITCH = 1.0
+
+
+# range segment at both ends of the middle row, so it shares the centroid of the cint units
+CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row in (1, 2, 3)}
+CINT[1, 2] = ("vint", "cbot", "csega")
+CINT[3, 2] = ("vint", "cbot", "csegb")
+DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
+# the timer capacitor sits left of the buffer n row, on its own tracks: name, top net, bottom net, row
+BESIDE = [("ct", "tm", "vss", 1)]
+
+
+def check_table():
+    """Every device of the table is placed as often as it has units; dummies are not counted."""
+    placed = {}
+    for _, units, *_ in ROWS:
+        for device, left, gate, right in units:
+            if not left == gate == right:
+                placed[device] = placed.get(device, 0) + 1
+    for _, _, device in CINT.values():
+        placed[device] = placed.get(device, 0) + 1
+    for device, *_ in DECAPS + BESIDE:
+        placed[device] = placed.get(device, 0) + 1
+    wanted = {name: units for name, (_, _, _, units) in SIZE.items()}
+    assert placed == wanted, f"placed {placed}, table {wanted}"
+
+
+def pack(nets, spans):
+    """Track index of each net, nearest first, on the first track where its span keeps clear of the others."""
+    slots, taken = {}, []
+    for net in nets:
+        low, high = spans[net]
+        for index, found in enumerate(taken):
+            if all(high + 0.6 < other_low or low > other_high + 0.6 for other_low, other_high in found):
+                break
+        else:
+            index = len(taken)
+            taken.append([])
+        taken[index].append((low, high))
+        slots[net] = index
+    return slots
+
+
+def core(library):
+    check_table()
+    once = [net for _, _, above, below, _ in ROWS for net in above + below]
+    capacitor_nets = {net for nets in CINT.values() for net in nets[:2]}
+    capacitor_nets |= {net for _, *nets in DECAPS for net in nets} | {net for _, top_net, bottom_net, _ in BESIDE
+                                                                      for net in (top_net, bottom_net)}
+    top = library.new_cell("core")
+    tracks = []
+    ceiling = 0.0
+    rows = []
+    drawn = []
+    for index, (kind, units, above, below, rail) in enumerate(ROWS):
+        cell = library.new_cell(f"core_row{index}")
+        if LOCAL & set(above + below):
+            drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=LOCAL)))
+            continue
+        # nets of one track end at their last tap and share tracks where their spans leave room
+        inner = {net for net in above + below if once.count(net) == 1} - set(PORTS) - capacitor_nets
+        trial, _ = mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=inner)
+        slots = (pack(above, {net: span for net, found in trial.items() for y, *span in found if y > 0}),
+                 pack(below, {net: span for net, found in trial.items() for y, *span in found if y < 0}))
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=inner, slots=slots)))
+    channel = max(outline[2] for _, _, outline in drawn) + 2.0
+
+    # rows flush right against the channel
+    for cell, row_tracks, outline in drawn:
+        dx, dy = channel - 2.0 - outline[2], ceiling - outline[3]
+        top.add(gdstk.Reference(cell, (dx, dy)))
+        outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
+        rows.append((row_tracks, outline, dy, dx))
+        ceiling = outline[1] - 2.0
+    # a net gets a column where it has more than one track or reaches a capacitor
+    places = {}
+    for _, row_tracks, _ in drawn:
+        for net, found in row_tracks.items():
+            places[net] = places.get(net, 0) + len(found)
+    for top_net, bottom_net, _ in CINT.values():
+        places[top_net] = places[bottom_net] = 2
+    for _, top_net, bottom_net in DECAPS:
+        places[top_net] = places[bottom_net] = 2
+    wanted = [net for net, count in places.items() if count > 1 and net not in LOCAL]
+    order = [net for net in COLUMNS if net in wanted] + sorted(set(wanted) - set(COLUMNS))
+    columns = [(net, channel + k * COLUMN_PITCH) for k, net in enumerate(order)]
+    reach = {net: max(x for name, x in columns if name == net) for net, _ in columns}
+
+    # capacitors below the bus lines
+    caps_top = ceiling - 14.0
+    cint = SIZE["cint"]
+    assert SIZE["csega"][1:3] == SIZE["csegb"][1:3] == cint[1:3], "the range segment is two units of the Cint array"
+    terminals, outline = mim_array(top, 2.0, 0, cint[1], cint[2], 5, 5,
+                                   {key: nets[:2] for key, nets in CINT.items()})
+    cursor = outline[2] + 4.0
+    for name, top_net, bottom_net in DECAPS:
+        _, w, l, _ = SIZE[name]
+        found, box_outline = decap(top, cursor + 0.14, outline[3] - l - 2.0, w, l, top_net, bottom_net)
+        terminals += found
+        cursor = box_outline[2] + 4.0
+    lift = caps_top - max(y for _, _, y in terminals)
+    for shape in list(top.polygons):
+        shape.translate(0, lift)
+    terminals = [(net, x, y + lift) for net, x, y in terminals]
+
+    # bus lines from the capacitors to the channel
+    for k, (net, x, y) in enumerate(sorted(terminals, key=lambda item: item[1])):
+        line = snap(ceiling - 1.5 - k * 0.8)
+        box(top, "met1", x - 0.145, y, x + 0.145, line + 0.16)
+        via1(top, x, line)
+        box(top, "met2", min(x, reach[net]) - 0.3, line - TRACK / 2, max(x, reach[net]) + 0.3, line + TRACK / 2)
+        tracks.append((net, line))
+
+    # row tracks out to the channel
+    for row_tracks, outline, offset, _ in rows:
+        for net, found in row_tracks.items():
+            for y, _, _ in found:
+                if net in reach:
+                    box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, reach[net] + 0.3, y + offset + TRACK / 2)
+                    tracks.append((net, y + offset))
+                elif net in PORTS:
+                    label(top, "met2", net, outline[2] - 1.4, y + offset)
+
+    # local nets: each track joins the nearest one above within reach, else the longest, inside its ends
+    for net in LOCAL:
+        spans = sorted(((y + offset, low + dx, high + dx) for row_tracks, _, offset, dx in rows
+                        for y, low, high in row_tracks.get(net, [])), reverse=True)
+        spine = max(spans, key=lambda span: span[2] - span[1])
+        for k, (y, low, high) in enumerate(spans):
+            if (y, low, high) == spine:
+                continue
+            middle = snap((low + high) / 2)
+            above = [span for span in spans[:k] if span[1] - 3.0 <= middle <= span[2] + 3.0]
+            target = above[-1] if above else spine
+            x = min(max(middle, target[1] + 0.2), target[2] - 0.2)
+            assert abs(x - middle) <= 3.0, f"{net} track at {y} is out of reach"
+            box(top, "met2", min(x, middle) - 0.2, y - TRACK / 2, max(x, middle) + 0.2, y + TRACK / 2)
+            box(top, "met3", x - 0.15, y, x + 0.15, target[0])
+            via2(top, x, y)
+            via2(top, x, target[0])
+
+    # capacitors beside a row: top plate to the row's lowest track of its net, bottom plate to the rail
+    for name, top_net, bottom_net, index in BESIDE:
+        row_tracks, outline, offset, dx = rows[index]
+        rail_y, rail_low, _ = row_tracks[bottom_net][0]
+        below = [track for track in row_tracks[top_net] if track[0] < rail_y]
+        top_y, top_low, _ = max(below)
+        rail_y, rail_low, top_y, top_low = rail_y + offset, rail_low + dx, top_y + offset, top_low + dx
+        _, w, l, _ = SIZE[name]
+        x, y = snap(outline[0] - 4.0 - w), snap(top_y - 2.0 - l)
+        mim(top, x, y, w, l)
+        box(top, "met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
+        box(top, "met3", x - 0.14, y, x + 0.36, rail_y + 0.25)
+        via2(top, x + 0.11, rail_y)
+        box(top, "met2", x - 0.1, rail_y - TRACK / 2, rail_low + 0.3, rail_y + TRACK / 2)
+        strap = snap(x + w / 2 + 0.4)
+        box(top, "met4", strap - 0.15, y + l / 2, strap + 0.15, top_y + 0.25)
+        via3(top, strap, top_y)
+        via2(top, strap, top_y)
+        box(top, "met2", strap - 0.2, top_y - TRACK / 2, top_low + 0.3, top_y + TRACK / 2)
+
+    # columns
+    for net, x in columns:
+        ys = [y for name, y in tracks if name == net]
+        assert ys, f"column {net} has no tap"
+        box(top, "met3", x - 0.15, min(ys) - 0.25, x + 0.15, max(ys) + 0.25)
+        for y in ys:
+            via2(top, x, y)
+        if net in PORTS and x == reach[net]:
+            label(top, "met3", net, x, max(ys))
+    return top
+
+
+# extracted capacitance
+
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)f?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def wiring(netlist):
+    """Capacitors of an extracted netlist: ({net: total F}, {(net, net): F}) over C elements only."""
+    total, between = {}, {}
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0][0] in "cC":
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"short capacitor line: {line}")
+        a, b, value = fields[1], fields[2], spice_number(fields[3])
+        for net in (a, b):
+            total[net] = total.get(net, 0.0) + value
+        key = tuple(sorted((a, b)))
+        between[key] = between.get(key, 0.0) + value
+    return total, between
+
+
+def budget_table(netlist):
+    """Rows (net, other, fF, limit, verdict) of BUDGET; a net that the netlist lacks is an error."""
+    total, between = wiring(netlist)
+    rows = []
+    for net, other, limit in BUDGET:
+        for name in (net, other):
+            if name is not None and name not in total:
+                raise ValueError(f"{name} has no capacitance in {netlist}")
+        value = 1e15 * (total[net] if other is None else between.get(tuple(sorted((net, other))), 0.0))
+        verdict = "" if limit is None else ("met" if value <= limit else "missed")
+        rows.append((net, other or "all", value, limit, verdict))
+    return rows
+
+
+# picture
+
+COLOURS = [("nwell", "#d0d0d0"), ("diff", "#3a9a3a"), ("tap", "#7a7a2a"), ("poly", "#d03030"), ("li", "#8060c0"),
+           ("met1", "#3060d0"), ("met2", "#d040d0"), ("met3", "#30b0b0"), ("capm", "#c09030"), ("met4", "#e0e060")]
+
+
+def picture(cell, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    flat = cell.copy("picture").flatten()
+    figure, axes = plt.subplots(figsize=(8, 6.5), dpi=110)
+    for layer, colour in COLOURS:
+        number, datatype = LAYERS[layer]
+        shapes = [shape.points for shape in flat.polygons if (shape.layer, shape.datatype) == (number, datatype)]
+        fill = layer not in ("nwell", "met4", "capm")
+        axes.add_collection(PolyCollection(shapes, facecolors=colour if fill else "none", edgecolors=colour,
+                                           linewidths=0.3, alpha=0.55 if fill else 0.9, label=layer))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    axes.set_xlim(x0 - 2, x1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.legend(loc="lower right", fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/core.gds")
+    parser.add_argument("--png", help="also draw the layout into this PNG")
+    parser.add_argument("--extract", action="store_true",
+                        help="extract with signoff and print the wiring of voutp and vint against the budget")
+    args = parser.parse_args()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = core(library)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    if args.png:
+        picture(top, args.png)
+    if args.extract:
+        netlist = Path("build/extracted/core.spice")
+        netlist.unlink(missing_ok=True)
+        subprocess.run(["signoff", "extract", "signoff/core.toml", "core"], check=True)
+        missed = False
+        print(f"{'net':6} {'to':5} {'fF':>8} {'limit':>6}")
+        for net, other, value, limit, verdict in budget_table(netlist):
+            print(f"{net:6} {other:5} {value:8.3f} {'' if limit is None else limit:>6} {verdict}")
+            missed |= verdict == "missed"
+        sys.exit(1 if missed else 0)
+
+
+if __name__ == "__main__":
+    main()
