@@ -26,11 +26,10 @@ rcc2 code_level cc2 10k
 rcc3 code_level cc3 10k
 rcc4 code_level cc4 10k
 
-* next stages as loads, held in the charging phase (rst and rsw low, vint mid-ramp)
+* next stages as loads, held in the charging phase (rsw low, vint mid-ramp)
 xchg vdd 0 vbp rsw cr voutp vint chg
-xcmp vdd 0 vbn vbp voutp vint rst cmpo cmp
+xcmp vdd 0 vbn vbp voutp vint rsw cmpo cmp
 xbuf vdd 0 vbn vbp cmpo rst_buf rsw_buf clk_buf buf
-rrst rst 0 10k
 rrsw rsw 0 10k
 rcr cr 0 10k
 vvint vint_drive 0 30m

@@ -97,3 +97,15 @@ rtop ripple from the charge of M6 (tt, 27 C)
    above), 6 pF instead of 2 pF on vbn (1.8%), and M1, M2 and M6 units of W = 4, L = 1
    instead of W = 2, L = 2, which cuts the charge with L squared (2.5%, with the comparator
    and bias levels moved too far to keep). The ripple is on the pending list.
+
+Reset latch held at mid-rail (sf, 0 C)
+   With voutp clamped by rst, the loop from voutp through cmpo, the two stages and the
+   latch back to the clamp found a resting point after a slow trip: rst and hold stood near
+   0.86 V, the timer never started and clk stopped 2.7 ms after a re-arm. The clamp now
+   takes rsw, two stages after rst, so the latch is set before the comparator is released.
+
+Reset timer started half way (ss, 0 C, resistors and capacitors low)
+   The timer's switch sat between its current source and tm, and the node between them
+   charged to vdd while the switch was off. At the next reset that charge jumped tm to
+   0.46 V, the pulse fell to 185 ns and 347 uV stayed on Cint. The switch now sits between
+   vdd and the source of the current source, and the discharge switch is W = 2.

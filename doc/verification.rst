@@ -1,7 +1,8 @@
 Verification
 ============
 
-Every figure on this page comes from ngspice on the schematic (no layout has been drawn),
+Every figure on this page comes from ngspice on the schematic, except where a drawn and
+extracted core is named,
 through `signoff`, in the run named beside it. The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and
 capacitors low).
@@ -16,17 +17,27 @@ Benches
      - what it runs
      - prints
    * - osc
-     - whole oscillator at the nominal code after a 10 us supply ramp, six periods after the
-       first three
-     - freq_khz, power_nw, tau_buf_ns (cmpo falling to clk falling), tau_rst_ns (rst pulse)
+     - whole oscillator at the nominal code after a 10 us supply ramp, six periods after
+       200 us
+     - freq_khz, power_nw, ramp_share (end of reset to vint = rtop, over the period),
+       delay_share, tau_cmp_ns (vint = rtop to cmpo falling), tau_buf_ns (cmpo falling to
+       clk falling), tau_rst_ns (rst pulse), vint_residue_uv (vint as rst starts to fall),
+       rtop_ripple_pct (peak-to-peak of rtop over the ramp, over its mean)
+   * - cmpbuf
+     - whole oscillator at the nominal code at 1.62, 1.8 and 1.98 V, one period after 300 us
+     - tau_cmp_ns, tau_buf_ns, tau_rst_ns and vint_residue_uv at each supply,
+       delay_supply_pct_per_v (change of the non-ramp part of the period over the range, as a
+       share of the period per volt), residue_worst_uv
    * - trim
      - tools/trim.py: one ngspice session a corner or sample, probe codes at 0 and 70 C, a
        linear fit of the period that chooses cp, cc and cr, then checks on the transistors
      - freq_error_pct, drift_ppm_per_c, drift_within_250, supply_pct_per_v, model_error_pct,
        alpha_opt, tc_headroom_ppm, tc_window_lo, tc_window_hi
    * - startup
-     - supply ramps of 10 us and 1 ms through 100 ohm
-     - first_cycle_us, ref_settle_us, the worse ramp
+     - supply ramps of 10 us and 1 ms through 100 ohm, then vbn pulled to vss for 1 us through
+       a bench switch at 1 ms of a running oscillator
+     - first_cycle_us, ref_settle_us (the worse ramp), rearm_us (release to the end of the
+       first full clk cycle, printed only if clk ran before and still runs at the end)
    * - loop
      - Tian probe between vbp_amp and vbp, codes 0 and 31, loads held in the charging phase
      - phase_margin_deg, gain_margin_db, only when Iref is 7.5 to 30 nA
@@ -280,10 +291,91 @@ The mean period at ss_cold moved by 146 ppm between the windows from 200 us even
 1 ns step, and by 26 ppm between those from 300 us, so the settling time is 300 us. The trim
 bench fails a transient whose two windows differ by more than 100 ppm.
 
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply,
-passives against transistors) have not been run on the current netlists. An earlier RDAC,
-since replaced, was run there. The crossings stand on the pending list.
+The study was run before the comparator, the reset timer and the range segment were changed,
+and it has not been repeated on the current netlists.
 
+Crossings of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once with `signoff sim` at the crossings of the
+specification's ranges, on the schematic at commit 056f79a, from a configuration that
+includes signoff/osc32k.toml and adds six corners (not committed). ss_cold_hv is ss at 0 C
+and 1.98 V with resistors and capacitors high, ff_hot_lv ff at 70 C and 1.62 V with both low,
+ss_rclow ss at 0 C and 1.62 V with both low, ff_rchigh ff at 70 C and 1.98 V with both high,
+and sf and fs are the skewed processes at 1.8 V and 27 C. The osc figures are at the nominal
+code, and startup and loop give the worse of 0 and 70 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - freq (kHz)
+     - delay share
+     - residue (uV)
+     - ripple (%)
+     - delay over supply (%/V)
+     - phase margin (deg)
+     - first cycle / re-arm (us)
+   * - ss_cold_hv
+     - 26.85
+     - 0.113
+     - 4.5
+     - 3.85
+     - 0.63
+     - 82.8
+     - 55.3 / 56.6
+   * - ff_hot_lv
+     - 44.21
+     - 0.097
+     - 5.9
+     - 4.27
+     - 0.82
+     - 88.7
+     - 61.6 / 198.2
+   * - ss_rclow
+     - 43.92
+     - 0.132
+     - 6.2
+     - 4.63
+     - 0.66
+     - 79.1
+     - 67.4 / see below
+   * - ff_rchigh
+     - 26.91
+     - 0.084
+     - 3.5
+     - 3.57
+     - 0.81
+     - 91.2
+     - RESULT_FF_RCHIGH
+   * - sf
+     - 34.60
+     - 0.095
+     - 3.6
+     - 4.13
+     - 0.92
+     - 90.8
+     - RESULT_SF
+   * - fs
+     - 33.59
+     - 0.119
+     - 2.6
+     - 4.05
+     - 0.85
+     - 76.9
+     - RESULT_FS
+
+The residue column is the worst of the three supplies of the cmpbuf bench. The ref bench
+gave Vref / (UT ln 8) of 1.18 to 1.21, the rdac bench a largest step of 1.45 to 1.54% and a
+TC window from between -36 and +49 up to between +573 and +593 ppm/C, and the rtc bench
+5.0 to 5.4 ppm/C against the card, at every crossing.
+
+ss_rclow first failed: with the first discharge switch (W = 1) the reset pulse of 185 ns
+left 347 uV on Cint and the frequency rose to 57 kHz. The switch was doubled and the timer's
+switch moved above its current source (see Design failures), and the residue there is now
+3.7 uV in the osc bench. The rtop ripple misses 1% at every crossing, as at the corners. The
+trim bench was not run at the two passives-against-transistors crossings, and that stands
+on the pending list.
 
 CI time
 -------

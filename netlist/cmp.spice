@@ -1,5 +1,5 @@
 * common-gate plus common-source comparator
-.subckt cmp vdd vss vbn vbp voutp vint rst cmpo
+.subckt cmp vdd vss vbn vbp voutp vint rsw cmpo
 
 * cg device m6, k = 2 units of m2 (16 n units of 4 um2)
 xm6a voutp vbn vint vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,7 +30,10 @@ xmcs cmpo voutp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12
 xmld cmpo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=10 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * voutp clamp for the whole reset pulse
-xmclamp voutp rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The clamp takes rsw, two stages after rst, so the latch is set before the trip is undone.
+* Clamped from rst itself, the loop from voutp through the latch back to voutp settled at
+* sf, 0 C with rst near mid-rail and the oscillator stopped.
+xmclamp voutp rsw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * vbn decoupling
 * m6 couples the reset step of vint into vbn, and through the reference into vbp
