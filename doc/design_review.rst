@@ -102,15 +102,18 @@ Where the covering part is not built yet, the row says so and the part is on the
      - high
      - The CS stage is one lvt device of 0.2 um2 instead of two 4 um2 units, which halves
        the comparator delay. A cascode on the M6 drains was tried and removed (see Design
-       failures). The delay share is 10.8% at tt against the 9% aimed at; alpha_opt is held
-       inside the window by the headroom row instead (see P1).
+       failures). The delay share is 10.7% at tt against the 9% aimed at. In the sign-off run
+       at e08bf63 the headroom was 281 ppm/C at tt and 238 at ff_hot, but -142 at ss_cold,
+       where the trim sits at cp = 0 and the window narrows to +439 to +606; that row is on
+       the pending list.
      - osc bench (ramp_share, delay_share, tau_cmp_ns); trim bench tc_headroom_ppm, the
        project row tc_headroom at every corner.
    * - L2
      - tt, 10 seeds: alpha_opt spread from 279 to 989 ppm/C.
      - high
      - Not done: the pair that moves alpha_opt has not been found, so no pair was resized.
-       The shorter comparator delay shrinks the trip-point share.
+       The sign-off run at e08bf63 gave alpha_opt of 64 to 670 ppm/C over the samples, sigma
+       178 ppm/C, with every sample's drift within 250 ppm/C.
      - Project row alpha_opt_sigma (sigma over the 10 samples, at most 100 ppm/C) and
        drift_mismatch. The one-pair-at-a-time study is on the pending list.
    * - L3, P2
@@ -121,6 +124,8 @@ Where the covering part is not built yet, the row says so and the part is on the
        capacitor from the rising edge of rst to the threshold of a unit at Iref, so the pulse
        scales with Iref and not with VDD (0.41 us at tt). The discharge switch (W = 2,
        L = 0.2) has a driver stage of its own, and voutp is clamped for the whole pulse.
+       After trim, the sign-off run at e08bf63 gave 0.97 %/V at tt, 0.43 at ss_cold and 1.08
+       at ff_hot.
      - cmpbuf bench over 1.62, 1.8 and 1.98 V at every corner (delay_supply_pct_per_v);
        osc bench vint_residue_uv, the project row reset_residue (at most 50 uV) at every
        corner; supply_sensitivity of the trim bench.

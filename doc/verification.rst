@@ -54,7 +54,8 @@ Benches
 Results
 -------
 
-One `signoff run signoff/osc32k.toml` at commit b944fce gave the figures below (schematic).
+One .ci/run on a clean clone at commit e08bf63 gave the figures below (schematic, from the
+trim bench's own record of each corner and sample).
 
 .. list-table::
    :header-rows: 1
@@ -66,45 +67,50 @@ One `signoff run signoff/osc32k.toml` at commit b944fce gave the figures below (
      - supply %/V
      - model error %
      - alpha_opt ppm/C
+     - headroom ppm/C
    * - tt
-     - 20, 1, 0
-     - 0.427
-     - 41.9
-     - 2.30
-     - 0.194
-     - 480
+     - 15, 15, 0
+     - 0.41
+     - 21.8
+     - 0.97
+     - 0.15
+     - 316
+     - 281
    * - ss_cold
-     - 4, 2, 0
-     - 0.057
-     - 24.2
-     - 2.46
-     - 0.355
-     - 459
+     - 0, 7, 0
+     - 0.03
+     - 133.8
+     - 0.43
+     - 0.17
+     - 297
+     - -142
    * - ff_hot
-     - 31, 2, 1
-     - 0.079
-     - 44.2
-     - 1.46
-     - 0.042
-     - 550
+     - 17, 19, 1
+     - 0.09
+     - 27.2
+     - 1.08
+     - 0.13
+     - 339
+     - 238
 
-The ten mismatch samples at tt gave drifts of 11.7 to 60.5 ppm/C for eight of them, 195.9 for
-sample 9 and 354.3 for sample 5, so 9 of 10 lie within 250 ppm/C. Their alpha_opt spread from
-279 to 989 ppm/C. Sample 5 needs more than the reachable +493 ppm/C, and sample 9 nearly so.
-The spread of alpha_opt is larger than the plan's 100 ppm/C sigma, and the charging mirror in
-moderate inversion (gm/ID about 15) is the first suspect, which has not been checked yet.
+The ten mismatch samples at tt (seeds 1 to 10) gave alpha_opt of 326, 274, 64, 213, 670, 84,
+286, 202, 409 and 420 ppm/C (sigma 178 against the 100 aimed at), and drifts after trim of
+5.2 to 81.1 ppm/C, so 10 of 10 lie within 250 ppm/C. Samples 3 and 6 trimmed to cc = 31 and
+sample 5 to cc = 0, the ends of the cc string. Sample 5 trimmed to 1.01% from 32.768 kHz, and
+the linear stand-in fit missed the transistors by 0.53, 0.76 and 0.37% on samples 3, 5 and 6.
+No row judges the samples' trimmed frequency or model error, and both stand on the pending
+list.
 
-The whole oscillator at the nominal code ran at 33.16 kHz and 127.5 nW at tt, 27.04 kHz at
-ss_cold and 42.08 kHz at ff_hot. The buffer delay (cmpo falling to clk falling) was 150 ns
-and the rst pulse 359 ns at tt. Start-up, reference start-up and loop margin are in the
-README table.
+At ss_cold the trim sits at cp = 0, the bottom of the res_high_po string. There the codes
+within half a step of 32.768 kHz span only +439 to +606 ppm/C, alpha_opt (297) lies below
+them, and the drift after trim is 133.8 ppm/C, under the 150 ppm/C limit but with little
+margin.
 
-Supply sensitivity misses 2%/V at tt and ss_cold. The period rises with the supply because
-the reset pulse, the clamp release and the buffer delays scale as C VDD / I. A run at the
-nominal code at tt split the change from 1.62 to 1.98 V (30.17 to 30.29 us) into 0.11 us of
-reset pulse, 0.06 us of buffers and 0.01 us of comparator, with the charging slope unchanged.
-Model agreement misses 0.3% at ss_cold because the linear fit interpolates the period at
-27 C between 0 and 70 C, and f(T) has its peak near 30 C.
+The whole oscillator at the nominal code ran at 34.04 kHz and 130.6 nW at tt, 26.87 kHz at
+ss_cold and 43.90 kHz at ff_hot. The delay share (end of reset to the trip, against the
+period) was 10.7% at tt, with 2.66 us of comparator, 0.12 us of buffers and a 0.39 us reset
+pulse (osc bench, signoff sim at e08bf63). rtop's ripple over the ramp was 3.89 to 4.30% of its
+mean, against the 1% aimed at.
 
 Checks outside CI
 -----------------
@@ -339,7 +345,7 @@ code, and startup and loop give the worse of 0 and 70 C.
      - 4.63
      - 0.66
      - 79.1
-     - 67.4 / see below
+     - 72.1 / 313.8
    * - ff_rchigh
      - 26.91
      - 0.084
@@ -347,7 +353,7 @@ code, and startup and loop give the worse of 0 and 70 C.
      - 3.57
      - 0.81
      - 91.2
-     - RESULT_FF_RCHIGH
+     - 79.3 / 29.3
    * - sf
      - 34.60
      - 0.095
@@ -355,7 +361,7 @@ code, and startup and loop give the worse of 0 and 70 C.
      - 4.13
      - 0.92
      - 90.8
-     - RESULT_SF
+     - 59.3 / 146.9
    * - fs
      - 33.59
      - 0.119
@@ -363,12 +369,16 @@ code, and startup and loop give the worse of 0 and 70 C.
      - 4.05
      - 0.85
      - 76.9
-     - RESULT_FS
+     - 48.8 / 61.9
 
 The residue column is the worst of the three supplies of the cmpbuf bench. The ref bench
 gave Vref / (UT ln 8) of 1.18 to 1.21, the rdac bench a largest step of 1.45 to 1.54% and a
 TC window from between -36 and +49 up to between +573 and +593 ppm/C, and the rtc bench
 5.0 to 5.4 ppm/C against the card, at every crossing.
+
+The startup column was run before the clamp of voutp moved from rst to rsw, except at ss_rclow
+and sf, 0 C, where the old clamp let the reset latch rest at mid-rail after the re-arm (no
+rearm_us printed); both were run again with the clamp on rsw and are given as such.
 
 ss_rclow first failed: with the first discharge switch (W = 1) the reset pulse of 185 ns
 left 347 uV on Cint and the frequency rose to 57 kHz. The switch was doubled and the timer's
@@ -380,24 +390,24 @@ on the pending list.
 CI time
 -------
 
-Times measured on this machine (8 cores) with other work running:
+Times measured on this machine (8 cores):
 
 .. list-table::
    :header-rows: 1
 
    * - what
      - time
-   * - one osc transient at ss_cold (600 us, signoff sim)
-     - 25 s
-   * - one trim run at tt (19 transients, one session)
-     - 635 s
-   * - `signoff run signoff/osc32k.toml`, whole, with the fault rerun
-     - 20 min 39 s
-   * - project tests (pytest)
-     - 2 min 44 s
-   * - whole .ci/run on a clean clone with an empty HOME (commit 70dca36)
-     - 21 min 15 s
+   * - one osc transient at tt (600 us, signoff sim)
+     - 18 s
+   * - one trim run at tt (19 transients, one session, other work running)
+     - 1069 s
+   * - spec checks of `signoff run signoff/osc32k.toml` in .ci/run at e08bf63
+     - 2652 s
+   * - .ci/run on a clean clone with an empty HOME at e08bf63, setup and both sign-off runs
+       (it stopped there, because the pending list did not yet hold two missed rows)
+     - 45 min
 
-The thirteen trim runs (three corners and ten samples) take about 140 CPU-minutes and
-dominate the run. Each trim bench has 40 minutes.
-
+The thirteen trim runs (three corners and ten samples) dominate the run. Since the settling
+test became two windows of six periods after 300 us at reltol 1e-5, each trim transient is
+about 1.7 times as long as before, and the run is past the 30 minutes aimed at. Each trim
+bench has 40 minutes.

@@ -1,7 +1,7 @@
 # osc32k
 
 osc32k is a 32.768 kHz relaxation oscillator on SKY130 for the sleep clock of a Bluetooth Low
-Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 128 nW at typical, and
+Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 131 nW at typical, and
 holds its frequency over temperature after a two-point trim. The comparator is not made fast.
 Its delay is kept CTAT and linear by a PTAT bias, and it cancels the PTAT RC time of the core,
 following A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent
@@ -44,32 +44,44 @@ The nominal code is cp = 13, cc = 13, cr = 0.
 
 ## Results
 
-All figures are from ngspice on the schematic (no layout is drawn yet), from one
-`signoff run signoff/osc32k.toml` at commit b944fce, taken from the run's spec/table.md.
-Rows marked missed or not measured stand on the pending list.
+The figures below come from one CI run (.ci/run on a clean clone, `signoff run` on each
+configuration) at commit e08bf63, taken from the runs' spec/table.md. Every figure of
+signoff/osc32k.toml is from ngspice on the schematic with estimated wire loads. The last row
+is from signoff/core.toml, which simulates Magic's extraction of the drawn core with the
+schematic RDAC. Rows marked missed or not measured stand on the pending list.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| oscillates at typical, nominal code | 29.5 to 36 | 33.158 | kHz | tt | met |
-| oscillates at every corner, nominal code | 20 to 50 | 27.04 (27.04 to 42.08) | kHz | ss_cold | met |
-| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.427 | % | tt | met |
-| (2) drift after trim, box 0 to 70 C | at most 150 | 44.2 | ppm/C | ff_hot | met |
-| stretch: drift after trim at typical | at most 80 | 41.9 | ppm/C | tt | met |
-| (3) mismatch samples within 250 ppm/C | at least 0.9 | 0.9 (9 of 10) | | tt | met |
-| (4) supply sensitivity after trim | at most 2 | 2.46 (1.46 to 2.46) | %/V | ss_cold | missed |
-| (5) power | at most 300 | 127.5 | nW | tt | met |
-| stretch: power | at most 150 | 127.5 | nW | tt | met |
-| (6) first full cycle after 1.62 V | at most 3000 | 111.7 | us | ss_cold, 0 C | met |
-| reference start-up within 5% | at most 1000 | 163.8 | us | ss_cold, 0 C | met |
-| (7) reference loop phase margin | at least 55 | 87.3 | deg | ss_cold, 70 C | met |
-| trim step | at most 1.6 | 1.507 | % | ff_hot | met |
-| model against transistors | at most 0.3 | 0.355 | % | ss_cold | missed |
+| oscillates at typical, nominal code | 29.5 to 36 | 34.04 | kHz | tt | met |
+| oscillates at every corner, nominal code | 20 to 50 | 43.90 (26.87 to 43.90) | kHz | ff_hot | met |
+| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.407 | % | tt | met |
+| (2) drift after trim, box 0 to 70 C | at most 150 | 133.8 (21.8 to 133.8) | ppm/C | ss_cold | met |
+| stretch: drift after trim at typical | at most 80 | 21.8 | ppm/C | tt | met |
+| (3) mismatch samples within 250 ppm/C | at least 0.9 | 1 (10 of 10) | | tt | met |
+| (4) supply sensitivity after trim | at most 2 | 1.08 (0.43 to 1.08) | %/V | ff_hot | met |
+| (5) power | at most 300 | 130.6 | nW | tt | met |
+| stretch: power | at most 150 | 130.6 | nW | tt | met |
+| (6) first full cycle after 1.62 V | at most 3000 | 88.4 | us | ss_cold, 0 C | met |
+| reference start-up within 5% | at most 1000 | 142.0 | us | ss_cold, 0 C | met |
+| (7) reference loop phase margin | at least 55 | 83.2 | deg | ss_cold, 70 C | met |
+| trim step | at most 1.6 | 1.536 | % | ff_hot | met |
+| model against transistors | at most 0.3 | 0.174 | % | ss_cold | met by the linear stand-in fit |
 | trim logic bench, reset, slack, routing | | | | | not measured (trim_search not built) |
-| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.184 | | ss_cold, 70 C | met |
+| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.183 | | ss_cold, 70 C | met |
 | res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met |
+| re-arm after vbn pulled to vss (project row) | at most 3000 | 302.6 | us | ss_cold, 0 C | met |
+| TC headroom after trim (project row) | at least 100 | -142 (-142 to 281) | ppm/C | ss_cold | missed |
+| alpha_opt sigma, 10 samples (project row) | at most 100 | 177.6 | ppm/C | tt | missed |
+| vint residue at the end of reset (project row) | at most 50 | 4.14 | uV | ff_hot | met |
+| rtop ripple over the ramp (project row) | at most 1 | 4.30 (3.89 to 4.30) | % | ff_hot | missed |
+| extracted core oscillates, nominal code (core) | 20 to 50 | 24.65 (24.65 to 37.06) | kHz | ss_cold | met (extracted) |
 
-At typical the trim chose cp = 20, cc = 1, cr = 0, and the optimum compound resistor TC
-(alpha_opt) was 480 ppm/C, near the top of the reachable window (-75 to 493 ppm/C).
+At typical the trim chose cp = 15, cc = 15, cr = 0, and alpha_opt was 316 ppm/C inside a
+reachable window of +34 to +597 ppm/C. At ss_cold the trim sits at cp = 0, where the window
+narrows to +439 to +606 ppm/C and alpha_opt (297) lies below it. Over the ten mismatch samples
+alpha_opt ran from 64 to 670 ppm/C. The drawn core passes DRC in KLayout and Magic and LVS in
+netgen, and its planted fault (an M6 unit wired to n2) is caught by LVS. Extracted, its buffer
+nets carry 22 to 37 fF each, and the core is not yet simulated in the rows above.
 
 ## Sign-off
 
@@ -78,7 +90,8 @@ the project needs but does not contain. Only a run whose last line is SIGNOFF PA
 off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending,
 with its reason. The limits are the specification's, copied unchanged to
 signoff/osc32k.limits.toml and included by signoff/osc32k.toml, which names the cells, benches
-and project rows.
+and project rows. signoff/core.toml holds the drawn core (kind analog): DRC in KLayout and
+Magic, LVS by netgen, and the osc bench on Magic's extraction of the core.
 
 ## Use
 
@@ -90,15 +103,19 @@ make test    # signoff run on every configuration, then the project's own tests
 ```
 
 `make tables` builds the gm/ID, switch, delay and resistor tables under build/tables from
-ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them.
+ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them. `python3 layout/core.py
+--extract` draws the core into build/layout/core.gds and prints the extracted wiring of voutp
+and vint against their budget. `make convergence` compares the trim bench's time step and
+reltol with a 1 ns step (about 20 minutes, outside CI).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | netlist | one SPICE subcircuit a block: ref, chg, cmp, buf, rdac, res_xhigh_tc, core, osc32k |
-| benches | ngspice decks: osc, ref, loop, startup, rdac, rtc |
-| tools | tables, RDAC generator, measurements and the trim command |
+| benches | ngspice decks: osc, cmpbuf, ref, loop, startup, rdac, rtc |
+| tools | tables, RDAC generator, measurements, the trim command and the convergence study |
+| layout | gdstk script of the drawn core and the test of its wiring report |
 | tests | pytest tests, with inputs in tests/cases |
-| doc | design review, design failures, verification notes |
+| doc | design review, design failures, verification notes, layout picture |
 | signoff | configuration, locked limits and the pending list |
