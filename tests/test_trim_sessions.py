@@ -3,7 +3,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import convergence  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 
@@ -38,19 +38,7 @@ def kit_section(path, name):
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
 
-def bench_cells(folder, replace=None):
-    """The trim bench's cells and the project's cells under them, once each, with any cell's file replaced."""
-    replace = replace or {}
-    config = tomllib.loads((ROOT / "signoff/osc32k.toml").read_text())
-    cells = list(next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim"))
-    for cell in cells:
-        for line in trim.statements((ROOT / "netlist" / f"{cell}.spice").read_text()):
-            name = trim.instance(line)[2] if line.lower().startswith("x") else ""
-            if name and name not in cells and (ROOT / "netlist" / f"{name}.spice").is_file():
-                cells.append(name)
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(Path(replace.get(cell, ROOT / "netlist" / f"{cell}.spice")).read_text() for cell in cells))
-    return netlist
+bench_cells = convergence.cells_netlist
 
 
 def write_header(path, models, *lines):

@@ -32,8 +32,10 @@ LATE_PERIODS = 6
 LIMIT_PPM = 100.0
 
 
-def cells_netlist(folder):
-    """The trim bench's cells and the project's cells under them, once each, in one file."""
+def cells_netlist(folder, replace=None):
+    """The trim bench's cells and the project's cells under them, once each, in one file, with any
+    cell's file replaced."""
+    replace = replace or {}
     config = tomllib.loads((ROOT / "signoff" / "osc32k.toml").read_text())
     cells = list(next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim"))
     for cell in cells:
@@ -42,7 +44,7 @@ def cells_netlist(folder):
             if name and name not in cells and (ROOT / "netlist" / f"{name}.spice").is_file():
                 cells.append(name)
     path = folder / "cells.spice"
-    path.write_text("\n".join((ROOT / "netlist" / f"{cell}.spice").read_text() for cell in cells))
+    path.write_text("\n".join(Path(replace.get(cell, ROOT / "netlist" / f"{cell}.spice")).read_text() for cell in cells))
     return path
 
 
