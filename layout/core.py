@@ -9,6 +9,9 @@ from pathlib import Path
 
 import gdstk
 
+# side of a cint unit, the range segment's units too
+CINT_SIDE = 28.4
+
 # device table: block, name, type, w, l, units
 DEVICES = [
     ("ref", "m1", "n", 2, 2, 1),
@@ -35,9 +38,9 @@ DEVICES = [
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
     ("chg", "m5", "p", 0.55, 20, 2),
-    ("chg", "cint", "mim", 28.4, 28.4, 7),
-    ("chg", "csega", "mim", 28.4, 28.4, 1),
-    ("chg", "csegb", "mim", 28.4, 28.4, 1),
+    ("chg", "cint", "mim", CINT_SIDE, CINT_SIDE, 7),
+    ("chg", "csega", "mim", CINT_SIDE, CINT_SIDE, 1),
+    ("chg", "csegb", "mim", CINT_SIDE, CINT_SIDE, 1),
     # mseg in two fingers, so its row keeps the height of the 2 um devices
     ("chg", "mseg", "n", 2, 1, 2),
     ("chg", "mrst", "n", 2, 0.2, 1),
@@ -221,7 +224,7 @@ def track_positions(nets, first, sign, local):
     return positions
 
 
-def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots=None):
+def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots=None, extend=None):
     """A row of transistors, one diffusion each, with the gates on a poly bar above them and met2 tracks.
 
     units: (device, left net, gate, right net); a unit whose three nets are the rail is a dummy, tied off with li.
@@ -229,7 +232,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     top, bottom: nets of the tracks above and below the row, nearest first. A diffusion strip runs to the track of
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
     its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
-    instead of the channel side. slots, a pair of {net: index} for top and bottom, lets nets share a track.
+    instead of the channel side, or reach the span that extend gives them. slots, a pair of {net: index} for top
+    and bottom, lets nets share a track.
     Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
@@ -321,6 +325,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         low, high = start.get((net, track), x - 0.8) - 0.2, right_edge + 0.5
         if net in local:
             high = end[net, track] + 0.2
+        if extend and net in extend:
+            low, high = min(low, extend[net][0]), max(high, extend[net][1])
         box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
         tracks.setdefault(net, []).append((track, low, high))
     return tracks, outline
@@ -455,26 +461,6 @@ def p_dummy(device):
 
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
-    ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"),
-           ("p1s", "vdd", "vbp", "bp1"), ("p2s", "bp2", "vbp", "vdd"), ("p3s", "vdd", "vbp", "bp3"),
-           ("p5s", "bp5", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
-           ("pt1", "tm", "vbp", "tsw"), ("pt2", "tsw", "clk", "vdd"), ("p1", "bp1", "cmpo", "s1"), ("p2", "s2", "s1", "bp2"),
-           ("p3a", "bp3", "s2", "rst"), ("p3b", "rst", "hold", "bp3"), ("p5b", "bp5", "te", "hold"),
-           ("p5a", "hold", "rst", "bp5"), ("p4", "bp4", "rst", "clk"), ("p6", "bp6", "clk", "rsw"), p_dummy("p1")],
-     ["vbp", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
-     ["vdd", "tsw", "te", "bp1", "bp2", "bp3", "bp5", "bp4", "bp6", "tm", "s1", "s2", "rst", "hold", "clk", "rsw"],
-     "vdd"),
-    # the tall current sources sit at both ends, within the latch-up distance of the ring's sides
-    ("n", [n_dummy("n1"), ("n1s", "bn1", "vbn", "vss"), ("n2s", "vss", "vbn", "bn2"), ("n3s", "bn3", "vbn", "vss"),
-           ("mt", "vss", "tm", "te"), ("ntr", "tm", "clk", "vss"), ("n1", "s1", "cmpo", "bn1"),
-           ("n2", "bn2", "s1", "s2"), ("n3a", "rst", "s2", "n3m"), ("n3b", "n3m", "hold", "bn3"),
-           ("n5b", "bn5", "te", "n5m"), ("n5a", "n5m", "rst", "hold"), ("n4", "clk", "rst", "bn4"),
-           ("n6", "rsw", "clk", "bn6"), ("n5s", "vss", "vbn", "bn5"), ("n4s", "bn4", "vbn", "vss"),
-           ("n6s", "vss", "vbn", "bn6"), n_dummy("n1")],
-     ["vbn", "tm", "clk", "cmpo", "s1", "s2", "hold", "te", "rst"],
-     ["vss", "bn1", "bn2", "bn3", "bn5", "bn4", "bn6", "te", "tm", "s1", "s2", "rst", "n3m", "n5m", "hold", "clk",
-      "rsw"],
-     "vss"),
     ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
            ("msc", "s", "vbp", "vdd"), ("mld", "cmpo", "vbp", "vdd"), p_dummy("mld")],
      ["na", "s", "vbp"],
@@ -486,6 +472,32 @@ ROWS = [
      ["bias", "vss"],
      ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
      "vdd"),
+    # buffer: sources, p switches, n switches and n sources, each stage at the same place in every row
+    ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"), ("pt1", "tm", "vbp", "tsw"), ("p5s", "vdd", "vbp", "bp5"),
+           ("p3s", "bp3", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
+           ("p2s", "vdd", "vbp", "bp2"), ("p1s", "bp1", "vbp", "vdd"), p_dummy("p1")],
+     ["vbp"],
+     ["vdd", "te", "tm", "tsw", "bp5", "bp3", "bp4", "bp6", "bp2", "bp1"],
+     "vdd"),
+    ("p", [p_dummy("p1"), ("pt2", "vdd", "clk", "tsw"), ("p5b", "bp5", "te", "hold"), ("p5a", "hold", "rst", "bp5"),
+           ("p3b", "bp3", "hold", "rst"), ("p3a", "rst", "s2", "bp3"), ("p4", "clk", "rst", "bp4"),
+           ("p6", "bp6", "clk", "rsw"), ("p2", "s2", "s1", "bp2"), ("p1", "bp1", "cmpo", "s1"), p_dummy("p1")],
+     ["clk", "te", "rst", "hold", "s2", "s1", "cmpo"],
+     ["vdd", "tsw", "bp5", "hold", "bp3", "rst", "clk", "bp4", "bp6", "rsw", "s2", "bp2", "bp1", "s1"],
+     "vdd"),
+    ("n", [n_dummy("n1"), ("ntr", "vss", "clk", "tm"), ("mt", "te", "tm", "vss"), ("n5b", "bn5", "te", "n5m"),
+           ("n5a", "n5m", "rst", "hold"), ("n3b", "bn3", "hold", "n3m"), ("n3a", "n3m", "s2", "rst"),
+           ("n4", "clk", "rst", "bn4"), ("n6", "bn6", "clk", "rsw"), ("n2", "s2", "s1", "bn2"),
+           ("n1", "bn1", "cmpo", "s1"), n_dummy("n1")],
+     ["clk", "tm", "te", "rst", "hold", "s2", "s1", "cmpo"],
+     ["vss", "tm", "te", "bn5", "n5m", "hold", "bn3", "n3m", "rst", "clk", "bn4", "bn6", "rsw", "s2", "bn2", "bn1",
+      "s1"],
+     "vss"),
+    ("n", [n_dummy("n1"), ("n5s", "bn5", "vbn", "vss"), ("n3s", "vss", "vbn", "bn3"), ("n4s", "bn4", "vbn", "vss"),
+           ("n6s", "vss", "vbn", "bn6"), ("n2s", "bn2", "vbn", "vss"), ("n1s", "vss", "vbn", "bn1"), n_dummy("n1")],
+     ["bn5", "bn3", "bn4", "bn6", "bn2", "bn1"],
+     ["vss", "vbn"],
+     "vss"),
     ("n", [n_dummy("m2"), ("m1", "vss", "vbn", "vbn")] + [("m2", "rtop", "vbn", "n2")] * 4
      + [("m6", "vint", "vbn", "voutp"), ("m6", "voutp", "vbn", "vint")] * 8
      + [("m2", "n2", "vbn", "rtop")] * 4 + [n_dummy("m2")],
@@ -512,9 +524,12 @@ ROWS = [
 ]
 
 # channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
-COLUMNS = ["cmpo", "rst", "clk", "s1", "s2", "hold", "te", "tm", "rsw", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
+COLUMNS = ["cmpo", "rsw", "clk", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
 # voutp stays off the channel: links in met3 join its row tracks where the rows overlap
 LOCAL = {"voutp"}
+# nets inside the buffer, joined in met3 within its rows and never in the channel
+BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m"} | {f"{side}{stage}" for side in ("bp", "bn")
+                                                                        for stage in range(1, 7)}
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -524,8 +539,8 @@ CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row i
 CINT[1, 2] = ("vint", "cbot", "csega")
 CINT[3, 2] = ("vint", "cbot", "csegb")
 DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
-# the timer capacitor sits left of the buffer n row, on its own tracks: name, top net, bottom net, row
-BESIDE = [("ct", "tm", "vss", 1)]
+# the timer capacitor sits left of the buffer's n switch row: name, top net, bottom net, row
+BESIDE = [("ct", "tm", "vss", 4)]
 
 
 def check_table():
@@ -559,6 +574,39 @@ def pack(nets, spans):
     return slots
 
 
+def plan_links(trials, shifts):
+    """x of the met3 link of each buffer net with more than one track, and the spans that its tracks must reach.
+
+    A link stays inside every row that it crosses and keeps a pitch from the links whose rows it shares.
+    """
+    extend = [{} for _ in trials]
+    links = {}
+    for net in sorted(BUFFER):
+        pieces = [(index, low + shift, high + shift) for index, ((found, _), shift) in enumerate(zip(trials, shifts))
+                  for _, low, high in found.get(net, [])]
+        if len(pieces) < 2:
+            continue
+        first, last = min(index for index, *_ in pieces), max(index for index, *_ in pieces)
+        crossed = range(first, last + 1)
+        left = max(trials[index][1][0] + shifts[index] for index in crossed) + 1.0
+        right = min(trials[index][1][2] + shifts[index] for index in crossed) - 1.0
+        centres = sorted((low + high) / 2 for _, low, high in pieces)
+        wanted = min(max(centres[len(centres) // 2], left), right)
+        candidates = sorted((snap(wanted + 0.8 * step) for step in range(-40, 41)), key=lambda x: abs(x - wanted))
+        for x in candidates:
+            clear = all(abs(x - other) >= 0.8 or other_last < first or other_first > last
+                        for other, other_first, other_last in links.values())
+            if left <= x <= right and clear:
+                break
+        else:
+            raise AssertionError(f"no room for the link of {net}")
+        links[net] = (x, first, last)
+        for index, _, _ in pieces:
+            low, high = extend[index].get(net, (float("inf"), float("-inf")))
+            extend[index][net] = (min(low, x - shifts[index] - 0.3), max(high, x - shifts[index] + 0.3))
+    return links, extend
+
+
 def core(library):
     check_table()
     once = [net for _, _, above, below, _ in ROWS for net in above + below]
@@ -569,32 +617,54 @@ def core(library):
     tracks = []
     ceiling = 0.0
     rows = []
+
+    # nets of one track, and the buffer's own, end at their last tap and share tracks where their spans leave room
+    local, trials = [], []
+    for kind, units, above, below, rail in ROWS:
+        nets = set(above + below)
+        if LOCAL & nets:
+            local.append(LOCAL)
+        else:
+            inner = {net for net in nets if once.count(net) == 1} - set(PORTS) - capacitor_nets
+            local.append(inner | (BUFFER & nets))
+        trials.append(mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=local[-1]))
+    channel = max(outline[2] for _, outline in trials) + 2.0
+    shifts = [channel - 2.0 - outline[2] for _, outline in trials]
+    links, extend = plan_links(trials, shifts)
+    for _, top_net, _, index in BESIDE:
+        low, high = extend[index].get(top_net, (0.0, 0.0))
+        extend[index][top_net] = (min(low, trials[index][1][0]), high)
+
     drawn = []
-    for index, (kind, units, above, below, rail) in enumerate(ROWS):
+    for index, ((kind, units, above, below, rail), (trial, _)) in enumerate(zip(ROWS, trials)):
         cell = library.new_cell(f"core_row{index}")
         if LOCAL & set(above + below):
             drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=LOCAL)))
             continue
-        # nets of one track end at their last tap and share tracks where their spans leave room
-        inner = {net for net in above + below if once.count(net) == 1} - set(PORTS) - capacitor_nets
-        trial, _ = mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=inner)
-        slots = (pack(above, {net: span for net, found in trial.items() for y, *span in found if y > 0}),
-                 pack(below, {net: span for net, found in trial.items() for y, *span in found if y < 0}))
-        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=inner, slots=slots)))
-    channel = max(outline[2] for _, _, outline in drawn) + 2.0
+        spans = ({}, {})
+        for net, found in trial.items():
+            for y, low, high in found:
+                reached = extend[index].get(net, (low, high))
+                spans[y < 0][net] = (min(low, reached[0]), max(high, reached[1]))
+        slots = (pack(above, spans[0]), pack(below, spans[1]))
+        drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=local[index], slots=slots,
+                                     extend=extend[index])))
 
     # rows flush right against the channel
-    for cell, row_tracks, outline in drawn:
-        dx, dy = channel - 2.0 - outline[2], ceiling - outline[3]
+    for (cell, row_tracks, outline), dx in zip(drawn, shifts):
+        dy = ceiling - outline[3]
         top.add(gdstk.Reference(cell, (dx, dy)))
         outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
         rows.append((row_tracks, outline, dy, dx))
         ceiling = outline[1] - 2.0
+
     # a net gets a column where it has more than one track or reaches a capacitor
     places = {}
     for _, row_tracks, _ in drawn:
         for net, found in row_tracks.items():
             places[net] = places.get(net, 0) + len(found)
+    for net in BUFFER:
+        places.pop(net, None)
     for top_net, bottom_net, _ in CINT.values():
         places[top_net] = places[bottom_net] = 2
     for _, top_net, bottom_net in DECAPS:
@@ -676,6 +746,13 @@ def core(library):
         via3(top, strap, top_y)
         via2(top, strap, top_y)
         box(top, "met2", strap - 0.2, top_y - TRACK / 2, top_low + 0.3, top_y + TRACK / 2)
+
+    # buffer links
+    for net, (x, _, _) in links.items():
+        ys = [y + offset for row_tracks, _, offset, _ in rows for y, _, _ in row_tracks.get(net, [])]
+        box(top, "met3", x - 0.15, min(ys), x + 0.15, max(ys))
+        for y in ys:
+            via2(top, x, y)
 
     # columns
     for net, x in columns:
