@@ -56,19 +56,19 @@ DEVICES = [
     ("buf", "p2s", "p", 0.55, 2.5, 1),
     ("buf", "p2", "p", 0.55, 0.15, 1),
     ("buf", "n2", "n", 0.42, 0.15, 1),
-    ("buf", "n2s", "n", 16, 2, 1),
+    ("buf", "n2s", "n", 8, 2, 2),
     ("buf", "p3s", "p", 0.55, 2.5, 1),
     ("buf", "p3a", "p", 0.55, 0.15, 1),
     ("buf", "p3b", "p", 0.55, 0.15, 1),
     ("buf", "n3a", "n", 0.42, 0.15, 1),
     ("buf", "n3b", "n", 0.42, 0.15, 1),
-    ("buf", "n3s", "n", 16, 2, 1),
+    ("buf", "n3s", "n", 8, 2, 2),
     ("buf", "p5s", "p", 0.55, 2.5, 1),
     ("buf", "p5a", "p", 0.55, 0.15, 1),
     ("buf", "p5b", "p", 0.55, 0.15, 1),
     ("buf", "n5a", "n", 0.42, 0.15, 1),
     ("buf", "n5b", "n", 0.42, 0.15, 1),
-    ("buf", "n5s", "n", 16, 2, 1),
+    ("buf", "n5s", "n", 8, 2, 2),
     ("buf", "pt1", "p", 0.55, 6.7, 1),
     ("buf", "pt2", "p", 0.55, 0.15, 1),
     ("buf", "ntr", "n", 0.42, 0.15, 1),
@@ -78,15 +78,12 @@ DEVICES = [
     ("buf", "p4s", "p", 0.55, 2.5, 1),
     ("buf", "p4", "p", 0.55, 0.15, 1),
     ("buf", "n4", "n", 0.42, 0.15, 1),
-    ("buf", "n4s", "n", 16, 2, 1),
+    ("buf", "n4s", "n", 8, 2, 2),
     ("buf", "p6s", "p", 0.55, 2.5, 1),
     ("buf", "p6", "p", 0.55, 0.15, 1),
     ("buf", "n6", "n", 0.42, 0.15, 1),
-    ("buf", "n6s", "n", 16, 2, 1),
+    ("buf", "n6s", "n", 8, 2, 2),
 ]
-# wiring budget in fF: net, other net (None for the total), limit
-BUDGET = [("voutp", None, 10.0), ("voutp", "rtop", 0.05), ("voutp", "vbn", None),
-          ("vint", None, None), ("vint", "rtop", None), ("vint", "vbn", None)]
 
 SIZE = {name: (kind, w, l, units) for _, name, kind, w, l, units in DEVICES}
 
@@ -462,9 +459,9 @@ def p_dummy(device):
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
     ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
-           ("msc", "s", "vbp", "vdd"), ("mld", "cmpo", "vbp", "vdd"), p_dummy("mld")],
+           ("msc", "s", "vbp", "vdd"), p_dummy("mld")],
      ["na", "s", "vbp"],
-     ["vdd", "na", "vbp_amp", "vbn", "s", "cmpo"],
+     ["vdd", "na", "vbp_amp", "vbn", "s"],
      "vdd"),
     ("p", [p_dummy("mb1a"), ("mb1a", "vdd", "bias", "bias1"), ("mb1b", "bias1", "bias", "bias"),
            ("mpa", "vdd", "bias", "sense1"), ("mpb", "sense1", "bias", "sense"), ("mb2a", "bias", "vss", "bias2"),
@@ -475,26 +472,29 @@ ROWS = [
     # buffer: sources, p switches, n switches and n sources, each stage at the same place in every row
     ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"), ("pt1", "tm", "vbp", "tsw"), ("p5s", "vdd", "vbp", "bp5"),
            ("p3s", "bp3", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
-           ("p2s", "vdd", "vbp", "bp2"), ("p1s", "bp1", "vbp", "vdd"), p_dummy("p1")],
+           ("p2s", "vdd", "vbp", "bp2"), ("p1s", "bp1", "vbp", "vdd"), ("mld", "vdd", "vbp", "cmpo"), p_dummy("p1")],
      ["vbp"],
-     ["vdd", "te", "tm", "tsw", "bp5", "bp3", "bp4", "bp6", "bp2", "bp1"],
+     ["vdd", "te", "tm", "tsw", "bp5", "bp3", "bp4", "bp6", "bp2", "bp1", "cmpo"],
      "vdd"),
     ("p", [p_dummy("p1"), ("pt2", "vdd", "clk", "tsw"), ("p5b", "bp5", "te", "hold"), ("p5a", "hold", "rst", "bp5"),
            ("p3b", "bp3", "hold", "rst"), ("p3a", "rst", "s2", "bp3"), ("p4", "clk", "rst", "bp4"),
            ("p6", "bp6", "clk", "rsw"), ("p2", "s2", "s1", "bp2"), ("p1", "bp1", "cmpo", "s1"), p_dummy("p1")],
-     ["clk", "te", "rst", "hold", "s2", "s1", "cmpo"],
-     ["vdd", "tsw", "bp5", "hold", "bp3", "rst", "clk", "bp4", "bp6", "rsw", "s2", "bp2", "bp1", "s1"],
+     ["te", "rst", "hold", "s2", "s1", "clk", "cmpo"],
+     ["vdd", "tsw", "bp5", "hold", "bp3", "rst", "bp4", "bp6", "s2", "bp2", "bp1", "s1", "clk", "rsw"],
      "vdd"),
     ("n", [n_dummy("n1"), ("ntr", "vss", "clk", "tm"), ("mt", "te", "tm", "vss"), ("n5b", "bn5", "te", "n5m"),
            ("n5a", "n5m", "rst", "hold"), ("n3b", "bn3", "hold", "n3m"), ("n3a", "n3m", "s2", "rst"),
            ("n4", "clk", "rst", "bn4"), ("n6", "bn6", "clk", "rsw"), ("n2", "s2", "s1", "bn2"),
            ("n1", "bn1", "cmpo", "s1"), n_dummy("n1")],
-     ["clk", "tm", "te", "rst", "hold", "s2", "s1", "cmpo"],
-     ["vss", "tm", "te", "bn5", "n5m", "hold", "bn3", "n3m", "rst", "clk", "bn4", "bn6", "rsw", "s2", "bn2", "bn1",
-      "s1"],
+     ["tm", "te", "rst", "hold", "s2", "s1", "clk", "cmpo"],
+     ["vss", "tm", "te", "bn5", "n5m", "hold", "bn3", "n3m", "rst", "bn4", "bn6", "s2", "bn2", "bn1", "s1", "clk",
+      "rsw"],
      "vss"),
-    ("n", [n_dummy("n1"), ("n5s", "bn5", "vbn", "vss"), ("n3s", "vss", "vbn", "bn3"), ("n4s", "bn4", "vbn", "vss"),
-           ("n6s", "vss", "vbn", "bn6"), ("n2s", "bn2", "vbn", "vss"), ("n1s", "vss", "vbn", "bn1"), n_dummy("n1")],
+    # n sources in two fingers of 8 um around a shared drain, so the row is half as tall
+    ("n", [n_dummy("n1"), ("n5s", "vss", "vbn", "bn5"), ("n5s", "bn5", "vbn", "vss"), ("n3s", "vss", "vbn", "bn3"),
+           ("n3s", "bn3", "vbn", "vss"), ("n4s", "vss", "vbn", "bn4"), ("n4s", "bn4", "vbn", "vss"),
+           ("n6s", "vss", "vbn", "bn6"), ("n6s", "bn6", "vbn", "vss"), ("n2s", "vss", "vbn", "bn2"),
+           ("n2s", "bn2", "vbn", "vss"), ("n1s", "bn1", "vbn", "vss"), n_dummy("n1")],
      ["bn5", "bn3", "bn4", "bn6", "bn2", "bn1"],
      ["vss", "vbn"],
      "vss"),
@@ -511,8 +511,9 @@ ROWS = [
      ["voutp", "cr", "rsw", "sense", "vbn"],
      ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
      "vss"),
-    ("p", [p_dummy("ma3"), ("m3", "vg", "vbp", "vdd"), ("m5", "vdd", "vbp", "voutp"), ("m5", "voutp", "vbp", "vdd"),
-           ("m4", "vdd", "vbp", "n2"), p_dummy("ma3")],
+    # the m5 pair at the channel end, under the cs device, so that its voutp link is short
+    ("p", [p_dummy("ma3"), ("m3", "vg", "vbp", "vdd"), ("m4", "vdd", "vbp", "n2"), ("m5", "vdd", "vbp", "voutp"),
+           ("m5", "voutp", "vbp", "vdd"), p_dummy("ma3")],
      ["voutp"],
      ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
      "vdd"),
@@ -527,11 +528,21 @@ ROWS = [
 COLUMNS = ["cmpo", "rsw", "clk", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
 # voutp stays off the channel: links in met3 join its row tracks where the rows overlap
 LOCAL = {"voutp"}
-# nets inside the buffer, joined in met3 within its rows and never in the channel
-BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m"} | {f"{side}{stage}" for side in ("bp", "bn")
-                                                                        for stage in range(1, 7)}
+# nets of the buffer joined in met3 within its rows and never in the channel, clk too since it leaves the core
+BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m", "clk"}
+BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)}
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
+
+# wiring budget in fF: net as extracted, other net (None for the total), limit
+BUDGET = [("voutp", None, 10.0), ("voutp", "rtop", 0.05), ("voutp", "vbn", None),
+          ("vint", None, None), ("vint", "rtop", None), ("vint", "vbn", None),
+          ("cmpo", None, 8.0), ("rsw", None, 8.0), ("clk", None, None)]
+# the extraction names nets inside buf after the schematic, where the source nodes are p1 and n1, not bp1 and bn1;
+# rst is a net of the core itself
+BUDGET += [(net if net == "rst" else f"xbuf_{net.removeprefix('b')}", None, 5.0) for net in sorted(BUFFER - set(PORTS))]
+# how far a voutp track may run along its row to meet the one above
+REACH = 12.0
 
 
 # range segment at both ends of the middle row, so it shares the centroid of the cint units
@@ -577,20 +588,27 @@ def pack(nets, spans):
 def plan_links(trials, shifts):
     """x of the met3 link of each buffer net with more than one track, and the spans that its tracks must reach.
 
-    A link stays inside every row that it crosses and keeps a pitch from the links whose rows it shares.
+    A link stays inside the widest row that it crosses and keeps a pitch from the links that share its height, counted
+    in the track groups above and below each row.
     """
     extend = [{} for _ in trials]
     links = {}
-    for net in sorted(BUFFER):
-        pieces = [(index, low + shift, high + shift) for index, ((found, _), shift) in enumerate(zip(trials, shifts))
-                  for _, low, high in found.get(net, [])]
-        if len(pieces) < 2:
-            continue
-        first, last = min(index for index, *_ in pieces), max(index for index, *_ in pieces)
-        crossed = range(first, last + 1)
-        left = max(trials[index][1][0] + shifts[index] for index in crossed) + 1.0
+    pieces = {net: [(2 * index + (y < 0), low + shift, high + shift)
+                    for index, ((found, _), shift) in enumerate(zip(trials, shifts))
+                    for y, low, high in found.get(net, [])] for net in BUFFER}
+    pieces = {net: found for net, found in pieces.items() if len(found) > 1}
+    # links over most rows first, while there is room
+    order = sorted(pieces, key=lambda net: (min(group for group, *_ in pieces[net])
+                                            - max(group for group, *_ in pieces[net]), net))
+    for net in order:
+        first, last = min(group for group, *_ in pieces[net]), max(group for group, *_ in pieces[net])
+        crossed = range(first // 2, last // 2 + 1)
+        # beside a narrow row is free, but not beside a row with a capacitor at its side
+        edges = [trials[index][1][0] + shifts[index] for index in crossed]
+        beside = [trials[index][1][0] + shifts[index] for *_, index in BESIDE if index in crossed]
+        left = max([min(edges)] + beside) + 1.0
         right = min(trials[index][1][2] + shifts[index] for index in crossed) - 1.0
-        centres = sorted((low + high) / 2 for _, low, high in pieces)
+        centres = sorted((low + high) / 2 for _, low, high in pieces[net])
         wanted = min(max(centres[len(centres) // 2], left), right)
         candidates = sorted((snap(wanted + 0.8 * step) for step in range(-40, 41)), key=lambda x: abs(x - wanted))
         for x in candidates:
@@ -601,7 +619,8 @@ def plan_links(trials, shifts):
         else:
             raise AssertionError(f"no room for the link of {net}")
         links[net] = (x, first, last)
-        for index, _, _ in pieces:
+        for group, _, _ in pieces[net]:
+            index = group // 2
             low, high = extend[index].get(net, (float("inf"), float("-inf")))
             extend[index][net] = (min(low, x - shifts[index] - 0.3), max(high, x - shifts[index] + 0.3))
     return links, extend
@@ -626,7 +645,7 @@ def core(library):
             local.append(LOCAL)
         else:
             inner = {net for net in nets if once.count(net) == 1} - set(PORTS) - capacitor_nets
-            local.append(inner | (BUFFER & nets))
+            local.append((inner | (BUFFER & nets)) - (set(PORTS) - BUFFER))
         trials.append(mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=local[-1]))
     channel = max(outline[2] for _, outline in trials) + 2.0
     shifts = [channel - 2.0 - outline[2] for _, outline in trials]
@@ -706,7 +725,7 @@ def core(library):
                 if net in reach:
                     box(top, "met2", outline[2] - 1.2, y + offset - TRACK / 2, reach[net] + 0.3, y + offset + TRACK / 2)
                     tracks.append((net, y + offset))
-                elif net in PORTS:
+                elif net in PORTS and net not in links:
                     label(top, "met2", net, outline[2] - 1.4, y + offset)
 
     # local nets: each track joins the nearest one above within reach, else the longest, inside its ends
@@ -718,10 +737,10 @@ def core(library):
             if (y, low, high) == spine:
                 continue
             middle = snap((low + high) / 2)
-            above = [span for span in spans[:k] if span[1] - 3.0 <= middle <= span[2] + 3.0]
+            above = [span for span in spans[:k] if span[1] - REACH <= middle <= span[2] + REACH]
             target = above[-1] if above else spine
             x = min(max(middle, target[1] + 0.2), target[2] - 0.2)
-            assert abs(x - middle) <= 3.0, f"{net} track at {y} is out of reach"
+            assert abs(x - middle) <= REACH, f"{net} track at {y} is out of reach"
             box(top, "met2", min(x, middle) - 0.2, y - TRACK / 2, max(x, middle) + 0.2, y + TRACK / 2)
             box(top, "met3", x - 0.15, y, x + 0.15, target[0])
             via2(top, x, y)
@@ -753,6 +772,8 @@ def core(library):
         box(top, "met3", x - 0.15, min(ys), x + 0.15, max(ys))
         for y in ys:
             via2(top, x, y)
+        if net in PORTS:
+            label(top, "met3", net, x, max(ys))
 
     # columns
     for net, x in columns:
@@ -845,7 +866,7 @@ def main():
     parser.add_argument("--out", default="build/layout/core.gds")
     parser.add_argument("--png", help="also draw the layout into this PNG")
     parser.add_argument("--extract", action="store_true",
-                        help="extract with signoff and print the wiring of voutp and vint against the budget")
+                        help="extract with signoff and print the wiring of voutp, vint and the buffer's nets against the budget")
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = core(library)
@@ -858,9 +879,9 @@ def main():
         netlist.unlink(missing_ok=True)
         subprocess.run(["signoff", "extract", "signoff/core.toml", "core"], check=True)
         missed = False
-        print(f"{'net':6} {'to':5} {'fF':>8} {'limit':>6}")
+        print(f"{'net':10} {'to':5} {'fF':>8} {'limit':>6}")
         for net, other, value, limit, verdict in budget_table(netlist):
-            print(f"{net:6} {other:5} {value:8.3f} {'' if limit is None else limit:>6} {verdict}")
+            print(f"{net:10} {other:5} {value:8.3f} {'' if limit is None else limit:>6} {verdict}")
             missed |= verdict == "missed"
         sys.exit(1 if missed else 0)
 
