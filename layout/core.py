@@ -531,6 +531,8 @@ LOCAL = {"voutp"}
 # nets of the buffer joined in met3 within its rows and never in the channel, clk too since it leaves the core
 BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m", "clk"}
 BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)}
+# the buffer's nets and those between it and the comparator rows
+LINKED = BUFFER | {"cmpo", "rsw"}
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -595,8 +597,15 @@ def plan_links(trials, shifts):
     links = {}
     pieces = {net: [(2 * index + (y < 0), low + shift, high + shift)
                     for index, ((found, _), shift) in enumerate(zip(trials, shifts))
-                    for y, low, high in found.get(net, [])] for net in BUFFER}
+                    for y, low, high in found.get(net, [])] for net in LINKED}
     pieces = {net: found for net, found in pieces.items() if len(found) > 1}
+    # the voutp links land on its short tracks, so other links keep clear of them over the rows of voutp
+    voutp_rows = [index for index, (found, _) in enumerate(trials) if LOCAL & set(found)]
+    short = sorted((low + shifts[index], high + shifts[index]) for index in voutp_rows
+                   for net in LOCAL for _, low, high in trials[index][0][net])[:-1]
+    keepout = [(low - 0.9, high + 0.9) for low, high in short] if voutp_rows else []
+    voutp_groups = (2 * min(voutp_rows), 2 * max(voutp_rows) + 1) if voutp_rows else (0, -1)
+
     # links over most rows first, while there is room
     order = sorted(pieces, key=lambda net: (min(group for group, *_ in pieces[net])
                                             - max(group for group, *_ in pieces[net]), net))
@@ -614,6 +623,8 @@ def plan_links(trials, shifts):
         for x in candidates:
             clear = all(abs(x - other) >= 0.8 or other_last < first or other_first > last
                         for other, other_first, other_last in links.values())
+            clear &= last < voutp_groups[0] or first > voutp_groups[1] or all(
+                not low <= x <= high for low, high in keepout)
             if left <= x <= right and clear:
                 break
         else:
@@ -642,10 +653,10 @@ def core(library):
     for kind, units, above, below, rail in ROWS:
         nets = set(above + below)
         if LOCAL & nets:
-            local.append(LOCAL)
+            local.append(LOCAL | (LINKED & nets))
         else:
             inner = {net for net in nets if once.count(net) == 1} - set(PORTS) - capacitor_nets
-            local.append((inner | (BUFFER & nets)) - (set(PORTS) - BUFFER))
+            local.append((inner | (LINKED & nets)) - (set(PORTS) - LINKED))
         trials.append(mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=local[-1]))
     channel = max(outline[2] for _, outline in trials) + 2.0
     shifts = [channel - 2.0 - outline[2] for _, outline in trials]
@@ -658,7 +669,8 @@ def core(library):
     for index, ((kind, units, above, below, rail), (trial, _)) in enumerate(zip(ROWS, trials)):
         cell = library.new_cell(f"core_row{index}")
         if LOCAL & set(above + below):
-            drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=LOCAL)))
+            drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=local[index],
+                                         extend=extend[index])))
             continue
         spans = ({}, {})
         for net, found in trial.items():
@@ -682,7 +694,7 @@ def core(library):
     for _, row_tracks, _ in drawn:
         for net, found in row_tracks.items():
             places[net] = places.get(net, 0) + len(found)
-    for net in BUFFER:
+    for net in LINKED:
         places.pop(net, None)
     for top_net, bottom_net, _ in CINT.values():
         places[top_net] = places[bottom_net] = 2
