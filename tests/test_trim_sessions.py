@@ -125,6 +125,42 @@ def test_reordered_netlist_fails_the_trim(bench, tmp_path):
     assert not re.search(r"(?m)^\w+ = ", done.stdout)
 
 
+def drawn_core(folder, extra=""):
+    """A cells file that holds core itself, as the extraction of the drawn core would."""
+    cells = folder / "cells_drawn.spice"
+    core = (ROOT / "netlist" / "core.spice").read_text()
+    cells.write_text(bench_cells(folder).read_text() + "\n" + core + extra)
+    header = folder / "header.spice"
+    header.write_text(".temp 27\n")
+    return header, cells
+
+
+def test_drawn_core_replaces_its_schematic_level(tmp_path):
+    header, cells = drawn_core(tmp_path)
+    design = trim.Design.load(header, cells, ROOT)
+    assert [path.name for path in design.levels] == ["osc32k.spice"]
+    for block in (False, True):
+        deck = trim.Session(design, tmp_path, "deck", block=block).deck()
+        assert "core.spice" not in deck
+        assert ("osc32k.spice" in deck) is not block
+
+
+def test_schematic_core_keeps_both_levels(tmp_path):
+    design = trim.Design.load(*drawn_core(tmp_path)[:1], bench_cells(tmp_path), ROOT)
+    assert [path.name for path in design.levels] == ["core.spice", "osc32k.spice"]
+    assert "core.spice" in trim.Session(design, tmp_path, "deck", block=True).deck()
+
+
+def test_level_defined_twice_in_part_fails(tmp_path):
+    project = tmp_path / "project"
+    shutil.copytree(ROOT / "netlist", project / "netlist")
+    level = project / "netlist" / "core.spice"
+    level.write_text(level.read_text() + "\n.subckt spare a b\nr1 a b 1k\n.ends spare\n")
+    header, cells = drawn_core(tmp_path)
+    with pytest.raises(trim.TrimError, match="both define core"):
+        trim.Design.load(header, cells, project)
+
+
 # the rdac at a corner
 
 CASES = Path(__file__).parent / "cases"

@@ -197,8 +197,19 @@ class Design:
         for path in (header, cells, *levels):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
-        found = {}
-        for path in reversed((cells, *levels)):
+        # a drawn block's extraction in the cells file replaces its schematic level
+        drawn = subcircuits(cells.read_text())
+        kept = []
+        for path in levels:
+            defined = set(subcircuits(path.read_text()))
+            if defined and defined <= set(drawn):
+                continue
+            if both := defined & set(drawn):
+                raise TrimError(f"{path} and {cells} both define {', '.join(sorted(both))}")
+            kept.append(path)
+        levels = tuple(kept)
+        found = dict(drawn)
+        for path in levels:
             found |= subcircuits(path.read_text())
         for name in ("osc32k", "core", "rdac"):
             if name not in found:
@@ -317,7 +328,8 @@ class Session:
             "* next stage",
             "cload clk 0 10f",
         ]
-        includes = [self.design.header, self.design.cells, *([self.design.levels[0]] if self.block else self.design.levels)]
+        levels = [path for path in self.design.levels if not (self.block and path.name == "osc32k.spice")]
+        includes = [self.design.header, self.design.cells, *levels]
         return "\n".join([f"* osc32k trim, {self.name}", *(f'.include "{path}"' for path in includes), *harness,
                           ".control", *self.lines, "echo trim_session_done", ".endc", ".end", ""])
 
