@@ -5,20 +5,20 @@
 xm5a voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xm5b voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* cint, seven 1.64 pf units, about 4 us of period each at iref = 15 na
-xcint1 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcint2 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcint3 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcint4 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcint5 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcint6 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcint7 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+* cint, six 1.7 pf units, about 4.3 us of period each at iref = 15 na
+* six units rather than seven put ss_cold's trim away from the bottom of the cp string
+xcint1 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcint2 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcint3 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcint4 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcint5 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcint6 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 
-* range segment, two units switched in by cr, about +25% of the period
+* range segment, two units switched in by cr, a third more ramp
 * one unit left ss_cold and ff_hot at the ends of the cp string, where the tc window
 * is narrow
-xcsega vint cbot sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
-xcsegb vint cbot sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4
+xcsega vint cbot sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
+xcsegb vint cbot sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 * long channel keeps the floating bottom plate from leaking onto vint
 xmseg cbot cr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

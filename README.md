@@ -27,7 +27,7 @@ threshold of a unit at Iref, so the reset pulse scales with Iref and not with th
 period is Cint R / 2 plus the comparator, buffer and reset delays, which all scale as R and
 are CTAT. The res_high_po string (cp) trims frequency, the res_xhigh_po string (cc) trims the
 compound resistor TC, 989 kohm of res_generic_po in the fixed part lifts the reachable TC
-window, and cr adds two sevenths of Cint for corners whose RC is low. A detector of the
+window, and cr adds a third of Cint for corners whose RC is low. A detector of the
 reference current re-arms the start-up whenever the reference stops.
 
 ## Pins
