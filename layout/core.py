@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 
 # side of a cint unit, the range segment's units too
-CINT_SIDE = 28.4
+CINT_SIDE = 28.9
 
 # device table: block, name, type, w, l, units
 DEVICES = [
@@ -38,7 +38,7 @@ DEVICES = [
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
     ("chg", "m5", "p", 0.55, 20, 2),
-    ("chg", "cint", "mim", CINT_SIDE, CINT_SIDE, 7),
+    ("chg", "cint", "mim", CINT_SIDE, CINT_SIDE, 6),
     ("chg", "csega", "mim", CINT_SIDE, CINT_SIDE, 1),
     ("chg", "csegb", "mim", CINT_SIDE, CINT_SIDE, 1),
     # mseg in two fingers, so its row keeps the height of the 2 um devices
@@ -396,9 +396,10 @@ def mim_array(cell, x, y, w, l, columns, rows, nets, plate_net="vss", gap=2.0):
                     separate.append((ux, uy, bottom))
                 continue
             # dummy top plate down to the shared plate outside the array
-            if row in (0, rows - 1):
+            if row in (0, rows - 1) or column not in (0, columns - 1):
+                # an inner dummy goes down to the plate in the gap below it
                 cx = min(columns_m4, key=lambda value: abs(value - ux - w / 2))
-                cy = uy - gap / 2 if row == 0 else uy + l + gap / 2
+                cy = uy + l + gap / 2 if row == rows - 1 else uy - gap / 2
                 box(cell, "met4", cx - 0.25, min(cy, uy + l / 2), cx + 0.25, max(cy, uy + l / 2))
             else:
                 cx, cy = (ux - gap / 2 if column == 0 else ux + w + gap / 2), uy + l / 2
@@ -547,8 +548,9 @@ BUDGET += [(net if net == "rst" else f"xbuf_{net.removeprefix('b')}", None, 5.0)
 REACH = 12.0
 
 
-# range segment at both ends of the middle row, so it shares the centroid of the cint units
-CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row in (1, 2, 3)}
+# cint units in the outer rows and the range segment at both ends of the middle row, so both share the centre, which
+# is a dummy
+CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row in (1, 3)}
 CINT[1, 2] = ("vint", "cbot", "csega")
 CINT[3, 2] = ("vint", "cbot", "csegb")
 DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]

@@ -16,8 +16,11 @@ Cw2 vint vbn 1.5e-15
 Cw3 voutp vbn 0.002p
 Cw4 vint rtop 20a
 Cw5 vint vss 7e-15
-.ends core
 """
+# every other net of the budget at 1 fF
+NETLIST += "".join(f"Cb{k} {net} vss 1f\n" for k, (net, other, _) in enumerate(core.BUDGET)
+                   if other is None and net not in ("voutp", "vint"))
+NETLIST += ".ends core\n"
 
 
 def rows_of(tmp_path, text):
@@ -65,3 +68,16 @@ def test_short_line_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         core.budget_table(tmp_path / "absent.spice")
+
+
+def test_buffer_nets_in_table(tmp_path):
+    rows = rows_of(tmp_path, NETLIST)
+    assert rows["xbuf_s1", "all"] == (pytest.approx(1.0), "met")
+    assert rows["rst", "all"] == (pytest.approx(1.0), "met")
+    assert rows["xbuf_p1", "all"] == (pytest.approx(1.0), "met")
+    assert rows["cmpo", "all"] == (pytest.approx(1.0), "met")
+
+
+def test_buffer_net_over_aim(tmp_path):
+    text = NETLIST.replace("xbuf_s2 vss 1f", "xbuf_s2 vss 6f")
+    assert rows_of(tmp_path, text)["xbuf_s2", "all"] == (pytest.approx(6.0), "missed")
