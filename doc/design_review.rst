@@ -104,18 +104,23 @@ Where the covering part is not built yet, the row says so and the part is on the
        the comparator delay. A cascode on the M6 drains was tried and removed (see Design
        failures). The delay share is 10.7% at tt against the 9% aimed at. In the sign-off run
        at e08bf63 the headroom was 281 ppm/C at tt and 238 at ff_hot, but -142 at ss_cold,
-       where the trim sits at cp = 0 and the window narrows to +439 to +606; that row is on
-       the pending list.
+       where the trim sat at cp = 0 and the window narrowed to +439 to +606. Cint is now six
+       units of 28.9 um instead of seven of 28.4, which moves ss_cold to cp = 5, and the trim
+       bench gave 249, 196 and 133 ppm/C at tt, ss_cold and ff_hot (signoff sim, d92e330).
      - osc bench (ramp_share, delay_share, tau_cmp_ns); trim bench tc_headroom_ppm, the
        project row tc_headroom at every corner.
    * - L2
      - tt, 10 seeds: alpha_opt spread from 279 to 989 ppm/C.
      - high
-     - Not done: the pair that moves alpha_opt has not been found, so no pair was resized.
-       The sign-off run at e08bf63 gave alpha_opt of 64 to 670 ppm/C over the samples, sigma
-       178 ppm/C, with every sample's drift within 250 ppm/C.
+     - Found, not yet resized. One group's mismatch at a time (Verification, "Mismatch of
+       alpha_opt, one group at a time") shows the reference mirror M3 and M4 as the pair that
+       moves alpha_opt most, then the reference amplifier, M2 with M6, and the charging
+       mirror M5. Quadrupling the mirror's area at the same W/L cut the spread of the
+       comparator delay over the samples from 646 to 394 ns at tt (osc bench, scratch
+       netlist). The sign-off run at e08bf63 gave alpha_opt of 64 to 670 ppm/C over the
+       samples, sigma 178 ppm/C, with every sample's drift within 250 ppm/C.
      - Project row alpha_opt_sigma (sigma over the 10 samples, at most 100 ppm/C) and
-       drift_mismatch. The one-pair-at-a-time study is on the pending list.
+       drift_mismatch. The resize is on the pending list.
    * - L3, P2
      - ss_cold and tt after trim: 2.46 and 2.30 %/V; a reset pulse that ignores VDD can
        leave charge on Cint at ss, 1.62 V.

@@ -109,3 +109,11 @@ Reset timer started half way (ss, 0 C, resistors and capacitors low)
    charged to vdd while the switch was off. At the next reset that charge jumped tm to
    0.46 V, the pulse fell to 185 ns and 347 uV stayed on Cint. The switch now sits between
    vdd and the source of the current source, and the discharge switch is W = 2.
+
+Trim at the bottom of the cp string (ss_cold)
+   With seven Cint units of 28.4 um the oscillator ran at 26.87 kHz at ss_cold on the
+   nominal code, so the trim took cp = 0 to reach 32.768 kHz. Near cp = 0 the codes within
+   half a step of the target span only +439 to +606 ppm/C, alpha_opt (297) fell below them
+   and the headroom was -142 ppm/C. Seven units of 27.2 um raised it to 92 ppm/C. Six units
+   of 28.9 um, with the range segment still two units, raise the untrimmed frequency by
+   about 10% and give 196 ppm/C at ss_cold, while ff_hot keeps 133 ppm/C with cr set.

@@ -300,6 +300,109 @@ bench fails a transient whose two windows differ by more than 100 ppm.
 The study was run before the comparator, the reset timer and the range segment were changed,
 and it has not been repeated on the current netlists.
 
+Cint against the trim window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench was run at tt, ss_cold and ff_hot with `signoff sim ... trim --samples 0` on
+two Cint arrays, the range segment staying two units of the Cint size. Seven units of
+27.2 um moved ss_cold off cp = 0 but left it on the edge of the window. Six units of 28.9 um
+(commit d92e330) gave every corner more than 100 ppm/C of headroom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cint
+     - corner
+     - code cp, cc, cr
+     - alpha_opt ppm/C
+     - window ppm/C
+     - headroom ppm/C
+   * - seven units of 28.4 um (e08bf63)
+     - tt / ss_cold / ff_hot
+     - 15, 15, 0 / 0, 7, 0 / 17, 19, 1
+     - 316 / 297 / 339
+     -
+     - 281 / -142 / 238
+   * - seven units of 27.2 um
+     - tt / ss_cold / ff_hot
+     - 3, 15, 1 / 2, 13, 0 / 25, 18, 1
+     - 335 / 315 / 358
+     - 69 to 591 / 223 to 600 / 117 to 485
+     - 256 / 92 / 127
+   * - six units of 28.9 um
+     - tt / ss_cold / ff_hot
+     - 25, 15, 0 / 5, 13, 0 / 24, 19, 1
+     - 343 / 322 / 366
+     - 83 to 591 / 126 to 598 / 117 to 499
+     - 249 / 196 / 133
+
+With six units the trimmed drift was 26.1, 28.8 and 28.0 ppm/C and the supply
+sensitivity 1.11, 0.52 and 1.18 %/V at tt, ss_cold and ff_hot.
+
+Mismatch of alpha_opt, one group at a time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws a device's threshold mismatch with the weight 1/sqrt(l w mult), and mult
+enters nothing else in the device's model. So a copy of an osc bench sample deck with
+mult = 1e12 on every MOSFET outside one group keeps that group's draw alone, while the order
+of the draws, and so every other group's draw, is unchanged. With no device suppressed the
+copy reproduces the sample to the last digit. The copies were run with ngspice and signoff's
+start-up file at tt, 27 C, on seeds 3 and 5 of the osc bench at commit 2f82a65 (seven Cint
+units), whose alpha_opt in the trim bench was 64 and 670 ppm/C, the two ends of the ten
+samples. The study decks are not committed.
+
+Over the ten samples alpha_opt followed the comparator delay tau_cmp_ns (correlation 0.90,
+about 0.24 ppm/C for each ns), and followed Vref much less (correlation -0.44). The table
+gives the change of tau_cmp_ns from the mismatch-free 2660 ns of the same bench at tt for each group's draw alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - seed 3 (ns)
+     - seed 5 (ns)
+   * - M3 and M4, the reference mirror
+     - -288
+     - +1114
+   * - reference amplifier (ma1 to ma4)
+     - -330
+     - +336
+   * - M6
+     - -386
+     - +183
+   * - M2
+     - +343
+     - -116
+   * - M5, the charging mirror
+     - -207
+     - -162
+   * - M1
+     - +101
+     - -81
+   * - CS device and its load
+     - -67
+     - -90
+   * - mg, mr, start-up and the rest
+     - -20
+     - +5
+   * - every device
+     - -814
+     - +1107
+
+The groups add up to within 8% of the whole draw. The pair that moves alpha_opt most is the
+reference mirror M3 and M4, one p unit (W = 0.55, L = 20) each at a gm/ID of about 15: its
+current ratio sets the ratio of the currents in M1 and M2, so each percent of ratio error is
+about 0.3 mV on Vref's 64 mV. The amplifier, the M2 and M6 pair and the charging mirror come
+next, with similar weights.
+
+Two resizes were simulated with the osc bench at tt over the ten samples (`signoff sim ...
+osc --samples 10`, scratch netlists on commit d92e330, not committed). M3 and M4 as two
+parallel strings of two units in series each, and M5 as four such strings, keep every W/L and
+quadruple the mirror's area. That cut the spread of tau_cmp_ns from a sigma of 646 ns
+(seven Cint units, 2f82a65) to 394 ns. Adding amplifier loads of W = 1.1, L = 10 instead of
+W = 0.55, L = 5 gave 397 ns, no further gain, with the reference loop's phase margin at 84.4
+degrees. Neither resize is in the netlists yet, because the drawn core must follow it.
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
