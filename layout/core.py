@@ -17,8 +17,8 @@ DEVICES = [
     ("ref", "m1", "n", 2, 2, 1),
     ("ref", "mg", "n", 2, 2, 1),
     ("ref", "m2", "n", 2, 2, 8),
-    ("ref", "m3", "p", 0.55, 20, 1),
-    ("ref", "m4", "p", 0.55, 20, 1),
+    ("ref", "m3", "p", 0.55, 20, 4),
+    ("ref", "m4", "p", 0.55, 20, 4),
     ("ref", "mr", "n", 0.42, 10, 1),
     ("ref", "ma1", "n", 2, 20, 1),
     ("ref", "ma2", "n", 2, 20, 1),
@@ -37,7 +37,7 @@ DEVICES = [
     ("ref", "mds", "n", 0.42, 1, 1),
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
-    ("chg", "m5", "p", 0.55, 20, 2),
+    ("chg", "m5", "p", 0.55, 20, 8),
     ("chg", "cint", "mim", CINT_SIDE, CINT_SIDE, 6),
     ("chg", "csega", "mim", CINT_SIDE, CINT_SIDE, 1),
     ("chg", "csegb", "mim", CINT_SIDE, CINT_SIDE, 1),
@@ -453,6 +453,13 @@ def n_dummy(device):
     return (device, "vss", "vss", "vss")
 
 
+def string(device, name, drain, mirrored=False):
+    """Two units of a device in series from vdd to its drain, sharing the diffusion of the node between them."""
+    middle = f"{device}{name}"
+    units = [(device, "vdd", "vbp", middle), (device, middle, "vbp", drain)]
+    return [(unit, right, gate, left) for unit, left, gate, right in reversed(units)] if mirrored else units
+
+
 def p_dummy(device):
     return (device, "vdd", "vdd", "vdd")
 
@@ -512,11 +519,13 @@ ROWS = [
      ["voutp", "cr", "rsw", "sense", "vbn"],
      ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
      "vss"),
-    # the m5 pair at the channel end, under the cs device, so that its voutp link is short
-    ("p", [p_dummy("ma3"), ("m3", "vg", "vbp", "vdd"), ("m4", "vdd", "vbp", "n2"), ("m5", "vdd", "vbp", "voutp"),
-           ("m5", "voutp", "vbp", "vdd"), p_dummy("ma3")],
+    # strings of two units, m3 about the m4 pair and the m5 strings at the channel end, under the cs device, so
+    # that the voutp link is short
+    ("p", [p_dummy("ma3"), *string("m3", "a", "vg"), *string("m4", "a", "n2"), *string("m4", "b", "n2", True),
+           *string("m3", "b", "vg", True), *string("m5", "a", "voutp"), *string("m5", "b", "voutp", True),
+           *string("m5", "c", "voutp"), *string("m5", "d", "voutp", True), p_dummy("ma3")],
      ["voutp"],
-     ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
+     ["vdd", "m3a", "m3b", "m4a", "m4b", "m5a", "m5b", "m5c", "m5d", "vss", "vg", "vss", "n2", "vss", "vbp"],
      "vdd"),
     ("n", [n_dummy("mg"), ("mg", "vbn", "vg", "vg"), ("mr", "vbn", "vg", "n2"), ("ma1", "vss", "vbn", "vbp_amp"),
            ("ma2", "na", "n2", "vss"), n_dummy("ma2")],
@@ -545,7 +554,7 @@ BUDGET = [("voutp", None, 10.0), ("voutp", "rtop", 0.05), ("voutp", "vbn", None)
 # rst is a net of the core itself
 BUDGET += [(net if net == "rst" else f"xbuf_{net.removeprefix('b')}", None, 5.0) for net in sorted(BUFFER - set(PORTS))]
 # how far a voutp track may run along its row to meet the one above
-REACH = 12.0
+REACH = 13.0
 
 
 # cint units in the outer rows and the range segment at both ends of the middle row, so both share the centre, which

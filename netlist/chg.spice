@@ -1,9 +1,15 @@
 * charging branch: mirror, integration capacitor, range segment, discharge switch
 .subckt chg vdd vss vbp rsw cr voutp vint
 
-* charging mirror, k = 2 units of m4
-xm5a voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xm5b voutp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* charging mirror, k = 2, four strings like those of m4
+xm5a1 m5a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5a2 voutp vbp m5a vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5b1 m5b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5b2 voutp vbp m5b vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5c1 m5c vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5c2 voutp vbp m5c vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5d1 m5d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xm5d2 voutp vbp m5d vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
 * cint, six 1.7 pf units, about 4.3 us of period each at iref = 15 na
 * six units rather than seven put ss_cold's trim away from the bottom of the cp string
