@@ -112,15 +112,15 @@ Where the covering part is not built yet, the row says so and the part is on the
    * - L2
      - tt, 10 seeds: alpha_opt spread from 279 to 989 ppm/C.
      - high
-     - Found, not yet resized. One group's mismatch at a time (Verification, "Mismatch of
-       alpha_opt, one group at a time") shows the reference mirror M3 and M4 as the pair that
-       moves alpha_opt most, then the reference amplifier, M2 with M6, and the charging
-       mirror M5. Quadrupling the mirror's area at the same W/L cut the spread of the
-       comparator delay over the samples from 646 to 394 ns at tt (osc bench, scratch
-       netlist). The sign-off run at e08bf63 gave alpha_opt of 64 to 670 ppm/C over the
-       samples, sigma 178 ppm/C, with every sample's drift within 250 ppm/C.
+     - One group's mismatch at a time (Verification, "Mismatch of alpha_opt, one group at a
+       time") shows the reference mirror M3 and M4 as the pair that moves alpha_opt most,
+       then the reference amplifier, M2 with M6, and the charging mirror M5. M3, M4 and M5
+       are now strings of two units in series, four times the area at the same W/L. The
+       trim bench at tt on that netlist gave alpha_opt of 157 to 468 ppm/C over the ten
+       samples, sigma 94 ppm/C, against 64 to 670 and 178 at e08bf63, and every sample's
+       drift after trim between 11.1 and 38.9 ppm/C.
      - Project row alpha_opt_sigma (sigma over the 10 samples, at most 100 ppm/C) and
-       drift_mismatch. The resize is on the pending list.
+       drift_mismatch.
    * - L3, P2
      - ss_cold and tt after trim: 2.46 and 2.30 %/V; a reset pulse that ignores VDD can
        leave charge on Cint at ss, 1.62 V.
@@ -184,9 +184,12 @@ Where the covering part is not built yet, the row says so and the part is on the
      - tt, extracted core: voutp reaching M6 through the arrays adds 10 to 15 fF and couples
        to rtop.
      - high
-     - layout/core.py places the M6 units in one diffusion between the two M2 halves, the
-       M5 pair under them with a shared drain, and prints the extracted wiring against the
-       budget: voutp 12.0 fF against 10 (missed), voutp to rtop 0.019 fF against 0.05.
+     - layout/core.py places the M6 units in one diffusion between the two M2 halves and
+       prints the extracted wiring against the budget. With the M5 pair under the CS device
+       voutp was 11.7 fF against 10 (missed). The four M5 strings of the mirror resize put
+       two voutp drains 82 um apart, and voutp is now 19.5 fF (missed, at bd9142c). voutp
+       to rtop is 0.019 fF against 0.05. The buffer is drawn in rows of its own, and its
+       nets carry 1 to 13 fF instead of 22 to 37.
      - Extraction printed by layout/core.py --extract; the drawn core's own configuration
        signoff/core.toml.
 

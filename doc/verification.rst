@@ -401,7 +401,14 @@ parallel strings of two units in series each, and M5 as four such strings, keep 
 quadruple the mirror's area. That cut the spread of tau_cmp_ns from a sigma of 646 ns
 (seven Cint units, 2f82a65) to 394 ns. Adding amplifier loads of W = 1.1, L = 10 instead of
 W = 0.55, L = 5 gave 397 ns, no further gain, with the reference loop's phase margin at 84.4
-degrees. Neither resize is in the netlists yet, because the drawn core must follow it.
+degrees.
+
+The first resize is now in the netlists and the drawn core (commit bd9142c). Before it was
+committed, the same netlist on commit d92e330 was run through the trim bench at tt with its
+ten samples (`signoff sim ... trim --corner tt`). alpha_opt ran from 157 to 468 ppm/C with a
+sigma of 94 ppm/C, against 178 before. Every sample's drift after trim lay between 11.1 and
+38.9 ppm/C, the headroom of the samples between 99.7 and 242.6 ppm/C, and the linear stand-in
+fit missed the transistors by at most 0.289%. At tt itself the headroom was 218 ppm/C.
 
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -489,6 +496,87 @@ switch moved above its current source (see Design failures), and the residue the
 3.7 uV in the osc bench. The rtop ripple misses 1% at every crossing, as at the corners. The
 trim bench was not run at the two passives-against-transistors crossings, and that stands
 on the pending list.
+
+Trim at the passives-against-transistors crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench was run once at ss_rclow and ff_rchigh from the crossings configuration above,
+on the netlists of commit d92e330 (six Cint units, before the mirror resize), with
+`signoff sim ... trim --samples 0`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code cp, cc, cr
+     - freq error %
+     - drift ppm/C
+     - supply %/V
+     - alpha_opt ppm/C
+     - window ppm/C
+     - headroom ppm/C
+   * - ss_rclow
+     - 24, 19, 1
+     - 0.12
+     - 33.5
+     - 0.53
+     - 367
+     - 119 to 495
+     - 128
+   * - ff_rchigh
+     - 6, 12, 0
+     - 0.36
+     - 22.8
+     - 1.24
+     - 324
+     - 75 to 583
+     - 249
+
+At both crossings the frequency trim leaves the TC window more than 100 ppm/C of headroom.
+
+The extracted core in the trim bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/osc32k.toml still simulates the schematic. In a scratch copy of commit ee24669 (six
+Cint units, the buffer drawn in rows of its own, before the mirror resize), core was listed as
+a drawn cell with the layout key, the estimated wire loads were removed, and the benches
+included only netlist/osc32k.spice above it. The osc bench then gave 35.96 kHz, 149.8 nW and a
+delay share of 14.4% at tt, with 2.80 us of comparator, 0.31 us of buffers and a 0.97 us
+reset pulse. The trim bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code cp, cc, cr
+     - drift ppm/C
+     - supply %/V
+     - alpha_opt ppm/C
+     - headroom ppm/C
+   * - tt
+     - 0, 15, 1
+     - 19.3
+     - 4.20
+     - 324
+     - 264
+   * - ss_cold
+     - 2, 13, 0
+     - 24.8
+     - 4.27
+     - 314
+     - 91
+   * - ff_hot
+     - 20, 18, 1
+     - 16.9
+     - 5.06
+     - 336
+     - 240
+
+Extracted, the supply sensitivity misses 2 %/V at every corner, against 0.5 to 1.2 %/V on the
+schematic. The buffer and timer nets still carry 6 to 13 fF each, and the starved stages
+charge them at currents set by Iref, so their delays scale with the supply. The buffer must
+be drawn more tightly, or its delays made independent of the supply, before the rows
+simulate the extracted core.
 
 CI time
 -------
