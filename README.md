@@ -77,11 +77,21 @@ schematic RDAC. Rows marked missed or not measured stand on the pending list.
 | extracted core oscillates, nominal code (core) | 20 to 50 | 24.65 (24.65 to 37.06) | kHz | ss_cold | met (extracted) |
 
 At typical the trim chose cp = 15, cc = 15, cr = 0, and alpha_opt was 316 ppm/C inside a
-reachable window of +34 to +597 ppm/C. At ss_cold the trim sits at cp = 0, where the window
-narrows to +439 to +606 ppm/C and alpha_opt (297) lies below it. Over the ten mismatch samples
-alpha_opt ran from 64 to 670 ppm/C. The drawn core passes DRC in KLayout and Magic and LVS in
-netgen, and its planted fault (an M6 unit wired to n2) is caught by LVS. Extracted, its buffer
-nets carry 22 to 37 fF each, and the core is not yet simulated in the rows above.
+reachable window of +34 to +597 ppm/C. At ss_cold the trim sat at cp = 0, where the window
+narrows to +439 to +606 ppm/C and alpha_opt (297) lay below it. Over the ten mismatch samples
+alpha_opt ran from 64 to 670 ppm/C.
+
+Two changes were made after that run, each checked with `signoff sim` on the schematic
+(doc/verification.rst gives the runs). Cint is six units of 28.9 um instead of seven of
+28.4 um, and the trim bench then gave a TC headroom of 249, 196 and 133 ppm/C at tt, ss_cold
+and ff_hot. The mirrors M3, M4 and M5 are strings of two units in series, which brought the
+sigma of alpha_opt over the ten samples to 94 ppm/C (157 to 468 ppm/C). At tt the oscillator
+now runs at 37.61 kHz and 131.8 nW on the nominal code, with a delay share of 11.9%.
+
+The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted fault (an
+M6 unit wired to n2) is caught by LVS. Its extraction runs at 28.38 to 44.73 kHz on the
+nominal code (signoff/core.toml at bd9142c). It is not yet simulated in the rows above,
+because extracted the supply sensitivity after trim is 4.2 to 5.1 %/V, against 2.
 
 ## Sign-off
 
