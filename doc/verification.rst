@@ -339,6 +339,10 @@ two Cint arrays, the range segment staying two units of the Cint size. Seven uni
 With six units the trimmed drift was 26.1, 28.8 and 28.0 ppm/C and the supply
 sensitivity 1.11, 0.52 and 1.18 %/V at tt, ss_cold and ff_hot.
 
+With the mirror resize added (commit bd9142c) the headroom was 218, 190 and 139 ppm/C at tt,
+ss_cold and ff_hot, with codes 26, 13, 0 / 5, 12, 0 / 25, 17, 1, drifts of 28.4, 24.9 and
+25.2 ppm/C and supply sensitivities of 1.08, 0.48 and 1.18 %/V.
+
 Mismatch of alpha_opt, one group at a time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

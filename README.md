@@ -83,9 +83,10 @@ alpha_opt ran from 64 to 670 ppm/C.
 
 Two changes were made after that run, each checked with `signoff sim` on the schematic
 (doc/verification.rst gives the runs). Cint is six units of 28.9 um instead of seven of
-28.4 um, and the trim bench then gave a TC headroom of 249, 196 and 133 ppm/C at tt, ss_cold
-and ff_hot. The mirrors M3, M4 and M5 are strings of two units in series, which brought the
-sigma of alpha_opt over the ten samples to 94 ppm/C (157 to 468 ppm/C). At tt the oscillator
+28.4 um, so ss_cold no longer trims at cp = 0. The mirrors M3, M4 and M5 are strings of two
+units in series, which brought the sigma of alpha_opt over the ten samples to 94 ppm/C (157 to
+468 ppm/C). With both, the trim bench gave a TC headroom of 218, 190 and 139 ppm/C at tt,
+ss_cold and ff_hot (bd9142c). At tt the oscillator
 now runs at 37.61 kHz and 131.8 nW on the nominal code, with a delay share of 11.9%.
 
 The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted fault (an
