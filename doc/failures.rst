@@ -117,3 +117,10 @@ Trim at the bottom of the cp string (ss_cold)
    and the headroom was -142 ppm/C. Seven units of 27.2 um raised it to 92 ppm/C. Six units
    of 28.9 um, with the range segment still two units, raise the untrimmed frequency by
    about 10% and give 196 ppm/C at ss_cold, while ff_hot keeps 133 ppm/C with cr set.
+
+Untrimmed frequency above the typical window (tt)
+   Six Cint units instead of seven moved ss_cold's trim off the bottom of the cp string, but
+   they also raised the untrimmed frequency at tt on the nominal code from 34.04 to
+   37.61 kHz, above the 36 kHz limit of the typical row (CI run at 0d1b009). tt now trims at
+   cp = 26. The fixed part of the resistor or the nominal code has to move so that tt sits
+   near 32.768 kHz untrimmed, without taking ss_cold back to the end of the string.

@@ -87,7 +87,9 @@ Two changes were made after that run, each checked with `signoff sim` on the sch
 units in series, which brought the sigma of alpha_opt over the ten samples to 94 ppm/C (157 to
 468 ppm/C). With both, the trim bench gave a TC headroom of 218, 190 and 139 ppm/C at tt,
 ss_cold and ff_hot (bd9142c). At tt the oscillator
-now runs at 37.61 kHz and 131.8 nW on the nominal code, with a delay share of 11.9%.
+now runs at 37.61 kHz and 131.8 nW on the nominal code, with a delay share of 11.9%, so it
+misses the 29.5 to 36 kHz of the typical row until the design is centred again (on the
+pending list).
 
 The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted fault (an
 M6 unit wired to n2) is caught by LVS. Its extraction runs at 28.38 to 44.73 kHz on the
