@@ -7,12 +7,12 @@ osc32k comparator, buffers and reset against supply
 vsup vsrc 0 pwl(0 0 10u {vrun})
 rsup vsrc vdd 10
 
-* nominal code cp = cc = 13, cr = 0, static levels through 10 k
-rcp0 vdd cp0 10k
-rcp1 0 cp1 10k
-rcp2 vdd cp2 10k
+* nominal code cp = 26, cc = 13, cr = 0, static levels through 10 k
+rcp0 0 cp0 10k
+rcp1 vdd cp1 10k
+rcp2 0 cp2 10k
 rcp3 vdd cp3 10k
-rcp4 0 cp4 10k
+rcp4 vdd cp4 10k
 rcc0 vdd cc0 10k
 rcc1 0 cc1 10k
 rcc2 vdd cc2 10k

@@ -7,13 +7,13 @@ osc32k whole oscillator at the nominal code
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10
 
-* nominal code cp = cc = 13, cr = 0, static levels through 10 k
+* nominal code cp = 26, cc = 13, cr = 0, static levels through 10 k
 vcode hi 0 {vdd}
-rcp0 hi cp0 10k
-rcp1 0 cp1 10k
-rcp2 hi cp2 10k
+rcp0 0 cp0 10k
+rcp1 hi cp1 10k
+rcp2 0 cp2 10k
 rcp3 hi cp3 10k
-rcp4 0 cp4 10k
+rcp4 hi cp4 10k
 rcc0 hi cc0 10k
 rcc1 0 cc1 10k
 rcc2 hi cc2 10k

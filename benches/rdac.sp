@@ -58,7 +58,7 @@ foreach sweep 0 1
     end
   end
 end
-let pcodes[index] = 13
+let pcodes[index] = 26
 let ccodes[index] = 13
 let index = index + 1
 foreach hot 0 27 70
@@ -128,8 +128,8 @@ let rc70 = ctat[193, 224]
 let rp0 = total[129, 160] - rc0
 let rp27 = total[161, 192] - rc27
 let rp70 = total[193, 224] - rc70
-let nominal = rp27[13] + rc27[13]
-let tc_nominal_ppm = 1e6*(rp70[13] + rc70[13] - rp0[13] - rc0[13])/(70*nominal)
+let nominal = rp27[26] + rc27[13]
+let tc_nominal_ppm = 1e6*(rp70[26] + rc70[13] - rp0[26] - rc0[13])/(70*nominal)
 let tc_window_lo = 1e9
 let tc_window_hi = -1e9
 let pc = 0

@@ -10,12 +10,12 @@ xref vdd 0 rtop_ref vbn vbp vbp ref
 vprobe rtop_ref rtop 0
 xrdac vdd 0 rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4 rdac
 
-* code 13 on both strings
-rcp0 vdd cp0 10k
-rcp1 0 cp1 10k
-rcp2 vdd cp2 10k
+* nominal code cp = 26, cc = 13
+rcp0 0 cp0 10k
+rcp1 vdd cp1 10k
+rcp2 0 cp2 10k
 rcp3 vdd cp3 10k
-rcp4 0 cp4 10k
+rcp4 vdd cp4 10k
 rcc0 vdd cc0 10k
 rcc1 0 cc1 10k
 rcc2 vdd cc2 10k

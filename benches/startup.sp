@@ -15,12 +15,12 @@ vpull pull_drive 0 pwl 0 0 1m 0 1.00001m {pull*vdd} 1.001m {pull*vdd} 1.00101m 0
 rpull pull_drive pull_gate 10k
 xpull xosc.xcore.vbn pull_gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* code 13 on both strings
-rcp0 vdd cp0 10k
-rcp1 0 cp1 10k
-rcp2 vdd cp2 10k
+* nominal code cp = 26, cc = 13
+rcp0 0 cp0 10k
+rcp1 vdd cp1 10k
+rcp2 0 cp2 10k
 rcp3 vdd cp3 10k
-rcp4 0 cp4 10k
+rcp4 vdd cp4 10k
 rcc0 vdd cc0 10k
 rcc1 0 cc1 10k
 rcc2 vdd cc2 10k

@@ -213,3 +213,6 @@ the first landing, listed last, have not been through a review of their own.
   reference; the second vbp capacitor (1 pF) was merged into it.
 - The range segment is two Cint units (about +25% of the period), so the slow and fast
   corners trim away from the ends of the cp string.
+- With six Cint units the nominal code is cp = 26, cc = 13, cr = 0, the code that typical
+  trims to, so Iref at the nominal code is about 12.9 nA at tt instead of 15 nA. The
+  delay share there is 11.7% (osc bench, schematic).

@@ -124,3 +124,10 @@ Untrimmed frequency above the typical window (tt)
    37.61 kHz, above the 36 kHz limit of the typical row (CI run at 0d1b009). tt now trims at
    cp = 26. The fixed part of the resistor or the nominal code has to move so that tt sits
    near 32.768 kHz untrimmed, without taking ss_cold back to the end of the string.
+   Raising the fixed part would have done that, since ss_cold trims 21 codes below tt. The
+   corners trim from cp = 5 (ss_cold) through cp = 26 (tt) to cp = 25 with cr set (ff_hot),
+   and cr is worth about 18 codes, so cp = 26 with cr = 0 is the middle of the span the
+   corners use. The nominal code of the benches moved from cp = 13 to cp = 26, cc = 13,
+   cr = 0: the osc bench on the schematic gave 32.78 kHz at tt, 26.00 at ss_cold and 42.19
+   at ff_hot (signoff sim, one corner at a time). Iref at the nominal code falls from 15 to
+   12.9 nA at tt (ref bench), as it already was at the trimmed code.

@@ -118,7 +118,7 @@ Checks outside CI
 Time step and tolerance of the trim bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make convergence` (tools/convergence.py) runs the whole oscillator at the nominal code, from
+`make convergence` (tools/convergence.py) runs the whole oscillator at the trim bench's probe code cp = cc = 13, from
 the supply ramp to 1 ms, at the corner's own temperature and supply, with the trim bench's
 session. Every case is compared with a 1 ns maximum step at reltol 1e-4. "Trim windows" is the
 mean period of the first twelve periods after the settling time, as the trim bench measures

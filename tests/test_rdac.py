@@ -52,14 +52,14 @@ def expected(pf, pu, tcp, cf, cu, tcc, pmsb, cmsb, **_):
     runs += [[ptat(other) + ctat(code) for code in range(32)] for other in (0, 31)]
     step = max(abs(upper - lower) / min(upper, lower) for run in runs for lower, upper in zip(run, run[1:]))
     totals = [total for run in runs for total in run]
-    nominal = ptat(13) + ctat(13)
+    nominal = ptat(26) + ctat(13)
 
     def tc(p, c):
         return 1e6 * (ptat(p) * tcp + ctat(c) * tcc) / (ptat(p) + ctat(c))
 
     window = [tc(p, c) for p, c in itertools.product(range(32), repeat=2) if abs((ptat(p) + ctat(c)) / nominal - 1) <= 0.02]
     return {"step_pct": 100 * step, "span": max(totals) / min(totals), "r_nominal_mohm": nominal / 1e6,
-            "tc_nominal_ppm": tc(13, 13), "tc_window_lo": min(window), "tc_window_hi": max(window)}
+            "tc_nominal_ppm": tc(26, 13), "tc_window_lo": min(window), "tc_window_hi": max(window)}
 
 
 def assert_figures(found, want):

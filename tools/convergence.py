@@ -135,7 +135,7 @@ def main():
             print(f"convergence: {error}", file=sys.stderr)
             return 1
         (folder / "results.json").write_text(json.dumps({"commit": commit, "results": results}, indent=1))
-    print(f"commit {commit}, nominal code, stop {STOP * 1e3:g} ms, reference {REFERENCE[0] * 1e9:g} ns "
+    print(f"commit {commit}, code {trim.PROBE_CODE}, stop {STOP * 1e3:g} ms, reference {REFERENCE[0] * 1e9:g} ns "
           f"at reltol {REFERENCE[1]:g}")
     print(table(results))
     case = cheapest(results)

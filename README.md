@@ -40,7 +40,9 @@ reference current re-arms the start-up whenever the reference stops.
 | cr | input | Cint range segment, 1 = on |
 | clk | output | a low pulse of about 0.5 us each period, 10 fF load |
 
-The nominal code is cp = 13, cc = 13, cr = 0.
+The nominal code, at which typical runs near 32.768 kHz untrimmed, is cp = 26, cc = 13,
+cr = 0. The slow corner trims to lower cp and the fast corner sets cr, so the nominal code
+sits high in the cp string.
 
 ## Results
 
@@ -86,10 +88,12 @@ Two changes were made after that run, each checked with `signoff sim` on the sch
 28.4 um, so ss_cold no longer trims at cp = 0. The mirrors M3, M4 and M5 are strings of two
 units in series, which brought the sigma of alpha_opt over the ten samples to 94 ppm/C (157 to
 468 ppm/C). With both, the trim bench gave a TC headroom of 218, 190 and 139 ppm/C at tt,
-ss_cold and ff_hot (bd9142c). At tt the oscillator
-now runs at 37.61 kHz and 131.8 nW on the nominal code, with a delay share of 11.9%, so it
-misses the 29.5 to 36 kHz of the typical row until the design is centred again (on the
-pending list).
+ss_cold and ff_hot (bd9142c). With six Cint units the
+oscillator ran at 37.61 kHz at tt on the old nominal code cp = 13, above the typical row's
+36 kHz (CI at 0d1b009), and tt trimmed at cp = 26. The nominal code is now cp = 26, cc = 13,
+cr = 0: `signoff sim signoff/osc32k.toml osc` on the schematic gave 32.78 kHz and 114.5 nW
+at tt, with a delay share of 11.7%, and 26.00 and 42.19 kHz at ss_cold and ff_hot. The trim
+bench does not use the nominal code, so its figures stand.
 
 The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted fault (an
 M6 unit wired to n2) is caught by LVS. Its extraction runs at 28.38 to 44.73 kHz on the
