@@ -131,3 +131,19 @@ Untrimmed frequency above the typical window (tt)
    cr = 0: the osc bench on the schematic gave 32.78 kHz at tt, 26.00 at ss_cold and 42.19
    at ff_hot (signoff sim, one corner at a time). Iref at the nominal code falls from 15 to
    12.9 nA at tt (ref bench), as it already was at the trimmed code.
+
+Supply sensitivity of the drawn core (tt, ss_cold, ff_hot, extracted)
+   With the drawn core in the trim bench, the supply sensitivity after trim was 4.2 to
+   5.1 %/V against 2 (scratch run at ee24669), while the schematic gave 0.5 to 1.2. The
+   edges of the reset loop, timed one by one at 1.62 and 1.98 V on the extracted core at
+   tt, showed two causes. The latch releases rst only once s2 is high again, that is once
+   the comparator has recovered, and the drawn cmpo (15 fF) was lifted by the comparator's
+   load at about 2 Iref, so the release waited 206 ns at 1.62 V and 464 ns at 1.98 V for
+   it instead of for the timer. The starved stages at 4 to 8 Iref added 20 to 65 ns more
+   each on 6 to 12 fF of drawn wiring. A pull-up of about 32 Iref, switched by clk, now
+   lifts cmpo once the clamp has turned the CS device off, and the starved stages after
+   the first carry about 32 Iref (short sources on the same bias; the first stage 8 Iref).
+   The cmpbuf bench on the extracted core at tt then gave 0.85 %/V for the loop's delays
+   with the strings drawn in one row and 1.30 %/V with the two-row strings, against 4.20
+   before. The schematic power fell from 114.5 to 113.1 nW, and rtop's ripple rose from
+   4.05 to 4.92% (osc bench, schematic, tt).

@@ -582,6 +582,121 @@ charge them at currents set by Iref, so their delays scale with the supply. The 
 be drawn more tightly, or its delays made independent of the supply, before the rows
 simulate the extracted core.
 
+The extracted core after the buffer change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The edges of the reset loop were then timed one by one at 1.62 and 1.98 V on the extracted core
+at tt (a scratch deck built from the cmpbuf bench's run folder, with the same netlist and
+options). The latch released rst 206 ns after hold rose at 1.62 V and 464 ns at 1.98 V,
+because it waited for the comparator to recover: cmpo (15 fF drawn) was lifted by the
+comparator's load at about 2 Iref. The starved stages added 20 to 65 ns each between the two
+supplies. The buffer now has a pull-up of about 32 Iref on cmpo, switched by clk, and its
+stages after the first carry about 32 Iref (Design failures, "Supply sensitivity of the drawn
+core"). The M3, M4 and M5 strings are drawn in two rows, with the voutp drains of the M5 pairs
+one above the other, and the middle nodes of the strings keep their shared diffusion only.
+signoff run signoff/core.toml then passed (DRC, LVS, fault; extracted core 25.29 to 40.74 kHz
+on the nominal code), and layout/core.py --extract gave voutp 13.7 fF (9.1 of it to vss)
+against 19.5 before, cmpo 16.5, rsw 11.7 and clk 11.1 fF.
+
+In a scratch copy of the working tree with core listed as a drawn cell (as above), signoff sim
+at tt gave, extracted: osc 31.72 kHz, 126.4 nW, delay share 13.6% (3.39 us of comparator,
+0.20 us of buffers, 0.78 us reset pulse), rtop ripple 5.25%, residue 3.0 uV; cmpbuf 1.30 %/V
+of delay over 1.62 to 1.98 V (0.85 %/V with the strings still in one row); start-up 57.2 us,
+reference settling 118.8 us, re-arm 505.6 us; phase margin 86.6 deg.
+
+The trim bench with ten samples at tt ran with three corner trims beside it on eight cores,
+and the signoff command stopped every session at its 40 minute time-out, seven samples just
+before their last transient (the start point again). The figures below were computed from the
+sessions' saved transients with the trim command's own functions (trim.frequency,
+measure.box_drift, measure.supply_slope), in a scratch script; sample 6 lacked its 1.98 V
+point, so its supply sensitivity is not computed. Samples 8 to 10 finished and wrote their own figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code cp, cc, cr
+     - drift ppm/C
+     - supply %/V
+     - alpha_opt ppm/C
+     - headroom ppm/C
+   * - tt, nominal
+     - 24, 10, 0
+     - 27.5
+     - 1.50
+     - 404
+     - 189
+   * - sample 1
+     - 24, 4, 0
+     - 37.7
+     - 1.59
+     - 508
+     - 73
+   * - sample 2
+     - 25, 0, 0
+     - 46.0
+     - 1.61
+     - 573
+     - 26
+   * - sample 3
+     - 4, 4, 1
+     - 47.6
+     - 1.27
+     - 610
+     - -14
+   * - sample 4
+     - 26, 4, 0
+     - 39.2
+     - 1.51
+     - 513
+     - 83
+   * - sample 5
+     - 2, 0, 1
+     - 78.8
+     - 1.23
+     - 740
+     - -140
+   * - sample 6
+     - 4, 4, 1
+     - 40.0
+     - not computed
+     - 566
+     - 30
+   * - sample 7
+     - 24, 7, 0
+     - 32.8
+     - 1.47
+     - 474
+     - 106
+   * - sample 8
+     - 25, 8, 0
+     - 29.2
+     - 1.38
+     - 436
+     - 143
+   * - sample 9
+     - 25, 10, 0
+     - 29.5
+     - 1.54
+     - 408
+     - 170
+   * - sample 10
+     - 23, 25, 0
+     - 17.5
+     - 1.52
+     - 188
+     - 119
+
+Every sample's drift after trim is within 250 ppm/C, and the supply sensitivity is met. The
+standard deviation of alpha_opt over the ten samples is 145 ppm/C (138 taken over n instead
+of n - 1; 188 to 740), against 100,
+and four samples lie outside the 100 ppm/C headroom. The osc bench with the same ten samples
+shows why: the comparator delay runs from 2.11 to 5.01 us (3.39 us without mismatch), eight
+of ten above the nominal, and the delay share from 9.9 to 17.3%. On the schematic with its
+estimated wire loads the same draws gave alpha_opt from 157 to 468 ppm/C. So the extracted
+core does not yet go into the rows of signoff/osc32k.toml: alpha_opt_sigma, met on the
+schematic, would be missed.
+
 CI time
 -------
 

@@ -49,40 +49,42 @@ DEVICES = [
     ("cmp", "mld", "p", 0.55, 10, 1),
     ("cmp", "mclamp", "n", 0.42, 0.5, 1),
     ("cmp", "cdn", "mim", 31.5, 31.5, 1),
-    ("buf", "p1s", "p", 0.55, 5, 1),
+    ("buf", "p1s", "p", 0.55, 2.5, 1),
     ("buf", "p1", "p", 0.55, 0.15, 1),
     ("buf", "n1", "n", 0.42, 0.15, 1),
-    ("buf", "n1s", "n", 8, 2, 1),
-    ("buf", "p2s", "p", 0.55, 2.5, 1),
+    ("buf", "n1s", "n", 8, 1, 1),
+    ("buf", "p2s", "p", 0.55, 0.6, 1),
     ("buf", "p2", "p", 0.55, 0.15, 1),
     ("buf", "n2", "n", 0.42, 0.15, 1),
-    ("buf", "n2s", "n", 8, 2, 2),
-    ("buf", "p3s", "p", 0.55, 2.5, 1),
+    ("buf", "n2s", "n", 8, 0.5, 2),
+    ("buf", "p3s", "p", 0.55, 0.6, 1),
     ("buf", "p3a", "p", 0.55, 0.15, 1),
     ("buf", "p3b", "p", 0.55, 0.15, 1),
     ("buf", "n3a", "n", 0.42, 0.15, 1),
     ("buf", "n3b", "n", 0.42, 0.15, 1),
-    ("buf", "n3s", "n", 8, 2, 2),
-    ("buf", "p5s", "p", 0.55, 2.5, 1),
+    ("buf", "n3s", "n", 8, 0.5, 2),
+    ("buf", "p5s", "p", 0.55, 0.6, 1),
     ("buf", "p5a", "p", 0.55, 0.15, 1),
     ("buf", "p5b", "p", 0.55, 0.15, 1),
     ("buf", "n5a", "n", 0.42, 0.15, 1),
     ("buf", "n5b", "n", 0.42, 0.15, 1),
-    ("buf", "n5s", "n", 8, 2, 2),
+    ("buf", "n5s", "n", 8, 0.5, 2),
     ("buf", "pt1", "p", 0.55, 6.7, 1),
     ("buf", "pt2", "p", 0.55, 0.15, 1),
     ("buf", "ntr", "n", 0.42, 0.15, 1),
     ("buf", "ct", "mim", 2.4, 2.4, 1),
     ("buf", "mt", "n", 2, 2, 1),
     ("buf", "mtl", "p", 0.55, 20, 1),
-    ("buf", "p4s", "p", 0.55, 2.5, 1),
+    ("buf", "p4s", "p", 0.55, 0.6, 1),
     ("buf", "p4", "p", 0.55, 0.15, 1),
     ("buf", "n4", "n", 0.42, 0.15, 1),
-    ("buf", "n4s", "n", 8, 2, 2),
-    ("buf", "p6s", "p", 0.55, 2.5, 1),
+    ("buf", "n4s", "n", 8, 0.5, 2),
+    ("buf", "p6s", "p", 0.55, 0.6, 1),
     ("buf", "p6", "p", 0.55, 0.15, 1),
     ("buf", "n6", "n", 0.42, 0.15, 1),
-    ("buf", "n6s", "n", 8, 2, 2),
+    ("buf", "n6s", "n", 8, 0.5, 2),
+    ("buf", "p7s", "p", 0.55, 0.6, 1),
+    ("buf", "p7", "p", 0.55, 0.15, 1),
 ]
 
 SIZE = {name: (kind, w, l, units) for _, name, kind, w, l, units in DEVICES}
@@ -270,6 +272,9 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         if SIZE[device][0] == "nlvt":
             box(cell, "lvtn", cursor - gap / 2, y - 0.18, cursor + width + gap / 2, y + w + 0.18)
         for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
+            if net in SHARED:
+                box(cell, "met1", column - 0.145, low, column + 0.145, high)
+                continue
             if rises:
                 track = top_y[net]
                 box(cell, "met1", column - 0.145, low, column + 0.145, track + 0.16)
@@ -454,7 +459,8 @@ def n_dummy(device):
 
 
 def string(device, name, drain, mirrored=False):
-    """Two units of a device in series from vdd to its drain, sharing the diffusion of the node between them."""
+    """Two units of a device in series from vdd to its drain, sharing the diffusion of the node between them, which
+    has no tap or track (SHARED)."""
     middle = f"{device}{name}"
     units = [(device, "vdd", "vbp", middle), (device, middle, "vbp", drain)]
     return [(unit, right, gate, left) for unit, left, gate, right in reversed(units)] if mirrored else units
@@ -463,6 +469,9 @@ def string(device, name, drain, mirrored=False):
 def p_dummy(device):
     return (device, "vdd", "vdd", "vdd")
 
+
+# the middle nodes of the strings, joined by their shared diffusion alone
+SHARED = {f"{device}{name}" for device, names in (("m3", "ab"), ("m4", "ab"), ("m5", "abcd")) for name in names}
 
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
@@ -480,15 +489,18 @@ ROWS = [
     # buffer: sources, p switches, n switches and n sources, each stage at the same place in every row
     ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"), ("pt1", "tm", "vbp", "tsw"), ("p5s", "vdd", "vbp", "bp5"),
            ("p3s", "bp3", "vbp", "vdd"), ("p4s", "vdd", "vbp", "bp4"), ("p6s", "bp6", "vbp", "vdd"),
-           ("p2s", "vdd", "vbp", "bp2"), ("p1s", "bp1", "vbp", "vdd"), ("mld", "vdd", "vbp", "cmpo"), p_dummy("p1")],
+           ("p2s", "vdd", "vbp", "bp2"), ("p1s", "bp1", "vbp", "vdd"), ("mld", "vdd", "vbp", "cmpo"),
+           ("p7s", "bp7", "vbp", "vdd"), p_dummy("p1")],
      ["vbp"],
-     ["vdd", "te", "tm", "tsw", "bp5", "bp3", "bp4", "bp6", "bp2", "bp1", "cmpo"],
+     ["vdd", "te", "tm", "tsw", "bp5", "bp3", "bp4", "bp6", "bp2", "bp1", "cmpo", "bp7"],
      "vdd"),
     ("p", [p_dummy("p1"), ("pt2", "vdd", "clk", "tsw"), ("p5b", "bp5", "te", "hold"), ("p5a", "hold", "rst", "bp5"),
            ("p3b", "bp3", "hold", "rst"), ("p3a", "rst", "s2", "bp3"), ("p4", "clk", "rst", "bp4"),
-           ("p6", "bp6", "clk", "rsw"), ("p2", "s2", "s1", "bp2"), ("p1", "bp1", "cmpo", "s1"), p_dummy("p1")],
+           ("p6", "bp6", "clk", "rsw"), ("p2", "s2", "s1", "bp2"), ("p1", "bp1", "cmpo", "s1"),
+           ("p7", "bp7", "clk", "cmpo"), p_dummy("p1")],
      ["te", "rst", "hold", "s2", "s1", "clk", "cmpo"],
-     ["vdd", "tsw", "bp5", "hold", "bp3", "rst", "bp4", "bp6", "s2", "bp2", "bp1", "s1", "clk", "rsw"],
+     ["vdd", "tsw", "bp5", "hold", "bp3", "rst", "bp4", "bp6", "s2", "bp2", "bp1", "s1", "clk", "rsw", "bp7",
+      "cmpo"],
      "vdd"),
     ("n", [n_dummy("n1"), ("ntr", "vss", "clk", "tm"), ("mt", "te", "tm", "vss"), ("n5b", "bn5", "te", "n5m"),
            ("n5a", "n5m", "rst", "hold"), ("n3b", "bn3", "hold", "n3m"), ("n3a", "n3m", "s2", "rst"),
@@ -519,13 +531,17 @@ ROWS = [
      ["voutp", "cr", "rsw", "sense", "vbn"],
      ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
      "vss"),
-    # strings of two units, m3 about the m4 pair and the m5 strings at the channel end, under the cs device, so
-    # that the voutp link is short
-    ("p", [p_dummy("ma3"), *string("m3", "a", "vg"), *string("m4", "a", "n2"), *string("m4", "b", "n2", True),
-           *string("m3", "b", "vg", True), *string("m5", "a", "voutp"), *string("m5", "b", "voutp", True),
-           *string("m5", "c", "voutp"), *string("m5", "d", "voutp", True), p_dummy("ma3")],
+    # strings of two units in two rows, m3 and m4 crossed between them about the m5 strings, which sit at the channel
+    # end with their voutp drains one above the other, under the cs device, so that the voutp links are short
+    ("p", [p_dummy("ma3"), *string("m3", "a", "vg"), *string("m4", "a", "n2"), *string("m5", "a", "voutp"),
+           *string("m5", "b", "voutp", True), p_dummy("ma3")],
      ["voutp"],
-     ["vdd", "m3a", "m3b", "m4a", "m4b", "m5a", "m5b", "m5c", "m5d", "vss", "vg", "vss", "n2", "vss", "vbp"],
+     ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
+     "vdd"),
+    ("p", [p_dummy("ma3"), *string("m4", "b", "n2"), *string("m3", "b", "vg"), *string("m5", "c", "voutp"),
+           *string("m5", "d", "voutp", True), p_dummy("ma3")],
+     ["voutp"],
+     ["vdd", "vss", "vg", "vss", "n2", "vss", "vbp"],
      "vdd"),
     ("n", [n_dummy("mg"), ("mg", "vbn", "vg", "vg"), ("mr", "vbn", "vg", "n2"), ("ma1", "vss", "vbn", "vbp_amp"),
            ("ma2", "na", "n2", "vss"), n_dummy("ma2")],
@@ -540,7 +556,7 @@ COLUMNS = ["cmpo", "rsw", "clk", "vss", "vint", "vss", "n2", "vss", "vbn", "vss"
 LOCAL = {"voutp"}
 # nets of the buffer joined in met3 within its rows and never in the channel, clk too since it leaves the core
 BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m", "clk"}
-BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)}
+BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)} | {"bp7"}
 # the buffer's nets and those between it and the comparator rows
 LINKED = BUFFER | {"cmpo", "rsw"}
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
