@@ -118,7 +118,10 @@ Where the covering part is not built yet, the row says so and the part is on the
        are now strings of two units in series, four times the area at the same W/L. The
        trim bench at tt on that netlist gave alpha_opt of 157 to 468 ppm/C over the ten
        samples, sigma 94 ppm/C, against 64 to 670 and 178 at e08bf63, and every sample's
-       drift after trim between 11.1 and 38.9 ppm/C.
+       drift after trim between 11.1 and 38.9 ppm/C. On the extracted core (scratch copy
+       of 2e30ede) the ten samples give 188 to 740 ppm/C, sigma 145 (missed): the mirror
+       strings, M2 and the amplifier move the comparator delay about equally (Verification,
+       the study on the extracted core), so the extracted core stays out of the rows.
      - Project row alpha_opt_sigma (sigma over the 10 samples, at most 100 ppm/C) and
        drift_mismatch.
    * - L3, P2
@@ -130,7 +133,11 @@ Where the covering part is not built yet, the row says so and the part is on the
        scales with Iref and not with VDD (0.41 us at tt). The discharge switch (W = 2,
        L = 0.2) has a driver stage of its own, and voutp is clamped for the whole pulse.
        After trim, the sign-off run at e08bf63 gave 0.97 %/V at tt, 0.43 at ss_cold and 1.08
-       at ff_hot.
+       at ff_hot. On the extracted core the drawn cmpo and buffer nets put the loop's delays
+       back in proportion to VDD (4.2 to 5.1 %/V); a pull-up of about 32 Iref on cmpo,
+       switched by clk, and starved stages at about 32 Iref bring the extracted core to 1.25
+       to 1.50 %/V after trim (trim bench on a scratch copy of 2e30ede with the layout key)
+       and the schematic to 0.30 to 0.65 %/V (trim bench at 2e30ede).
      - cmpbuf bench over 1.62, 1.8 and 1.98 V at every corner (delay_supply_pct_per_v);
        osc bench vint_residue_uv, the project row reset_residue (at most 50 uV) at every
        corner; supply_sensitivity of the trim bench.
@@ -187,8 +194,10 @@ Where the covering part is not built yet, the row says so and the part is on the
      - layout/core.py places the M6 units in one diffusion between the two M2 halves and
        prints the extracted wiring against the budget. With the M5 pair under the CS device
        voutp was 11.7 fF against 10 (missed). The four M5 strings of the mirror resize put
-       two voutp drains 82 um apart, and voutp is now 19.5 fF (missed, at bd9142c). voutp
-       to rtop is 0.019 fF against 0.05. The buffer is drawn in rows of its own, and its
+       two voutp drains 82 um apart, and voutp was 19.5 fF (missed, at bd9142c). The strings
+       are now drawn in two rows, M3 and M4 crossed between them and the voutp drains of
+       the M5 pairs one above the other: voutp is 13.7 fF (missed, 9.1 fF of it to vss, at
+       2e30ede). voutp to rtop is 0.019 fF against 0.05. The buffer is drawn in rows of its own, and its
        nets carry 1 to 13 fF instead of 22 to 37.
      - Extraction printed by layout/core.py --extract; the drawn core's own configuration
        signoff/core.toml.

@@ -414,6 +414,48 @@ sigma of 94 ppm/C, against 178 before. Every sample's drift after trim lay betwe
 38.9 ppm/C, the headroom of the samples between 99.7 and 242.6 ppm/C, and the linear stand-in
 fit missed the transistors by at most 0.289%. At tt itself the headroom was 218 ppm/C.
 
+The same study was run on the extracted core (scratch copy of 2e30ede with the layout key, osc
+bench samples 3, 5 and 10 at tt, whose alpha_opt in the trim bench was 610, 740 and 188 ppm/C).
+The deck with no device suppressed reproduced each sample. The mismatch-free comparator delay
+is 3391 ns; the change for each group's draw alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - seed 3 (ns)
+     - seed 5 (ns)
+     - seed 10 (ns)
+   * - M3, M4 and M5, the mirror strings
+     - -63
+     - +695
+     - -403
+   * - M2
+     - +167
+     - +270
+     - -681
+   * - reference amplifier (ma1 to ma4)
+     - +380
+     - +377
+     - -68
+   * - M6
+     - +151
+     - +108
+     - -131
+   * - the rest of the core
+     - +37
+     - -26
+     - +19
+   * - every device
+     - +757
+     - +1614
+     - -1283
+
+Over these three seeds the mirror strings, M2 and the amplifier weigh about the same (root
+mean square 470, 430 and 310 ns), and M6 least (130 ns). Bringing the sigma of alpha_opt from
+145 to under 100 ppm/C needs the delay's variance about halved, so all three groups would
+need more area; that was not attempted here.
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -687,7 +729,51 @@ point, so its supply sensitivity is not computed. Samples 8 to 10 finished and w
      - 188
      - 119
 
-Every sample's drift after trim is within 250 ppm/C, and the supply sensitivity is met. The
+The trim bench at each corner, run again with the 60 minute time-out (scratch copy of
+2e30ede with the layout key; extracted core, schematic RDAC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code cp, cc, cr
+     - error %
+     - drift ppm/C
+     - supply %/V
+     - model %
+     - alpha_opt ppm/C
+     - window ppm/C
+     - headroom ppm/C
+   * - tt
+     - 24, 10, 0
+     - 0.430
+     - 27.5
+     - 1.50
+     - 0.172
+     - 404
+     - 65 to 594
+     - 189
+   * - ss_cold
+     - 4, 10, 0
+     - 0.078
+     - 29.9
+     - 1.33
+     - 0.165
+     - 373
+     - 223 to 601
+     - 150
+   * - ff_hot
+     - 24, 14, 1
+     - 0.021
+     - 30.5
+     - 1.25
+     - 0.135
+     - 437
+     - 104 to 575
+     - 138
+
+Every corner meets its rows extracted. Every sample's drift after trim is within 250 ppm/C,
+and the supply sensitivity is met. The
 standard deviation of alpha_opt over the ten samples is 145 ppm/C (138 taken over n instead
 of n - 1; 188 to 740), against 100,
 and four samples lie outside the 100 ppm/C headroom. The osc bench with the same ten samples

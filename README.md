@@ -1,7 +1,7 @@
 # osc32k
 
 osc32k is a 32.768 kHz relaxation oscillator on SKY130 for the sleep clock of a Bluetooth Low
-Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 131 nW at typical, and
+Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 115 nW at typical, and
 holds its frequency over temperature after a two-point trim. The comparator is not made fast.
 Its delay is kept CTAT and linear by a PTAT bias, and it cancels the PTAT RC time of the core,
 following A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent
@@ -95,10 +95,16 @@ cr = 0: `signoff sim signoff/osc32k.toml osc` on the schematic gave 32.78 kHz an
 at tt, with a delay share of 11.7%, and 26.00 and 42.19 kHz at ss_cold and ff_hot. The trim
 bench does not use the nominal code, so its figures stand.
 
-The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted fault (an
-M6 unit wired to n2) is caught by LVS. Its extraction runs at 28.38 to 44.73 kHz on the
-nominal code (signoff/core.toml at bd9142c). It is not yet simulated in the rows above,
-because extracted the supply sensitivity after trim is 4.2 to 5.1 %/V, against 2.
+The buffer now lifts cmpo with a pull-up of about 32 Iref during reset, and its starved
+stages carry about 32 Iref, so its delays on the drawn wiring no longer follow the supply
+(2e30ede). The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted
+fault (an M6 unit wired to n2) is caught by LVS (signoff run signoff/core.toml at 2e30ede,
+extracted 25.29 to 40.74 kHz on the nominal code). With core's layout key in a scratch copy,
+the trim bench met every row at tt, ss_cold and ff_hot on the extracted core (supply 1.25 to
+1.50 %/V, headroom 138 to 189 ppm/C), but the ten samples at tt gave an alpha_opt sigma of
+145 ppm/C against 100. So the rows above still simulate the schematic with estimated wire
+loads, and the extracted core waits on the pending list (doc/verification.rst gives the
+runs).
 
 ## Sign-off
 
