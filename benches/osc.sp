@@ -43,7 +43,10 @@ meas tran tprev when v(clk)=0.9 fall=6 td=200u
 let tlast = tstop - tprev
 meas tran tend when v(xdut.xcore.rst)=0.9 fall=1 td=$&tprev
 meas tran ttrip when v(xdut.xcore.vint)=v(xdut.rtop) rise=1 td=$&tend
-meas tran tcmp when v(xdut.xcore.cmpo)=0.9 fall=1 td=$&ttrip
+* cmpo is taken a quarter of the supply below vdd: the reset lifts it again as soon as the
+* buffer has switched, and at ff_hot it turns back at 0.90 V, before mid-supply
+let vcmp = 0.75*vsupply
+meas tran tcmp when v(xdut.xcore.cmpo)=$&vcmp fall=1 td=$&ttrip
 meas tran trise when v(xdut.xcore.rst)=0.9 rise=1 td=$&ttrip
 let ramp_share = (ttrip - tend)/tlast
 let delay_share = 1 - ramp_share

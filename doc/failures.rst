@@ -147,3 +147,10 @@ Supply sensitivity of the drawn core (tt, ss_cold, ff_hot, extracted)
    with the strings drawn in one row and 1.30 %/V with the two-row strings, against 4.20
    before. The schematic power fell from 114.5 to 113.1 nW, and rtop's ripple rose from
    4.05 to 4.92% (osc bench, schematic, tt).
+
+Comparator edge not measured at ff_hot (osc bench)
+   With the faster buffer, the clamp and the cmpo pull-up act within about 40 ns of the
+   trip, and at ff_hot cmpo turned back at 0.904 V, above the bench's fixed 0.9 V level, so
+   the osc bench found no cmpo edge and gave no figures there (CI run at c12ad23). The
+   oscillator ran normally (waveforms of that run's deck). The bench now takes cmpo's edge a
+   quarter of the supply below vdd.
