@@ -46,54 +46,43 @@ sits high in the cp string.
 
 ## Results
 
-The figures below come from one CI run (.ci/run on a clean clone, `signoff run` on each
-configuration) at commit e08bf63, taken from the runs' spec/table.md. Every figure of
-signoff/osc32k.toml is from ngspice on the schematic with estimated wire loads. The last row
-is from signoff/core.toml, which simulates Magic's extraction of the drawn core with the
-schematic RDAC. Rows marked missed or not measured stand on the pending list.
+The figures below come from one CI run (.ci/run on a clean clone with an empty HOME,
+`signoff run` on each configuration) at commit 5062f65, taken from the runs' spec/table.md.
+Every figure of signoff/osc32k.toml is from ngspice on the schematic with estimated wire
+loads. The last row is from signoff/core.toml, which simulates Magic's extraction of the drawn
+core with the schematic RDAC. Rows marked missed or not measured stand on the pending list.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| oscillates at typical, nominal code | 29.5 to 36 | 34.04 | kHz | tt | met |
-| oscillates at every corner, nominal code | 20 to 50 | 43.90 (26.87 to 43.90) | kHz | ff_hot | met |
-| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.407 | % | tt | met |
-| (2) drift after trim, box 0 to 70 C | at most 150 | 133.8 (21.8 to 133.8) | ppm/C | ss_cold | met |
-| stretch: drift after trim at typical | at most 80 | 21.8 | ppm/C | tt | met |
+| oscillates at typical, nominal code | 29.5 to 36 | 32.90 | kHz | tt | met |
+| oscillates at every corner, nominal code | 20 to 50 | 26.05 (26.05 to 42.42) | kHz | ss_cold | met |
+| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.382 | % | tt | met |
+| (2) drift after trim, box 0 to 70 C | at most 150 | 28.3 (23.7 to 28.3) | ppm/C | ss_cold | met |
+| stretch: drift after trim at typical | at most 80 | 23.7 | ppm/C | tt | met |
 | (3) mismatch samples within 250 ppm/C | at least 0.9 | 1 (10 of 10) | | tt | met |
-| (4) supply sensitivity after trim | at most 2 | 1.08 (0.43 to 1.08) | %/V | ff_hot | met |
-| (5) power | at most 300 | 130.6 | nW | tt | met |
-| stretch: power | at most 150 | 130.6 | nW | tt | met |
-| (6) first full cycle after 1.62 V | at most 3000 | 88.4 | us | ss_cold, 0 C | met |
-| reference start-up within 5% | at most 1000 | 142.0 | us | ss_cold, 0 C | met |
-| (7) reference loop phase margin | at least 55 | 83.2 | deg | ss_cold, 70 C | met |
+| (4) supply sensitivity after trim | at most 2 | 0.65 (0.30 to 0.65) | %/V | tt | met |
+| (5) power | at most 300 | 113.1 | nW | tt | met |
+| stretch: power | at most 150 | 113.1 | nW | tt | met |
+| (6) first full cycle after 1.62 V | at most 3000 | 94.8 | us | ss_cold, 0 C | met |
+| reference start-up within 5% | at most 1000 | 144.1 | us | ss_cold, 0 C | met |
+| (7) reference loop phase margin | at least 55 | 84.4 | deg | ss_cold, 70 C | met |
 | trim step | at most 1.6 | 1.536 | % | ff_hot | met |
-| model against transistors | at most 0.3 | 0.174 | % | ss_cold | met by the linear stand-in fit |
+| model against transistors | at most 0.3 | 0.170 | % | tt | met by the linear stand-in fit |
 | trim logic bench, reset, slack, routing | | | | | not measured (trim_search not built) |
-| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.183 | | ss_cold, 70 C | met |
+| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.179 | | ss_cold, 70 C | met |
 | res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met |
-| re-arm after vbn pulled to vss (project row) | at most 3000 | 302.6 | us | ss_cold, 0 C | met |
-| TC headroom after trim (project row) | at least 100 | -142 (-142 to 281) | ppm/C | ss_cold | missed |
-| alpha_opt sigma, 10 samples (project row) | at most 100 | 177.6 | ppm/C | tt | missed |
-| vint residue at the end of reset (project row) | at most 50 | 4.14 | uV | ff_hot | met |
-| rtop ripple over the ramp (project row) | at most 1 | 4.30 (3.89 to 4.30) | % | ff_hot | missed |
-| extracted core oscillates, nominal code (core) | 20 to 50 | 24.65 (24.65 to 37.06) | kHz | ss_cold | met (extracted) |
+| re-arm after vbn pulled to vss (project row) | at most 3000 | 306.3 | us | ss_cold, 0 C | met |
+| TC headroom after trim (project row) | at least 100 | 113.6 (113.6 to 225.1) | ppm/C | ff_hot | met |
+| alpha_opt sigma, 10 samples (project row) | at most 100 | 93.7 | ppm/C | tt | met |
+| vint residue at the end of reset (project row) | at most 50 | 2.58 | uV | ff_hot | met |
+| rtop ripple over the ramp (project row) | at most 1 | 5.22 (4.59 to 5.22) | % | ff_hot | missed |
+| extracted core oscillates, nominal code (core) | 20 to 50 | 25.29 (25.29 to 40.74) | kHz | ss_cold | met (extracted) |
 
-At typical the trim chose cp = 15, cc = 15, cr = 0, and alpha_opt was 316 ppm/C inside a
-reachable window of +34 to +597 ppm/C. At ss_cold the trim sat at cp = 0, where the window
-narrows to +439 to +606 ppm/C and alpha_opt (297) lay below it. Over the ten mismatch samples
-alpha_opt ran from 64 to 670 ppm/C.
-
-Two changes were made after that run, each checked with `signoff sim` on the schematic
-(doc/verification.rst gives the runs). Cint is six units of 28.9 um instead of seven of
-28.4 um, so ss_cold no longer trims at cp = 0. The mirrors M3, M4 and M5 are strings of two
-units in series, which brought the sigma of alpha_opt over the ten samples to 94 ppm/C (157 to
-468 ppm/C). With both, the trim bench gave a TC headroom of 218, 190 and 139 ppm/C at tt,
-ss_cold and ff_hot (bd9142c). With six Cint units the
-oscillator ran at 37.61 kHz at tt on the old nominal code cp = 13, above the typical row's
-36 kHz (CI at 0d1b009), and tt trimmed at cp = 26. The nominal code is now cp = 26, cc = 13,
-cr = 0: `signoff sim signoff/osc32k.toml osc` on the schematic gave 32.78 kHz and 114.5 nW
-at tt, with a delay share of 11.7%, and 26.00 and 42.19 kHz at ss_cold and ff_hot. The trim
-bench does not use the nominal code, so its figures stand.
+In that run the trim chose cp = 26, cc = 13, cr = 0 at tt, cp = 5, cc = 12 at ss_cold and
+cp = 25, cc = 17, cr = 1 at ff_hot; alpha_opt was 366, 346 and 386 ppm/C, and over the ten
+samples at tt it ran from 172 to 486 ppm/C. The delay share at tt is 11.5% (osc bench,
+schematic), against the 9% aimed at. The nominal code is cp = 26, the code that tt trims to,
+since six Cint units put tt at 37.61 kHz on the old nominal code cp = 13 (CI at 0d1b009).
 
 The buffer now lifts cmpo with a pull-up of about 32 Iref during reset, and its starved
 stages carry about 32 Iref, so its delays on the drawn wiring no longer follow the supply
