@@ -44,13 +44,13 @@ build/tables/resistor_fits.csv: tools/tables.py netlist/res_xhigh_tc.spice
 build/tables/switches.csv: tools/tables.py
 	$(PYTHON) tools/tables.py --only switch
 
-# drawn core, and its lvs schematic without the estimated wire loads, which netgen refuses
+# drawn core and its lvs schematic
 build/layout/core.gds: layout/core.py
 	$(PYTHON) layout/core.py --out build/layout/core.gds
 
 build/lvs/core.spice: $(CORE_NETLISTS)
 	mkdir -p build/lvs
-	grep -hv '^cwire_' $(CORE_NETLISTS) > $@
+	cat $(CORE_NETLISTS) > $@
 
 rdac: build/tables/resistor_fits.csv build/tables/switches.csv
 	$(PYTHON) tools/rdac.py

@@ -60,9 +60,4 @@ xn6s n6 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 
 * mcs outdrives this source until the clamp pulls voutp down, so cmpo rises only then.
 xp7s p7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.6 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xp7 cmpo clk p7 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-
-* estimated wire loads, removed when the core is drawn
-cwire_rst rst vss 3f
-cwire_rsw rsw vss 2f
-cwire_clk clk vss 2f
 .ends buf

@@ -31,8 +31,4 @@ xmseg cbot cr vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * discharge switch, about 1.3 kohm so cint settles within the shortest reset pulse
 * (ron times off-conductance 1.5e-8 at ff 70 c, build/tables/switches.csv)
 xmrst vint rsw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads, removed when the core is drawn
-cwire_vint vint vss 20f
-cwire_voutp voutp vss 5f
 .ends chg

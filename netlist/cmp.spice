@@ -38,7 +38,4 @@ xmclamp voutp rsw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * vbn decoupling
 * m6 couples the reset step of vint into vbn, and through the reference into vbp
 xcdn vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* estimated wire loads, removed when the core is drawn
-cwire_cmpo cmpo vss 2f
 .ends cmp

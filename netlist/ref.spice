@@ -73,10 +73,4 @@ xmnb sense vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * re-arm: sense high empties cs, so msi fires again. mds is fast against the rise of
 * vbn, so s reaches vss before the injected current pulls sense back down.
 xmds s sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads, removed when the core is drawn
-cwire_vbn vbn vss 20f
-cwire_vbp vbp vss 20f
-cwire_n2 n2 vss 10f
-cwire_rtop rtop vss 20f
 .ends ref
