@@ -1,16 +1,13 @@
 reference loop gain, tian probe between the pd-amp output and vbp
-.include ../netlist/ref.spice
-.include ../netlist/chg.spice
-.include ../netlist/cmp.spice
-.include ../netlist/buf.spice
+.include ../netlist/core.spice
 .include ../netlist/res_xhigh_tc.spice
 .include ../netlist/rdac.spice
 
 .param vdd=1.8 code=0
 vdd vdd 0 {vdd}
 
-xref vdd 0 rtop_ref vbn vbp_amp vbp ref
-vprobe rtop_ref rtop 0
+xcore vdd 0 rtop_core vbp_amp vbp cr clk core
+vprobe rtop_core rtop 0
 xrdac vdd 0 rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4 rdac
 
 * every code bit from one level, code 0 or 31 on both strings
@@ -26,17 +23,12 @@ rcc2 code_level cc2 10k
 rcc3 code_level cc3 10k
 rcc4 code_level cc4 10k
 
-* next stages as loads, held in the charging phase (rsw low, vint mid-ramp)
-xchg vdd 0 vbp rsw cr voutp vint chg
-xcmp vdd 0 vbn vbp voutp vint rsw cmpo cmp
-xbuf vdd 0 vbn vbp cmpo rst_buf rsw_buf clk_buf buf
-rrsw rsw 0 10k
+* the core's own loads, held in the charging phase (vint mid-ramp, so the comparator
+* never trips and the reset stays off)
 rcr cr 0 10k
 vvint vint_drive 0 30m
-rvint vint_drive vint 10k
-cload_rst rst_buf 0 20f
-cload_rsw rsw_buf 0 5f
-cload_clk clk_buf 0 10f
+rvint vint_drive xcore.vint 10k
+cload clk 0 10f
 
 * tian probe: series voltage and shunt current injection at the break
 vtian vbp vbp_amp dc 0 ac 1

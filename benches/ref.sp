@@ -1,13 +1,13 @@
 reference voltage and current at the nominal code
-.include ../netlist/ref.spice
+.include ../netlist/core.spice
 .include ../netlist/res_xhigh_tc.spice
 .include ../netlist/rdac.spice
 
 .param vdd=1.8
 vdd vdd 0 {vdd}
 
-xref vdd 0 rtop_ref vbn vbp vbp ref
-vprobe rtop_ref rtop 0
+xcore vdd 0 rtop_core vbp vbp cr clk core
+vprobe rtop_core rtop 0
 xrdac vdd 0 rtop cp0 cp1 cp2 cp3 cp4 cc0 cc1 cc2 cc3 cc4 rdac
 
 * nominal code cp = 26, cc = 13
@@ -21,6 +21,12 @@ rcc1 0 cc1 10k
 rcc2 vdd cc2 10k
 rcc3 vdd cc3 10k
 rcc4 0 cc4 10k
+
+* loads held in the charging phase, so the comparator never trips
+rcr cr 0 10k
+vvint vint_drive 0 30m
+rvint vint_drive xcore.vint 10k
+cload clk 0 10f
 
 * thermal voltage at the run's temperature
 but ut 0 v = 8.617333e-5*(temper + 273.15)
