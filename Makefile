@@ -17,13 +17,13 @@ setup:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
-# main job: whole oscillator at typical
-osc: setup $(LAYOUT)
-	signoff sim signoff/osc32k.toml osc --corner tt
+# main job: whole oscillator at typical, plain ngspice on the schematic
+osc: setup
+	$(PYTHON) tools/osc.py
 
-# tests: signoff on every configuration, then the project's own tests
+# tests: the main job, signoff on every configuration, then the project's own tests
 test: setup
-	$(MAKE) signoff pytest
+	$(MAKE) osc signoff pytest
 
 signoff: $(LAYOUT)
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
