@@ -23,7 +23,8 @@ osc: setup
 
 # tests: the main job, signoff on every configuration, then the project's own tests
 test: setup
-	$(MAKE) osc signoff pytest
+	$(PYTHON) tools/osc.py
+	$(MAKE) signoff pytest
 
 signoff: $(LAYOUT)
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
