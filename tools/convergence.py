@@ -99,10 +99,10 @@ def table(results):
     return "\n".join(lines)
 
 
-def cheapest(results):
+def cheapest(results, cases=CASES):
     """The case of least run time whose periods at every corner lie within LIMIT_PPM of the reference."""
     good = []
-    for case in CASES:
+    for case in cases:
         rows = [row for row in results if (row["step"], row["reltol"]) == case]
         references = {row["corner"]: row for row in results if (row["step"], row["reltol"]) == REFERENCE}
         if all(abs(row[key] / references[row["corner"]][key] - 1) * 1e6 <= LIMIT_PPM
@@ -116,29 +116,40 @@ def main():
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--table", action="store_true", help="print the table of the last run again")
+    parser.add_argument("--core", type=Path, help="a drawn core's extracted netlist in place of netlist/core.spice")
+    parser.add_argument("--case", action="append", default=[], metavar="NS,RELTOL",
+                        help="only these cases besides the reference, such as 20,1e-5")
     arguments = parser.parse_args()
     folder = arguments.out.resolve()
     if arguments.table:
         record = json.loads((folder / "results.json").read_text())
         commit, results = record["commit"], record["results"]
+        cases = [tuple(case) for case in record.get("cases", CASES)]
     else:
         folder.mkdir(parents=True, exist_ok=True)
         commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-        cells = cells_netlist(folder)
+        cells = cells_netlist(folder, {"core": arguments.core.resolve()} if arguments.core else None)
+        try:
+            cases = [(float(step) * 1e-9, float(reltol)) for step, reltol in (case.split(",") for case in arguments.case)]
+        except ValueError:
+            print(f"convergence: a case is NS,RELTOL, not {' '.join(arguments.case)}", file=sys.stderr)
+            return 2
+        cases = cases or CASES
 
         # the slow reference cases first, so that the pool stays full
-        jobs = [(corner, *REFERENCE) for corner in CORNERS] + [(corner, *case) for corner in CORNERS for case in CASES]
+        jobs = [(corner, *REFERENCE) for corner in CORNERS] + [(corner, *case) for corner in CORNERS for case in cases]
         try:
             with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
                 results = list(pool.map(lambda job: run_case(folder, *job, cells), jobs))
         except (trim.TrimError, measure.MeasureError, OSError) as error:
             print(f"convergence: {error}", file=sys.stderr)
             return 1
-        (folder / "results.json").write_text(json.dumps({"commit": commit, "results": results}, indent=1))
+        (folder / "results.json").write_text(json.dumps({"commit": commit, "core": str(arguments.core or "schematic"),
+                                                         "cases": cases, "results": results}, indent=1))
     print(f"commit {commit}, code {trim.PROBE_CODE}, stop {STOP * 1e3:g} ms, reference {REFERENCE[0] * 1e9:g} ns "
           f"at reltol {REFERENCE[1]:g}")
     print(table(results))
-    case = cheapest(results)
+    case = cheapest(results, cases)
     print(f"cheapest case within {LIMIT_PPM:g} ppm at every corner: "
           + (f"{case[0] * 1e9:g} ns at reltol {case[1]:g}" if case else "none"))
     return 0
