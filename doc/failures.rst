@@ -154,3 +154,13 @@ Comparator edge not measured at ff_hot (osc bench)
    the osc bench found no cmpo edge and gave no figures there (CI run at c12ad23). The
    oscillator ran normally (waveforms of that run's deck). The bench now takes cmpo's edge a
    quarter of the supply below vdd.
+
+Main command failed although the oscillator ran (tt)
+   `make osc` ran the osc bench through `signoff sim`, which exits 1 whenever a row other
+   than a stretch row is missed. On a clean clone it printed 32.90 kHz and 113.1 nW and then
+   failed on the rtop ripple row, so an integrator would read a working oscillator as a
+   broken build. The main job is now tools/osc.py, which runs benches/osc.sp as a plain
+   ngspice deck with the kit's model library and the schematic netlists. It exits 0 when
+   the deck runs and prints freq_khz and power_nw, and 1 when ngspice fails or a figure is
+   missing (tests/test_osc_plain.py). On the schematic without estimated wire loads it
+   printed 33.33 kHz and 111.5 nW at tt.
