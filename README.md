@@ -111,8 +111,13 @@ On a fresh machine of this kind, each of these commands installs what it needs a
 
 ```
 make osc     # the whole oscillator at typical: prints freq_khz and power_nw
-make test    # signoff run on every configuration, then the project's own tests
+make test    # the main job, signoff run on every configuration, then the project's own tests
 ```
+
+`make osc` runs benches/osc.sp as a plain ngspice deck (tools/osc.py) on the schematic netlists
+with the kit's model library at tt, as an integrator would. It exits 0 when the oscillator ran
+and printed its figures, and 1 when ngspice fails or a figure is missing. The rows of the
+specification are judged by `signoff` on the extracted core, not by this run.
 
 `make tables` builds the gm/ID, switch, delay and resistor tables under build/tables from
 ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them. `python3 layout/core.py
