@@ -24,9 +24,10 @@ OUT = ROOT / "build" / "convergence"
 CORNERS = {
     "tt": ("tt", "typical", 27.0, 1.8),
     "ss_cold": ("ss", "high", 0.0, 1.62),
+    "ff_hot": ("ff", "low", 70.0, 1.98),
 }
-REFERENCE = (1e-9, 1e-4)
-CASES = [(step, reltol) for step in (5e-9, 10e-9, 20e-9) for reltol in (1e-3, 1e-4)] + [(10e-9, 1e-5)]
+REFERENCE = (1e-9, 1e-6)
+CASES = [(step, reltol) for step in (10e-9, 20e-9) for reltol in (1e-4, 1e-5, 1e-6)]
 STOP = 1.0e-3
 LATE_PERIODS = 6
 LIMIT_PPM = 100.0
@@ -114,7 +115,7 @@ def cheapest(results, cases=CASES):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--table", action="store_true", help="print the table of the last run again")
     parser.add_argument("--core", type=Path, help="a drawn core's extracted netlist in place of netlist/core.spice")
     parser.add_argument("--case", action="append", default=[], metavar="NS,RELTOL",
