@@ -232,7 +232,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
     its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
     instead of the channel side, or reach the span that extend gives them. slots, a pair of {net: index} for top
-    and bottom, lets nets share a track.
+    and bottom, lets nets share a track. A net of OVER with more than one unit in the row is joined in met2 over the
+    diffusion, contacted at the top, and only its strip nearest the channel runs down to its track.
     Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
@@ -248,6 +249,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
         bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
     dummy = [left == gate == right == rail for _, left, gate, right in units]
+    over = {net for net in OVER if sum(net in (left, right) for _, left, _, right in units) > 1}
+    joined = {}
     start, end = {}, {}
 
     def tap(at, net, track):
@@ -267,13 +270,17 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             groups[-1][2] = cursor + width
         else:
             groups.append([gate, cursor, cursor + width, dummy[k]])
-        up = [net in rising and not dummy[k] for net in (left, right)]
+        up = [(net in rising or net in over) and not dummy[k] for net in (left, right)]
         left_x, right_x, spans = mos(cell, cursor, y, w, l, bar, up)
         if SIZE[device][0] == "nlvt":
             box(cell, "lvtn", cursor - gap / 2, y - 0.18, cursor + width + gap / 2, y + w + 0.18)
         for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
             if net in SHARED:
                 box(cell, "met1", column - 0.145, low, column + 0.145, high)
+                continue
+            if net in over:
+                via1(cell, column, (low + high) / 2)
+                joined.setdefault(net, []).append((column, (low + high) / 2, high))
                 continue
             if rises:
                 track = top_y[net]
@@ -288,6 +295,15 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             box(cell, "li", cursor + 0.06, y + bar + 0.05, cursor + SD + l + 0.23, y + bar + 0.28)
         cursor += width + gap
     right_edge = cursor - gap
+    for net, columns in joined.items():
+        assert len({snap(middle) for _, middle, _ in columns}) == 1, f"{net} is contacted at more than one height"
+        xs = [column for column, _, _ in columns]
+        middle = columns[0][1]
+        box(cell, "met2", min(xs) - 0.16, middle - 0.13, max(xs) + 0.16, middle + 0.13)
+        column, _, high = max(columns)
+        track = bottom_y[net]
+        box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
+        tap(column, net, track)
     for gate, x0, x1, is_dummy in groups:
         if is_dummy or not ends:
             if x1 - x0 < 0.33:
@@ -470,9 +486,6 @@ def p_dummy(device):
     return (device, "vdd", "vdd", "vdd")
 
 
-# the middle nodes of the strings, joined by their shared diffusion alone
-SHARED = {f"{device}{name}" for device, names in (("m3", "ab"), ("m4", "ab"), ("m5", "abcd")) for name in names}
-
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
     ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
@@ -522,17 +535,16 @@ ROWS = [
      + [("m6", "vint", "vbn", "voutp"), ("m6", "voutp", "vbn", "vint")] * 8
      + [("m2", "n2", "vbn", "rtop")] * 4 + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "voutp", "vss"],
+     ["voutp", "vint", "vss"],
      "vss"),
-    ("n", [n_dummy("mcs"), ("mcs", "cmpo", "voutp", "vss"), ("mclamp", "voutp", "rsw", "vss"), ("mseg", "cbot", "cr", "vss"),
-           ("mseg", "vss", "cr", "cbot"),
-           ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"), ("mna", "sense", "vbn", "vss"),
-           ("mnb", "vss", "vbn", "sense"), n_dummy("mclamp")],
-     ["voutp", "cr", "rsw", "sense", "vbn"],
-     ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
+    # comparator and switches alone, so that the row between m6 and the m5 strings stays low
+    ("n", [n_dummy("mcs"), ("mcs", "vss", "voutp", "cmpo"), ("mclamp", "voutp", "rsw", "vss"),
+           ("mrst", "vss", "rsw", "vint"), n_dummy("mclamp")],
+     ["voutp", "rsw"],
+     ["vss", "voutp", "vint", "cmpo"],
      "vss"),
     # strings of two units in two rows, m3 and m4 crossed between them about the m5 strings, which sit at the channel
-    # end with their voutp drains one above the other, under the cs device, so that the voutp links are short
+    # end with their voutp drains one above the other, under the m6 row, so that the voutp links are short
     ("p", [p_dummy("ma3"), *string("m3", "a", "vg"), *string("m4", "a", "n2"), *string("m5", "a", "voutp"),
            *string("m5", "b", "voutp", True), p_dummy("ma3")],
      ["voutp"],
@@ -548,12 +560,23 @@ ROWS = [
      ["vg", "vbn", "vss", "n2", "vss"],
      ["vss", "vbp_amp", "na", "vg", "vbn", "vss", "n2", "vss"],
      "vss"),
+    ("n", [n_dummy("mseg"), ("mseg", "cbot", "cr", "vss"), ("mseg", "vss", "cr", "cbot"), ("mds", "s", "sense", "vss"),
+           ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), n_dummy("mna")],
+     ["cr", "sense", "vbn"],
+     ["vss", "cbot", "s", "sense"],
+     "vss"),
 ]
+
+# the middle nodes of the strings, which have no track and are joined by their shared diffusion alone
+SHARED = {net for _, units, above, below, _ in ROWS for _, left, _, right in units for net in (left, right)
+          if net not in above + below}
 
 # channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
 COLUMNS = ["cmpo", "rsw", "clk", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
-# voutp stays off the channel: links in met3 join its row tracks where the rows overlap
+# voutp stays off the channel: links in met4 join its row tracks where the rows overlap
 LOCAL = {"voutp"}
+# vint is joined over the m6 row, so that its track does not run beside the voutp track
+OVER = {"vint"}
 # nets of the buffer joined in met3 within its rows and never in the channel, clk too since it leaves the core
 BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m", "clk"}
 BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)} | {"bp7"}
@@ -643,7 +666,8 @@ def plan_links(trials, shifts):
         edges = [trials[index][1][0] + shifts[index] for index in crossed]
         beside = [trials[index][1][0] + shifts[index] for *_, index in BESIDE if index in crossed]
         left = max([min(edges)] + beside) + 1.0
-        right = min(trials[index][1][2] + shifts[index] for index in crossed) - 1.0
+        # a row moved off the channel runs its tracks out to it, so its right edge is no bound
+        right = max(trials[index][1][2] + shifts[index] for index in crossed) - 1.0
         centres = sorted((low + high) / 2 for _, low, high in pieces[net])
         wanted = min(max(centres[len(centres) // 2], left), right)
         candidates = sorted((snap(wanted + 0.8 * step) for step in range(-40, 41)), key=lambda x: abs(x - wanted))
@@ -687,6 +711,16 @@ def core(library):
         trials.append(mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=local[-1]))
     channel = max(outline[2] for _, outline in trials) + 2.0
     shifts = [channel - 2.0 - outline[2] for _, outline in trials]
+
+    # a row whose voutp taps all lie beyond the end of the longest voutp track moves left, under its last tap
+    spans = [(index, low + shifts[index], high + shifts[index]) for index, (found, _) in enumerate(trials)
+             for net in LOCAL for _, low, high in found.get(net, [])]
+    if spans:
+        _, _, spine_end = max(spans, key=lambda span: span[2] - span[1])
+        for index in {index for index, _, _ in spans}:
+            low = min(span[1] for span in spans if span[0] == index)
+            if low > spine_end - 0.4:
+                shifts[index] = snap(shifts[index] - (low - spine_end + 0.4))
     links, extend = plan_links(trials, shifts)
     for _, top_net, _, index in BESIDE:
         low, high = extend[index].get(top_net, (0.0, 0.0))
@@ -767,7 +801,8 @@ def core(library):
                 elif net in PORTS and net not in links:
                     label(top, "met2", net, outline[2] - 1.4, y + offset)
 
-    # local nets: each track joins the nearest one above within reach, else the longest, inside its ends
+    # local nets: each track joins the nearest one above within reach, else the longest, inside its ends, in met4
+    # since it crosses met2 tracks at a quarter of met3's overlap
     for net in LOCAL:
         spans = sorted(((y + offset, low + dx, high + dx) for row_tracks, _, offset, dx in rows
                         for y, low, high in row_tracks.get(net, [])), reverse=True)
@@ -781,9 +816,10 @@ def core(library):
             x = min(max(middle, target[1] + 0.2), target[2] - 0.2)
             assert abs(x - middle) <= REACH, f"{net} track at {y} is out of reach"
             box(top, "met2", min(x, middle) - 0.2, y - TRACK / 2, max(x, middle) + 0.2, y + TRACK / 2)
-            box(top, "met3", x - 0.15, y, x + 0.15, target[0])
-            via2(top, x, y)
-            via2(top, x, target[0])
+            box(top, "met4", x - 0.15, y, x + 0.15, target[0])
+            for end in (y, target[0]):
+                via2(top, x, end)
+                via3(top, x, end)
 
     # capacitors beside a row: top plate to the row's lowest track of its net, bottom plate to the rail
     for name, top_net, bottom_net, index in BESIDE:
