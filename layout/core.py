@@ -43,7 +43,8 @@ DEVICES = [
     ("chg", "csegb", "mim", CINT_SIDE, CINT_SIDE, 1),
     # mseg in two fingers, so its row keeps the height of the 2 um devices
     ("chg", "mseg", "n", 2, 1, 2),
-    ("chg", "mrst", "n", 2, 0.2, 1),
+    # mrst in two fingers, so that the comparator row stays low
+    ("chg", "mrst", "n", 1, 0.2, 2),
     ("cmp", "m6", "n", 2, 2, 16),
     ("cmp", "mcs", "nlvt", 0.42, 0.5, 1),
     ("cmp", "mld", "p", 0.55, 10, 1),
@@ -98,6 +99,8 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 GRID = 0.005
+ROW_GAP = 1.0
+WELL_GAP = 2.0
 CONTACT = 0.17
 SD = 0.29
 TRACK = 0.26
@@ -233,7 +236,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
     instead of the channel side, or reach the span that extend gives them. slots, a pair of {net: index} for top
     and bottom, lets nets share a track. A net of OVER with more than one unit in the row is joined in met2 over the
-    diffusion, contacted at the top, and only its strip nearest the channel runs down to its track.
+    diffusion, contacted at the top, and only its strip nearest the channel runs down to its track. Without strips
+    running up, a gate whose net is in bottom only is contacted left of its unit and runs down to its track.
     Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
@@ -249,7 +253,10 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
         bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
     dummy = [left == gate == right == rail for _, left, gate, right in units]
-    over = {net for net in OVER if sum(net in (left, right) for _, left, _, right in units) > 1}
+    shares = [k > 0 and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left
+              for k, (device, left, _, _) in enumerate(units)]
+    columns = [net for (_, left, _, right), shared in zip(units, shares) for net in ([right] if shared else [left, right])]
+    over = {net for net in OVER if columns.count(net) > 1}
     joined = {}
     start, end = {}, {}
 
@@ -258,11 +265,15 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         start[net, track] = min(start.get((net, track), at), at)
         end[net, track] = max(end.get((net, track), at), at)
 
+    down = {gate for (_, _, gate, _), is_dummy in zip(units, dummy) if not is_dummy and gate not in top}
+    assert not (ends and down - set(bottom)), "a row with strips running up takes its gate from a track"
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
         if ends and k and dummy[k] != dummy[k - 1]:
             cursor += 1.4 - gap
-        if k and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left:
+        if not ends and k and gate in down and units[k - 1][2] != gate:
+            cursor += 1.4 - gap
+        if shares[k]:
             cursor -= SD + gap
         width = SD + l + SD
         placed.append((cursor, width))
@@ -309,6 +320,12 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             if x1 - x0 < 0.33:
                 middle = (x0 + x1) / 2
                 x0, x1 = middle - 0.165, middle + 0.165
+            if not is_dummy and gate in down:
+                box(cell, "poly", x0 - 0.75, y + bar, x1, y + bar + 0.33)
+                pad_contact(cell, x0 - 0.55, y + bar)
+                box(cell, "met1", x0 - 0.695, bottom_y[gate] - 0.16, x0 - 0.405, y + bar + 0.31)
+                tap(x0 - 0.55, gate, bottom_y[gate])
+                continue
             _, m1_low, _ = gate_bar(cell, x0, x1, y + bar)
             if not is_dummy:
                 track = top_y[gate]
@@ -537,11 +554,12 @@ ROWS = [
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
      ["voutp", "vint", "vss"],
      "vss"),
-    # comparator and switches alone, so that the row between m6 and the m5 strings stays low
-    ("n", [n_dummy("mcs"), ("mcs", "vss", "voutp", "cmpo"), ("mclamp", "voutp", "rsw", "vss"),
-           ("mrst", "vss", "rsw", "vint"), n_dummy("mclamp")],
-     ["voutp", "rsw"],
-     ["vss", "voutp", "vint", "cmpo"],
+    # comparator and switches alone, so that the row between m6 and the m5 strings stays low; the voutp gate of mcs
+    # goes down, and voutp has no track above the row
+    ("n", [n_dummy("mrst"), ("mrst", "vss", "rsw", "vint"), ("mrst", "vint", "rsw", "vss"),
+           ("mclamp", "vss", "rsw", "voutp"), ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
+     ["rsw"],
+     ["voutp", "vss", "cmpo", "vint"],
      "vss"),
     # strings of two units in two rows, m3 and m4 crossed between them about the m5 strings, which sit at the channel
     # end with their voutp drains one above the other, under the m6 row, so that the voutp links are short
@@ -742,13 +760,17 @@ def core(library):
         drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=local[index], slots=slots,
                                      extend=extend[index])))
 
-    # rows flush right against the channel
-    for (cell, row_tracks, outline), dx in zip(drawn, shifts):
+    # rows flush right against the channel; two p rows keep their wells apart
+    kinds = [kind for kind, *_ in ROWS]
+    for index, ((cell, row_tracks, outline), dx) in enumerate(zip(drawn, shifts)):
+        if index:
+            ceiling -= WELL_GAP if kinds[index - 1] == kinds[index] == "p" else ROW_GAP
         dy = ceiling - outline[3]
         top.add(gdstk.Reference(cell, (dx, dy)))
         outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
         rows.append((row_tracks, outline, dy, dx))
-        ceiling = outline[1] - 2.0
+        ceiling = outline[1]
+    ceiling -= WELL_GAP
 
     # a net gets a column where it has more than one track or reaches a capacitor
     places = {}
