@@ -255,8 +255,9 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     dummy = [left == gate == right == rail for _, left, gate, right in units]
     shares = [k > 0 and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left
               for k, (device, left, _, _) in enumerate(units)]
-    columns = [net for (_, left, _, right), shared in zip(units, shares) for net in ([right] if shared else [left, right])]
-    over = {net for net in OVER if columns.count(net) > 1}
+    contacts = [net for (_, left, _, right), shared in zip(units, shares)
+                for net in ([right] if shared else [left, right])]
+    over = {net for net in OVER if contacts.count(net) > 1}
     joined = {}
     start, end = {}, {}
 
@@ -266,12 +267,11 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         end[net, track] = max(end.get((net, track), at), at)
 
     down = {gate for (_, _, gate, _), is_dummy in zip(units, dummy) if not is_dummy and gate not in top}
-    assert not (ends and down - set(bottom)), "a row with strips running up takes its gate from a track"
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
         if ends and k and dummy[k] != dummy[k - 1]:
             cursor += 1.4 - gap
-        if not ends and k and gate in down and units[k - 1][2] != gate:
+        if not ends and k and not dummy[k] and gate in down and units[k - 1][2] != gate:
             cursor += 1.4 - gap
         if shares[k]:
             cursor -= SD + gap
@@ -554,8 +554,8 @@ ROWS = [
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
      ["voutp", "vint", "vss"],
      "vss"),
-    # comparator and switches alone, so that the row between m6 and the m5 strings stays low; the voutp gate of mcs
-    # goes down, and voutp has no track above the row
+    # comparator and switches alone, with the gate of mcs taken down, so that the row between m6 and the m5 strings
+    # stays low and voutp has no track above it
     ("n", [n_dummy("mrst"), ("mrst", "vss", "rsw", "vint"), ("mrst", "vint", "rsw", "vss"),
            ("mclamp", "vss", "rsw", "voutp"), ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
      ["rsw"],
