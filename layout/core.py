@@ -252,6 +252,18 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     else:
         top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
         bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
+    # a net named more than once takes its taps on its nearest track, and the others shield the nets beside them
+    shields = []
+    for nets, positions in ((top, top_y), (bottom, bottom_y)):
+        if len(set(nets)) < len(nets):
+            assert not slots, "a row with shields has tracks of its own"
+            found = track_positions(nets, bar_top + 0.8, 1, local) if nets is top else \
+                track_positions(nets, y - 0.7, -1, local)
+            for k, (net, track) in enumerate(zip(nets, found)):
+                if net in nets[:k]:
+                    shields.append((net, track))
+                else:
+                    positions[net] = track
     dummy = [left == gate == right == rail for _, left, gate, right in units]
     shares = [k > 0 and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left
               for k, (device, left, _, _) in enumerate(units)]
@@ -348,8 +360,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
                 tap(middle, gate, bottom_y[gate])
     implant = "nsdm" if kind == "n" else "psdm"
     box(cell, implant, x - 0.125, y - 0.125, right_edge + 0.125, y + tallest + 0.125)
-    lowest = min(bottom_y.values()) - TRACK / 2
-    highest = max(top_y.values()) + TRACK / 2 if top_y else bar_top
+    lowest = min(list(bottom_y.values()) + [track for _, track in shields]) - TRACK / 2
+    highest = max(list(top_y.values()) + [track for _, track in shields]) + TRACK / 2 if top_y else bar_top
     outline = (x - 1.6, lowest - 0.8, right_edge + 1.6, highest + 0.7)
     guard_ring(cell, *outline, kind)
     box(cell, "met1", x - 0.9, outline[1] + 0.06, x - 0.61, bottom_y[rail] + 0.16)
@@ -364,6 +376,9 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             low, high = min(low, extend[net][0]), max(high, extend[net][1])
         box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
         tracks.setdefault(net, []).append((track, low, high))
+    for net, track in shields:
+        box(cell, "met2", x - 1.0, track - TRACK / 2, right_edge + 0.5, track + TRACK / 2)
+        tracks[net].append((track, x - 1.0, right_edge + 0.5))
     return tracks, outline
 
 
@@ -559,7 +574,7 @@ ROWS = [
     ("n", [n_dummy("mrst"), ("mrst", "vss", "rsw", "vint"), ("mrst", "vint", "rsw", "vss"),
            ("mclamp", "vss", "rsw", "voutp"), ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
      ["rsw"],
-     ["voutp", "vss", "cmpo", "vint"],
+     ["voutp", "cmpo", "vss", "vint"],
      "vss"),
     # strings of two units in two rows, m3 and m4 crossed between them about the m5 strings, which sit at the channel
     # end with their voutp drains one above the other, under the m6 row, so that the voutp links are short
@@ -747,7 +762,7 @@ def core(library):
     drawn = []
     for index, ((kind, units, above, below, rail), (trial, _)) in enumerate(zip(ROWS, trials)):
         cell = library.new_cell(f"core_row{index}")
-        if LOCAL & set(above + below):
+        if LOCAL & set(above + below) or len(set(above)) < len(above) or len(set(below)) < len(below):
             drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=local[index],
                                          extend=extend[index])))
             continue
