@@ -196,9 +196,12 @@ Where the covering part is not built yet, the row says so and the part is on the
        voutp was 11.7 fF against 10 (missed). The four M5 strings of the mirror resize put
        two voutp drains 82 um apart, and voutp was 19.5 fF (missed, at bd9142c). The strings
        are now drawn in two rows, M3 and M4 crossed between them and the voutp drains of
-       the M5 pairs one above the other: voutp is 13.7 fF (missed, 9.1 fF of it to vss, at
-       2e30ede). voutp to rtop is 0.019 fF against 0.05. The buffer is drawn in rows of its own, and its
-       nets carry 1 to 13 fF instead of 22 to 37.
+       the M5 pairs one above the other: voutp was 13.7 fF (missed, 9.1 fF of it to vss, at
+       2e30ede). The row between M6 and the M5 rows now holds MCS, the clamp and the discharge
+       switch alone, vint is joined over the M6 diffusion instead of on a track beside voutp,
+       and the voutp links are in met4. voutp is 9.2 fF (met) and voutp to rtop 0.002 fF
+       against 0.05 (Verification, "The voutp wiring of the drawn core"). The buffer is drawn
+       in rows of its own, and its nets carry 1 to 13 fF instead of 22 to 37.
      - Extraction printed by layout/core.py --extract; the drawn core's own configuration
        signoff/core.toml.
 

@@ -783,6 +783,93 @@ estimated wire loads the same draws gave alpha_opt from 157 to 468 ppm/C. So the
 core does not yet go into the rows of signoff/osc32k.toml: alpha_opt_sigma, met on the
 schematic, would be missed.
 
+The voutp wiring of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 3c5fb69 the row between M6 and the M5 rows also held the range switch and the start-up
+detector, so it was 19 um tall, and the voutp links from the M6 row to the M5 drains and to
+MCS ran past it in 54 um of met3. That row now holds MCS, the clamp and the discharge switch
+(two fingers of 1 um) alone. The gate of MCS is contacted beside the device and taken down to
+the voutp track below the row, so voutp has no track above it, and the row moves left to sit
+under the last voutp tap of M6. The range switch and the detector form a row of their own
+below the reference. vint is joined in met2 over the M6 diffusion and leaves the row through
+its strip nearest the channel, so no vint track runs beside the voutp track. The voutp links
+are in met4 (36 um), and rows are 1 um apart, except two p rows, which keep 2 um between
+their wells.
+
+The track lists of the M6, string and reference rows name a vss shield on each side of rtop,
+n2 and vg, but only the outermost vss track of each list was drawn. Every shield is now drawn
+over the whole row, and the nearest track of a net takes its taps.
+
+Wiring printed by layout/core.py --extract, before and after (cd58bdd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - 3c5fb69 fF
+     - cd58bdd fF
+   * - voutp (budget 10)
+     - 13.74
+     - 9.24
+   * - voutp to rtop (budget 0.05)
+     - 0.019
+     - 0.002
+   * - vint
+     - 91.9
+     - 92.7
+   * - vint to rtop
+     - 0.58
+     - 0.015
+   * - cmpo
+     - 16.5
+     - 13.9
+   * - rsw
+     - 11.7
+     - 10.8
+   * - clk
+     - 11.1
+     - 11.0
+   * - rtop
+     - 9.3
+     - 13.3
+   * - n2
+     - 74.1
+     - 83.6
+   * - n2 to rtop
+     - 3.94
+     - 1.87
+
+signoff run signoff/core.toml passed at cd58bdd (DRC in KLayout and Magic, LVS, the planted
+M6 fault caught by LVS). Its osc bench on the extracted core, nominal code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 3c5fb69 kHz
+     - cd58bdd kHz
+     - comparator delay, us
+     - rtop ripple, %
+   * - tt
+     - 31.72
+     - 32.01
+     - 3.23 to 2.99
+     - 5.25 to 5.14
+   * - ss_cold
+     - 25.29
+     - 25.51
+     - 4.27 to 3.95
+     - 4.87 to 4.75
+   * - ff_hot
+     - 40.74
+     - 41.08
+     - 2.25 to 2.08
+     - 5.55 to 5.40
+
+The core is 249.8 by 320.9 um (80,169 um2, against 81,583). signoff/osc32k.toml, whose rows
+simulate this extraction, was not run on the new layout.
+
 CI time
 -------
 
