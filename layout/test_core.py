@@ -81,3 +81,15 @@ def test_buffer_nets_in_table(tmp_path):
 def test_buffer_net_over_aim(tmp_path):
     text = NETLIST.replace("xbuf_s2 vss 1f", "xbuf_s2 vss 6f")
     assert rows_of(tmp_path, text)["xbuf_s2", "all"] == (pytest.approx(6.0), "missed")
+
+
+def test_shared_nodes_are_the_string_middles():
+    assert core.SHARED == {f"{device}{name}" for device, names in (("m3", "ab"), ("m4", "ab"), ("m5", "abcd"))
+                           for name in names}
+
+
+def test_every_shield_is_drawn():
+    for kind, units, above, below, rail in core.ROWS:
+        tracks, _ = core.mos_row(core.gdstk.Cell("row"), 0, 0, kind, units, above, below, rail, local=core.LOCAL)
+        for net in set(above + below) - core.LOCAL:
+            assert len(tracks[net]) == (above + below).count(net), net
