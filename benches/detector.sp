@@ -47,7 +47,8 @@ xreplica replica vbp_lifted vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 
 .control
 save v(vdd) v(vbp) v(vbn) v(lift) v(xdet.fire) i(vreplica) i(vdd)
 + @m.xref.xmdp.msky130_fd_pr__pfet_01v8[id] @m.xref.xmba.msky130_fd_pr__pfet_01v8[id]
-+ @m.xref.xmfp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xref.xmfp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xref.xmab.msky130_fd_pr__nfet_01v8[id]
++ @m.xref.xmpd.msky130_fd_pr__nfet_01v8[id]
 optran 0 0 0 1u 2m 0
 tran 1u 3.2m 0 1u
 
@@ -58,10 +59,16 @@ meas tran chain_a find @m.xref.xmba.msky130_fd_pr__pfet_01v8[id] at=0.1m
 meas tran inverter_a find @m.xref.xmfp.msky130_fd_pr__pfet_01v8_lvt[id] at=0.1m
 let detector_na = (abs(detector_a) + abs(chain_a) + abs(inverter_a))*1e9
 
+* absolute bias and the off-current of the vbp pull-down, for the record
+meas tran bias_a find @m.xref.xmab.msky130_fd_pr__nfet_01v8[id] at=0.1m
+meas tran pulldown_a find @m.xref.xmpd.msky130_fd_pr__nfet_01v8[id] at=0.1m
+let bias_pa = abs(bias_a)*1e12
+let pulldown_pa = abs(pulldown_a)*1e12
+
 let half = v(vdd)[0]/2
 meas tran t_trip when v(xdet.fire)=$&half rise=1 from=0.2m
 meas tran replica_trip find i(vreplica) at=$&t_trip
 let trip_share_pct = replica_trip/replica_running*100
-print trip_share_pct detector_na
+print trip_share_pct detector_na bias_pa pulldown_pa
 .endc
 .end

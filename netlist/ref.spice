@@ -47,8 +47,11 @@ xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.
 xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * start-up injector
-* cs holds s low at power-up (five times the msi gate, so also through a 10 us ramp) and
-* msi feeds vbn. Once the reference runs, msc charges s to vdd and msi is off.
+* cs holds s low at power-up (five times the gate of msi1, the only unit on s) and msi
+* feeds vbn. Once the reference runs, msc charges s to vdd and msi is off.
+* msi1 to msi4 in series limit the injection to 90 to 260 na over the corners. With 0.4 to
+* 1.1 uA from one unit, the loop settled at a few percent of the injected current in
+* the mirrors, below the detector's trip, and held the detector on.
 xmsi1 si1 s vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsi2 si2 vss si1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsi3 si3 vss si2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
@@ -57,20 +60,33 @@ xmsc s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 p
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * dead-reference detector
+* sense falls, and fire rises, while the m3 copy carries less than the m1 copy plus the
+* absolute bias. Current pushed into vbn with no mirror current therefore reads as dead.
+* mdp, one m3 unit on vbp, about iref
 xmdp sense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* mdn on vbn, about iref/20, sets the trip near 4% of iref
 xmdn sense vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
+* absolute bias
+* Three diodes in series share the supply, so mab sinks 15 pa at ss_cold and 2.3 na at
+* ff_hot, 1.98 v. It fires the detector when both copies are off (vbn at vss, vbp at vdd)
+* and adds at most 14% of iref to the trip.
 xmba ba ba vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmbb bb bb ba vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmbn bb bb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xmab sense bb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* fire inverter, switching point high (lvt pull-up, weak pull-down) so that sense need not
+* fall far on picoamps
 xmfp fire sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmfn fire sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* limited vbp pull-down
+* vbp pull-down while firing
+* mpl takes a fifth of the m1 current, which the injector holds to a few iref, so the
+* mirrors come on without railing n2. mpd is long to keep its off-current in picoamps.
 xmpd vbp fire pull vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpl pull vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* cs emptied while firing, so the injector starts again
 xmds s fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ref
