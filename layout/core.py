@@ -24,16 +24,21 @@ DEVICES = [
     ("ref", "ma2", "n", 2, 20, 1),
     ("ref", "ma3", "p", 0.55, 5, 1),
     ("ref", "ma4", "p", 0.55, 5, 1),
-    ("ref", "msi", "p", 0.55, 20, 1),
+    ("ref", "msi1", "p", 0.55, 20, 1),
+    ("ref", "msi2", "p", 0.55, 20, 1),
+    ("ref", "msi3", "p", 0.55, 20, 1),
+    ("ref", "msi4", "p", 0.55, 20, 1),
     ("ref", "msc", "p", 0.55, 20, 1),
-    ("ref", "mb1a", "p", 0.55, 20, 1),
-    ("ref", "mb1b", "p", 0.55, 20, 1),
-    ("ref", "mb2a", "p", 0.55, 20, 1),
-    ("ref", "mb2b", "p", 0.55, 20, 1),
-    ("ref", "mpa", "p", 0.55, 20, 1),
-    ("ref", "mpb", "p", 0.55, 20, 1),
-    ("ref", "mna", "n", 2, 2, 1),
-    ("ref", "mnb", "n", 2, 2, 1),
+    ("ref", "mdp", "p", 0.55, 20, 1),
+    ("ref", "mdn", "n", 0.5, 20, 1),
+    ("ref", "mba", "p", 0.55, 20, 1),
+    ("ref", "mbb", "p", 0.55, 20, 1),
+    ("ref", "mbn", "n", 0.5, 20, 1),
+    ("ref", "mab", "n", 2, 20, 1),
+    ("ref", "mfp", "plvt", 0.55, 1, 1),
+    ("ref", "mfn", "n", 0.42, 8, 1),
+    ("ref", "mpd", "n", 0.42, 4, 1),
+    ("ref", "mpl", "n", 2, 20, 1),
     ("ref", "mds", "n", 0.42, 1, 1),
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
@@ -295,7 +300,7 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             groups.append([gate, cursor, cursor + width, dummy[k]])
         up = [(net in rising or net in over) and not dummy[k] for net in (left, right)]
         left_x, right_x, spans = mos(cell, cursor, y, w, l, bar, up)
-        if SIZE[device][0] == "nlvt":
+        if SIZE[device][0].endswith("lvt"):
             box(cell, "lvtn", cursor - gap / 2, y - 0.18, cursor + width + gap / 2, y + w + 0.18)
         for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
             if net in SHARED:
@@ -520,16 +525,9 @@ def p_dummy(device):
 
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
-    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
-           ("msc", "s", "vbp", "vdd"), p_dummy("mld")],
-     ["na", "s", "vbp"],
-     ["vdd", "na", "vbp_amp", "vbn", "s"],
-     "vdd"),
-    ("p", [p_dummy("mb1a"), ("mb1a", "vdd", "bias", "bias1"), ("mb1b", "bias1", "bias", "bias"),
-           ("mpa", "vdd", "bias", "sense1"), ("mpb", "sense1", "bias", "sense"), ("mb2a", "bias", "vss", "bias2"),
-           ("mb2b", "bias2", "vss", "vss"), p_dummy("mb2b")],
-     ["bias", "vss"],
-     ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
+    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), p_dummy("ma4")],
+     ["na"],
+     ["vdd", "na", "vbp_amp"],
      "vdd"),
     # buffer: sources, p switches, n switches and n sources, each stage at the same place in every row
     ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"), ("pt1", "tm", "vbp", "tsw"), ("p5s", "vdd", "vbp", "bp5"),
@@ -593,10 +591,23 @@ ROWS = [
      ["vg", "vbn", "vss", "n2", "vss"],
      ["vss", "vbp_amp", "na", "vg", "vbn", "vss", "n2", "vss"],
      "vss"),
-    ("n", [n_dummy("mseg"), ("mseg", "cbot", "cr", "vss"), ("mseg", "vss", "cr", "cbot"), ("mds", "s", "sense", "vss"),
-           ("mna", "sense", "vbn", "vss"), ("mnb", "vss", "vbn", "sense"), n_dummy("mna")],
-     ["cr", "sense", "vbn"],
-     ["vss", "cbot", "s", "sense"],
+    # start-up and dead-reference detector at the foot of the rows, next to cs and away from voutp, vint, rtop and n2;
+    # the nets with columns tap near the channel
+    ("p", [p_dummy("ma3"), ("msi4", "vbn", "vss", "si3"), ("msi3", "si3", "vss", "si2"), ("msi2", "si2", "vss", "si1"),
+           ("msi1", "si1", "s", "vdd"), ("msc", "vdd", "vbp", "s"), p_dummy("ma3")],
+     ["vss", "s", "vbp"],
+     ["vdd", "s", "si1", "si2", "si3", "vbn"],
+     "vdd"),
+    ("p", [p_dummy("ma3"), ("mba", "vdd", "ba", "ba"), ("mbb", "ba", "bb", "bb"), ("mfp", "vdd", "sense", "fire"),
+           ("mdp", "vdd", "vbp", "sense"), p_dummy("ma3")],
+     ["ba", "bb", "sense", "vbp"],
+     ["vdd", "ba", "bb", "fire", "sense"],
+     "vdd"),
+    ("n", [n_dummy("mseg"), ("mseg", "cbot", "cr", "vss"), ("mseg", "vss", "cr", "cbot"), ("mds", "s", "fire", "vss"),
+           ("mpd", "vbp", "fire", "pull"), ("mpl", "pull", "vbn", "vss"), ("mdn", "vss", "vbn", "sense"),
+           ("mbn", "bb", "bb", "vss"), ("mab", "vss", "bb", "sense"), ("mfn", "vss", "sense", "fire"), n_dummy("mds")],
+     ["cr", "fire", "vbn", "bb", "sense"],
+     ["vss", "cbot", "s", "vbp", "pull", "sense", "bb", "fire"],
      "vss"),
 ]
 
@@ -613,8 +624,10 @@ OVER = {"vint"}
 # nets of the buffer joined in met3 within its rows and never in the channel, clk too since it leaves the core
 BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m", "clk"}
 BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)} | {"bp7"}
-# the buffer's nets and those between it and the comparator rows
-LINKED = BUFFER | {"cmpo", "rsw"}
+# nets of the detector joined in met3 within its two rows, so that they cross no column of the channel
+DETECTOR = {"ba", "bb", "sense", "fire"}
+# the buffer's nets, those between it and the comparator rows, and the detector's
+LINKED = BUFFER | {"cmpo", "rsw"} | DETECTOR
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -636,7 +649,7 @@ CINT[1, 2] = ("vint", "cbot", "csega")
 CINT[3, 2] = ("vint", "cbot", "csegb")
 DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
 # the timer capacitor sits left of the buffer's n switch row: name, top net, bottom net, row
-BESIDE = [("ct", "tm", "vss", 4)]
+BESIDE = [("ct", "tm", "vss", 3)]
 
 
 def check_table():
