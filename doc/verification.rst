@@ -870,6 +870,17 @@ M6 fault caught by LVS). Its osc bench on the extracted core, nominal code:
 The core is 249.8 by 320.9 um (80,169 um2, against 81,583). signoff/osc32k.toml, whose rows
 simulate this extraction, was not run on the new layout.
 
+The start-up stack and the ratio detector of 3702659 are drawn in three rows at the foot of
+the row stack, next to cs. The first holds msc and msi1 to msi4, the second the p devices of
+the detector, and the third its n devices with mds and the range switch. msc moved there from
+the PD-AMP row, so s no longer runs the height of the channel (47.9 fF against 57.5). The
+detector's nets (ba, bb, sense, fire) are joined in met3 within their rows and have no column,
+and no new net couples more than 0.12 fF to voutp, vint, rtop or n2 (s to vint). The rows
+lengthen the vint column, so vint rose from 92.7 to 96.0 fF, while voutp stayed at 9.24 fF.
+signoff run signoff/core.toml passed at 22ed08a (115 devices matched, fault caught) with
+32.00, 25.53 and 41.06 kHz at tt, ss_cold and ff_hot. The core is now 249.8 by 328.0 um
+(81,940 um2).
+
 CI time
 -------
 
