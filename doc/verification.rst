@@ -879,7 +879,9 @@ and no new net couples more than 0.12 fF to voutp, vint, rtop or n2 (s to vint).
 lengthen the vint column, so vint rose from 92.7 to 96.0 fF, while voutp stayed at 9.24 fF.
 signoff run signoff/core.toml passed at 22ed08a (115 devices matched, fault caught) with
 32.00, 25.53 and 41.06 kHz at tt, ss_cold and ff_hot. The core is now 249.8 by 328.0 um
-(81,940 um2).
+(81,940 um2). signoff sim signoff/osc32k.toml startup at tt, ss_cold and ff_hot met its three
+rows on this extraction. The first full cycle came at most 134 us after the supply and the
+reference settled within 203 us, but the re-arm took 2322 us at ss_cold, 0 C, against 3000.
 
 CI time
 -------
