@@ -24,16 +24,21 @@ DEVICES = [
     ("ref", "ma2", "n", 2, 20, 1),
     ("ref", "ma3", "p", 0.55, 5, 1),
     ("ref", "ma4", "p", 0.55, 5, 1),
-    ("ref", "msi", "p", 0.55, 20, 1),
+    ("ref", "msi1", "p", 0.55, 20, 1),
+    ("ref", "msi2", "p", 0.55, 20, 1),
+    ("ref", "msi3", "p", 0.55, 20, 1),
+    ("ref", "msi4", "p", 0.55, 20, 1),
     ("ref", "msc", "p", 0.55, 20, 1),
-    ("ref", "mb1a", "p", 0.55, 20, 1),
-    ("ref", "mb1b", "p", 0.55, 20, 1),
-    ("ref", "mb2a", "p", 0.55, 20, 1),
-    ("ref", "mb2b", "p", 0.55, 20, 1),
-    ("ref", "mpa", "p", 0.55, 20, 1),
-    ("ref", "mpb", "p", 0.55, 20, 1),
-    ("ref", "mna", "n", 2, 2, 1),
-    ("ref", "mnb", "n", 2, 2, 1),
+    ("ref", "mdp", "p", 0.55, 20, 1),
+    ("ref", "mdn", "n", 0.5, 20, 1),
+    ("ref", "mba", "p", 0.55, 20, 1),
+    ("ref", "mbb", "p", 0.55, 20, 1),
+    ("ref", "mbn", "n", 0.5, 20, 1),
+    ("ref", "mab", "n", 2, 20, 1),
+    ("ref", "mfp", "plvt", 0.55, 1, 1),
+    ("ref", "mfn", "n", 0.42, 8, 1),
+    ("ref", "mpd", "n", 0.42, 4, 1),
+    ("ref", "mpl", "n", 2, 20, 1),
     ("ref", "mds", "n", 0.42, 1, 1),
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
@@ -43,7 +48,8 @@ DEVICES = [
     ("chg", "csegb", "mim", CINT_SIDE, CINT_SIDE, 1),
     # mseg in two fingers, so its row keeps the height of the 2 um devices
     ("chg", "mseg", "n", 2, 1, 2),
-    ("chg", "mrst", "n", 2, 0.2, 1),
+    # mrst in two fingers, so that the comparator row stays low
+    ("chg", "mrst", "n", 1, 0.2, 2),
     ("cmp", "m6", "n", 2, 2, 16),
     ("cmp", "mcs", "nlvt", 0.42, 0.5, 1),
     ("cmp", "mld", "p", 0.55, 10, 1),
@@ -98,6 +104,8 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 GRID = 0.005
+ROW_GAP = 1.0
+WELL_GAP = 2.0
 CONTACT = 0.17
 SD = 0.29
 TRACK = 0.26
@@ -232,7 +240,9 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     its net, up where the net is in top only. With any strip running up, the active gates share one bar contacted at
     its ends only, and the dummies must stand at the row's ends. The tracks of local nets end at their outermost taps
     instead of the channel side, or reach the span that extend gives them. slots, a pair of {net: index} for top
-    and bottom, lets nets share a track.
+    and bottom, lets nets share a track. A net of OVER with more than one unit in the row is joined in met2 over the
+    diffusion, contacted at the top, and only its strip nearest the channel runs down to its track. Without strips
+    running up, a gate whose net is in bottom only is contacted left of its unit and runs down to its track.
     Returns the tracks {net: [(y, x from, x to)]} and the outline.
     """
     sizes = [SIZE[device][1:3] for device, *_ in units]
@@ -247,7 +257,25 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
     else:
         top_y = dict(zip(top, track_positions(top, bar_top + 0.8, 1, local)))
         bottom_y = dict(zip(bottom, track_positions(bottom, y - 0.7, -1, local)))
+    # a net named more than once takes its taps on its nearest track, and the others shield the nets beside them
+    shields = []
+    for nets, positions in ((top, top_y), (bottom, bottom_y)):
+        if len(set(nets)) < len(nets):
+            assert not slots, "a row with shields has tracks of its own"
+            found = track_positions(nets, bar_top + 0.8, 1, local) if nets is top else \
+                track_positions(nets, y - 0.7, -1, local)
+            for k, (net, track) in enumerate(zip(nets, found)):
+                if net in nets[:k]:
+                    shields.append((net, track))
+                else:
+                    positions[net] = track
     dummy = [left == gate == right == rail for _, left, gate, right in units]
+    shares = [k > 0 and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left
+              for k, (device, left, _, _) in enumerate(units)]
+    contacts = [net for (_, left, _, right), shared in zip(units, shares)
+                for net in ([right] if shared else [left, right])]
+    over = {net for net in OVER if contacts.count(net) > 1}
+    joined = {}
     start, end = {}, {}
 
     def tap(at, net, track):
@@ -255,11 +283,14 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
         start[net, track] = min(start.get((net, track), at), at)
         end[net, track] = max(end.get((net, track), at), at)
 
+    down = {gate for (_, _, gate, _), is_dummy in zip(units, dummy) if not is_dummy and gate not in top}
     cursor, groups, placed = x, [], []
     for k, ((device, left, gate, right), (w, l)) in enumerate(zip(units, sizes)):
         if ends and k and dummy[k] != dummy[k - 1]:
             cursor += 1.4 - gap
-        if k and not dummy[k] and not dummy[k - 1] and units[k - 1][0] == device and units[k - 1][3] == left:
+        if not ends and k and not dummy[k] and gate in down and units[k - 1][2] != gate:
+            cursor += 1.4 - gap
+        if shares[k]:
             cursor -= SD + gap
         width = SD + l + SD
         placed.append((cursor, width))
@@ -267,13 +298,17 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             groups[-1][2] = cursor + width
         else:
             groups.append([gate, cursor, cursor + width, dummy[k]])
-        up = [net in rising and not dummy[k] for net in (left, right)]
+        up = [(net in rising or net in over) and not dummy[k] for net in (left, right)]
         left_x, right_x, spans = mos(cell, cursor, y, w, l, bar, up)
-        if SIZE[device][0] == "nlvt":
+        if SIZE[device][0].endswith("lvt"):
             box(cell, "lvtn", cursor - gap / 2, y - 0.18, cursor + width + gap / 2, y + w + 0.18)
         for column, net, rises, (low, high) in zip((left_x, right_x), (left, right), up, spans):
             if net in SHARED:
                 box(cell, "met1", column - 0.145, low, column + 0.145, high)
+                continue
+            if net in over:
+                via1(cell, column, (low + high) / 2)
+                joined.setdefault(net, []).append((column, (low + high) / 2, high))
                 continue
             if rises:
                 track = top_y[net]
@@ -288,11 +323,26 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             box(cell, "li", cursor + 0.06, y + bar + 0.05, cursor + SD + l + 0.23, y + bar + 0.28)
         cursor += width + gap
     right_edge = cursor - gap
+    for net, columns in joined.items():
+        assert len({snap(middle) for _, middle, _ in columns}) == 1, f"{net} is contacted at more than one height"
+        xs = [column for column, _, _ in columns]
+        middle = columns[0][1]
+        box(cell, "met2", min(xs) - 0.16, middle - 0.13, max(xs) + 0.16, middle + 0.13)
+        column, _, high = max(columns)
+        track = bottom_y[net]
+        box(cell, "met1", column - 0.145, track - 0.16, column + 0.145, high)
+        tap(column, net, track)
     for gate, x0, x1, is_dummy in groups:
         if is_dummy or not ends:
             if x1 - x0 < 0.33:
                 middle = (x0 + x1) / 2
                 x0, x1 = middle - 0.165, middle + 0.165
+            if not is_dummy and gate in down:
+                box(cell, "poly", x0 - 0.75, y + bar, x1, y + bar + 0.33)
+                pad_contact(cell, x0 - 0.55, y + bar)
+                box(cell, "met1", x0 - 0.695, bottom_y[gate] - 0.16, x0 - 0.405, y + bar + 0.31)
+                tap(x0 - 0.55, gate, bottom_y[gate])
+                continue
             _, m1_low, _ = gate_bar(cell, x0, x1, y + bar)
             if not is_dummy:
                 track = top_y[gate]
@@ -315,8 +365,8 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
                 tap(middle, gate, bottom_y[gate])
     implant = "nsdm" if kind == "n" else "psdm"
     box(cell, implant, x - 0.125, y - 0.125, right_edge + 0.125, y + tallest + 0.125)
-    lowest = min(bottom_y.values()) - TRACK / 2
-    highest = max(top_y.values()) + TRACK / 2 if top_y else bar_top
+    lowest = min(list(bottom_y.values()) + [track for _, track in shields]) - TRACK / 2
+    highest = max(list(top_y.values()) + [track for _, track in shields]) + TRACK / 2 if top_y else bar_top
     outline = (x - 1.6, lowest - 0.8, right_edge + 1.6, highest + 0.7)
     guard_ring(cell, *outline, kind)
     box(cell, "met1", x - 0.9, outline[1] + 0.06, x - 0.61, bottom_y[rail] + 0.16)
@@ -331,6 +381,9 @@ def mos_row(cell, x, y, kind, units, top, bottom, rail, gap=0.6, local=(), slots
             low, high = min(low, extend[net][0]), max(high, extend[net][1])
         box(cell, "met2", low, track - TRACK / 2, high, track + TRACK / 2)
         tracks.setdefault(net, []).append((track, low, high))
+    for net, track in shields:
+        box(cell, "met2", x - 1.0, track - TRACK / 2, right_edge + 0.5, track + TRACK / 2)
+        tracks[net].append((track, x - 1.0, right_edge + 0.5))
     return tracks, outline
 
 
@@ -470,21 +523,11 @@ def p_dummy(device):
     return (device, "vdd", "vdd", "vdd")
 
 
-# the middle nodes of the strings, joined by their shared diffusion alone
-SHARED = {f"{device}{name}" for device, names in (("m3", "ab"), ("m4", "ab"), ("m5", "abcd")) for name in names}
-
 # rows from the top: kind, units (device, left, gate, right), tracks above, tracks below, rail
 ROWS = [
-    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), ("msi", "vdd", "s", "vbn"),
-           ("msc", "s", "vbp", "vdd"), p_dummy("mld")],
-     ["na", "s", "vbp"],
-     ["vdd", "na", "vbp_amp", "vbn", "s"],
-     "vdd"),
-    ("p", [p_dummy("mb1a"), ("mb1a", "vdd", "bias", "bias1"), ("mb1b", "bias1", "bias", "bias"),
-           ("mpa", "vdd", "bias", "sense1"), ("mpb", "sense1", "bias", "sense"), ("mb2a", "bias", "vss", "bias2"),
-           ("mb2b", "bias2", "vss", "vss"), p_dummy("mb2b")],
-     ["bias", "vss"],
-     ["vdd", "bias1", "bias", "sense1", "sense", "bias2", "vss"],
+    ("p", [p_dummy("ma3"), ("ma3", "vdd", "na", "na"), ("ma4", "vbp_amp", "na", "vdd"), p_dummy("ma4")],
+     ["na"],
+     ["vdd", "na", "vbp_amp"],
      "vdd"),
     # buffer: sources, p switches, n switches and n sources, each stage at the same place in every row
     ("p", [p_dummy("p1"), ("mtl", "vdd", "vbp", "te"), ("pt1", "tm", "vbp", "tsw"), ("p5s", "vdd", "vbp", "bp5"),
@@ -522,17 +565,17 @@ ROWS = [
      + [("m6", "vint", "vbn", "voutp"), ("m6", "voutp", "vbn", "vint")] * 8
      + [("m2", "n2", "vbn", "rtop")] * 4 + [n_dummy("m2")],
      ["vss", "rtop", "vss", "n2", "vss", "vbn"],
-     ["vint", "voutp", "vss"],
+     ["voutp", "vint", "vss"],
      "vss"),
-    ("n", [n_dummy("mcs"), ("mcs", "cmpo", "voutp", "vss"), ("mclamp", "voutp", "rsw", "vss"), ("mseg", "cbot", "cr", "vss"),
-           ("mseg", "vss", "cr", "cbot"),
-           ("mrst", "vint", "rsw", "vss"), ("mds", "s", "sense", "vss"), ("mna", "sense", "vbn", "vss"),
-           ("mnb", "vss", "vbn", "sense"), n_dummy("mclamp")],
-     ["voutp", "cr", "rsw", "sense", "vbn"],
-     ["vss", "voutp", "cbot", "vint", "s", "sense", "cmpo"],
+    # comparator and switches alone, with the gate of mcs taken down, so that the row between m6 and the m5 strings
+    # stays low and voutp has no track above it
+    ("n", [n_dummy("mrst"), ("mrst", "vss", "rsw", "vint"), ("mrst", "vint", "rsw", "vss"),
+           ("mclamp", "vss", "rsw", "voutp"), ("mcs", "vss", "voutp", "cmpo"), n_dummy("mcs")],
+     ["rsw"],
+     ["voutp", "cmpo", "vss", "vint"],
      "vss"),
     # strings of two units in two rows, m3 and m4 crossed between them about the m5 strings, which sit at the channel
-    # end with their voutp drains one above the other, under the cs device, so that the voutp links are short
+    # end with their voutp drains one above the other, under the m6 row, so that the voutp links are short
     ("p", [p_dummy("ma3"), *string("m3", "a", "vg"), *string("m4", "a", "n2"), *string("m5", "a", "voutp"),
            *string("m5", "b", "voutp", True), p_dummy("ma3")],
      ["voutp"],
@@ -548,17 +591,43 @@ ROWS = [
      ["vg", "vbn", "vss", "n2", "vss"],
      ["vss", "vbp_amp", "na", "vg", "vbn", "vss", "n2", "vss"],
      "vss"),
+    # start-up and dead-reference detector at the foot of the rows, next to cs and away from voutp, vint, rtop and n2,
+    # with the taps of the nets that have columns near the channel
+    ("p", [p_dummy("ma3"), ("msi4", "vbn", "vss", "si3"), ("msi3", "si3", "vss", "si2"), ("msi2", "si2", "vss", "si1"),
+           ("msi1", "si1", "s", "vdd"), ("msc", "vdd", "vbp", "s"), p_dummy("ma3")],
+     ["vss", "s", "vbp"],
+     ["vdd", "s", "si1", "si2", "si3", "vbn"],
+     "vdd"),
+    ("p", [p_dummy("ma3"), ("mba", "vdd", "ba", "ba"), ("mbb", "ba", "bb", "bb"), ("mfp", "vdd", "sense", "fire"),
+           ("mdp", "vdd", "vbp", "sense"), p_dummy("ma3")],
+     ["ba", "bb", "sense", "vbp"],
+     ["vdd", "ba", "bb", "fire", "sense"],
+     "vdd"),
+    ("n", [n_dummy("mseg"), ("mseg", "cbot", "cr", "vss"), ("mseg", "vss", "cr", "cbot"), ("mds", "s", "fire", "vss"),
+           ("mpd", "vbp", "fire", "pull"), ("mpl", "pull", "vbn", "vss"), ("mdn", "vss", "vbn", "sense"),
+           ("mbn", "bb", "bb", "vss"), ("mab", "vss", "bb", "sense"), ("mfn", "vss", "sense", "fire"), n_dummy("mds")],
+     ["cr", "fire", "vbn", "bb", "sense"],
+     ["vss", "cbot", "s", "vbp", "pull", "sense", "bb", "fire"],
+     "vss"),
 ]
+
+# the middle nodes of the strings, which have no track and are joined by their shared diffusion alone
+SHARED = {net for _, units, above, below, _ in ROWS for _, left, _, right in units for net in (left, right)
+          if net not in above + below}
 
 # channel columns from the rows outwards, for the nets that have them; n2 and vbn between vss shields
 COLUMNS = ["cmpo", "rsw", "clk", "vss", "vint", "vss", "n2", "vss", "vbn", "vss", "vdd", "vbp"]
-# voutp stays off the channel: links in met3 join its row tracks where the rows overlap
+# voutp stays off the channel: links in met4 join its row tracks where the rows overlap
 LOCAL = {"voutp"}
+# vint is joined over the m6 row, so that its track does not run beside the voutp track
+OVER = {"vint"}
 # nets of the buffer joined in met3 within its rows and never in the channel, clk too since it leaves the core
 BUFFER = {"s1", "s2", "rst", "hold", "te", "tm", "tsw", "n3m", "n5m", "clk"}
 BUFFER |= {f"b{side}{stage}" for side in "pn" for stage in range(1, 7)} | {"bp7"}
-# the buffer's nets and those between it and the comparator rows
-LINKED = BUFFER | {"cmpo", "rsw"}
+# nets of the detector joined in met3 within its two rows, so that they cross no column of the channel
+DETECTOR = {"ba", "bb", "sense", "fire"}
+# the buffer's nets, those between it and the comparator rows, and the detector's
+LINKED = BUFFER | {"cmpo", "rsw"} | DETECTOR
 PORTS = ["vdd", "vss", "rtop", "vbp_amp", "vbp", "cr", "clk"]
 COLUMN_PITCH = 1.0
 
@@ -580,7 +649,7 @@ CINT[1, 2] = ("vint", "cbot", "csega")
 CINT[3, 2] = ("vint", "cbot", "csegb")
 DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
 # the timer capacitor sits left of the buffer's n switch row: name, top net, bottom net, row
-BESIDE = [("ct", "tm", "vss", 4)]
+BESIDE = [("ct", "tm", "vss", 3)]
 
 
 def check_table():
@@ -643,7 +712,8 @@ def plan_links(trials, shifts):
         edges = [trials[index][1][0] + shifts[index] for index in crossed]
         beside = [trials[index][1][0] + shifts[index] for *_, index in BESIDE if index in crossed]
         left = max([min(edges)] + beside) + 1.0
-        right = min(trials[index][1][2] + shifts[index] for index in crossed) - 1.0
+        # a row moved off the channel runs its tracks out to it, so its right edge is no bound
+        right = max(trials[index][1][2] + shifts[index] for index in crossed) - 1.0
         centres = sorted((low + high) / 2 for _, low, high in pieces[net])
         wanted = min(max(centres[len(centres) // 2], left), right)
         candidates = sorted((snap(wanted + 0.8 * step) for step in range(-40, 41)), key=lambda x: abs(x - wanted))
@@ -687,6 +757,16 @@ def core(library):
         trials.append(mos_row(gdstk.Cell("trial"), 0, 0, kind, units, above, below, rail, local=local[-1]))
     channel = max(outline[2] for _, outline in trials) + 2.0
     shifts = [channel - 2.0 - outline[2] for _, outline in trials]
+
+    # a row whose voutp taps all lie beyond the end of the longest voutp track moves left, under its last tap
+    spans = [(index, low + shifts[index], high + shifts[index]) for index, (found, _) in enumerate(trials)
+             for net in LOCAL for _, low, high in found.get(net, [])]
+    if spans:
+        _, _, spine_end = max(spans, key=lambda span: span[2] - span[1])
+        for index in {index for index, _, _ in spans}:
+            low = min(span[1] for span in spans if span[0] == index)
+            if low > spine_end - 0.4:
+                shifts[index] = snap(shifts[index] - (low - spine_end + 0.4))
     links, extend = plan_links(trials, shifts)
     for _, top_net, _, index in BESIDE:
         low, high = extend[index].get(top_net, (0.0, 0.0))
@@ -695,7 +775,7 @@ def core(library):
     drawn = []
     for index, ((kind, units, above, below, rail), (trial, _)) in enumerate(zip(ROWS, trials)):
         cell = library.new_cell(f"core_row{index}")
-        if LOCAL & set(above + below):
+        if LOCAL & set(above + below) or len(set(above)) < len(above) or len(set(below)) < len(below):
             drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=local[index],
                                          extend=extend[index])))
             continue
@@ -708,13 +788,17 @@ def core(library):
         drawn.append((cell, *mos_row(cell, 0, 0, kind, units, above, below, rail, local=local[index], slots=slots,
                                      extend=extend[index])))
 
-    # rows flush right against the channel
-    for (cell, row_tracks, outline), dx in zip(drawn, shifts):
+    # rows flush right against the channel; two p rows keep their wells apart
+    kinds = [kind for kind, *_ in ROWS]
+    for index, ((cell, row_tracks, outline), dx) in enumerate(zip(drawn, shifts)):
+        if index:
+            ceiling -= WELL_GAP if kinds[index - 1] == kinds[index] == "p" else ROW_GAP
         dy = ceiling - outline[3]
         top.add(gdstk.Reference(cell, (dx, dy)))
         outline = (outline[0] + dx, outline[1] + dy, outline[2] + dx, outline[3] + dy)
         rows.append((row_tracks, outline, dy, dx))
-        ceiling = outline[1] - 2.0
+        ceiling = outline[1]
+    ceiling -= WELL_GAP
 
     # a net gets a column where it has more than one track or reaches a capacitor
     places = {}
@@ -767,7 +851,8 @@ def core(library):
                 elif net in PORTS and net not in links:
                     label(top, "met2", net, outline[2] - 1.4, y + offset)
 
-    # local nets: each track joins the nearest one above within reach, else the longest, inside its ends
+    # local nets: each track joins the nearest one above within reach, else the longest, inside its ends, in met4
+    # since it crosses met2 tracks at a quarter of met3's overlap
     for net in LOCAL:
         spans = sorted(((y + offset, low + dx, high + dx) for row_tracks, _, offset, dx in rows
                         for y, low, high in row_tracks.get(net, [])), reverse=True)
@@ -781,9 +866,10 @@ def core(library):
             x = min(max(middle, target[1] + 0.2), target[2] - 0.2)
             assert abs(x - middle) <= REACH, f"{net} track at {y} is out of reach"
             box(top, "met2", min(x, middle) - 0.2, y - TRACK / 2, max(x, middle) + 0.2, y + TRACK / 2)
-            box(top, "met3", x - 0.15, y, x + 0.15, target[0])
-            via2(top, x, y)
-            via2(top, x, target[0])
+            box(top, "met4", x - 0.15, y, x + 0.15, target[0])
+            for end in (y, target[0]):
+                via2(top, x, end)
+                via3(top, x, end)
 
     # capacitors beside a row: top plate to the row's lowest track of its net, bottom plate to the rail
     for name, top_net, bottom_net, index in BESIDE:
