@@ -118,16 +118,18 @@ Checks outside CI
 Time step and tolerance of the trim bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`make convergence` (tools/convergence.py) runs the whole oscillator at the trim bench's probe code cp = cc = 13, from
-the supply ramp to 1 ms, at the corner's own temperature and supply, with the trim bench's
-session. Every case is compared with a 1 ns maximum step at reltol 1e-4. "Trim windows" is the
-mean period of the first twelve periods after the settling time, as the trim bench measures
-it, and "late" the mean of the last six periods before 1 ms. The creep is the change of the
-mean period from the first six of those periods to the next six. In this run the windows
-started at 200 us, and the trim bench now starts them at 300 us.
+`make convergence` (tools/convergence.py) runs the whole oscillator at the trim bench's probe
+code cp = cc = 13, from the supply ramp to 1 ms, at the corner's own temperature and supply,
+with the trim bench's session. Every case is compared with a 1 ns maximum step at reltol 1e-6.
+"Trim windows" is the mean period of the first twelve periods after the trim bench's settling
+time (300 us in this run), and "late" the
+mean of the last six periods before 1 ms. The creep is the change of the mean period from the
+first six of those periods to the next six.
 
-The run below was made on commit 4862a31 (netlists as of b248942), with two cases at a time.
-The 10 ns step at reltol 1e-5 was run afterwards on the same netlists.
+The run below simulated Magic's extraction of the drawn core as it stood at 3c5fb69 (with the
+old start-up detector and voutp wiring) and the schematic RDAC, with
+`python3 tools/convergence.py --core EXTRACTED --case 10,1e-5 --case 20,1e-5 --case 20,1e-6 --jobs 6`
+(the study as committed at 51f4182), six cases at a time beside other work.
 
 .. list-table::
    :header-rows: 1
@@ -143,162 +145,128 @@ The 10 ns step at reltol 1e-5 was run afterwards on the same netlists.
      - run time (s)
    * - tt
      - 1
-     - 0.0001
-     - 30.1821
+     - 1e-06
+     - 27.4522
      - +0
-     - 30.1830
+     - 27.4522
      - +0
-     - +50
-     - 588
-   * - tt
-     - 5
-     - 0.001
-     - 30.1824
-     - +10
-     - 30.1814
-     - -54
-     - +56
-     - 127
-   * - tt
-     - 5
-     - 0.0001
-     - 30.1824
-     - +8
-     - 30.1842
-     - +38
-     - +36
-     - 134
-   * - tt
-     - 10
-     - 0.001
-     - 30.1954
-     - +439
-     - 30.1971
-     - +469
-     - -4
-     - 65
-   * - tt
-     - 10
-     - 0.0001
-     - 30.1842
-     - +67
-     - 30.1821
-     - -28
-     - -140
-     - 66
+     - +1
+     - 1119
    * - tt
      - 10
      - 1e-05
-     - 30.1835
-     - +45
-     - 30.1844
-     - +46
-     - +54
-     - 70
+     - 27.4551
+     - +103
+     - 27.4551
+     - +104
+     - -1
+     - 166
    * - tt
      - 20
-     - 0.001
-     - 30.1928
-     - +352
-     - 30.2053
-     - +738
-     - +558
-     - 31
+     - 1e-06
+     - 27.4526
+     - +12
+     - 27.4526
+     - +13
+     - +2
+     - 149
    * - tt
      - 20
-     - 0.0001
-     - 30.1889
-     - +223
-     - 30.1879
-     - +161
-     - -413
-     - 34
+     - 1e-05
+     - 27.4550
+     - +102
+     - 27.4550
+     - +102
+     - -3
+     - 90
    * - ss_cold
      - 1
-     - 0.0001
-     - 36.9627
+     - 1e-06
+     - 34.6156
      - +0
-     - 36.9653
+     - 34.6156
      - +0
-     - +146
-     - 582
-   * - ss_cold
-     - 5
-     - 0.001
-     - 36.9644
-     - +44
-     - 36.9716
-     - +170
-     - +205
-     - 139
-   * - ss_cold
-     - 5
-     - 0.0001
-     - 36.9696
-     - +185
-     - 36.9717
-     - +175
-     - +50
-     - 141
-   * - ss_cold
-     - 10
-     - 0.001
-     - 36.9860
-     - +629
-     - 36.9880
-     - +615
-     - +746
-     - 77
-   * - ss_cold
-     - 10
-     - 0.0001
-     - 36.9736
-     - +294
-     - 36.9776
-     - +334
-     - +169
-     - 73
+     - +2
+     - 1130
    * - ss_cold
      - 10
      - 1e-05
-     - 36.9652
-     - +66
-     - 36.9674
-     - +56
-     - +125
-     - 67
+     - 34.6178
+     - +63
+     - 34.6178
+     - +64
+     - -3
+     - 178
    * - ss_cold
      - 20
-     - 0.001
-     - 36.9912
-     - +769
-     - 36.9802
-     - +403
-     - +1080
-     - 46
+     - 1e-06
+     - 34.6170
+     - +41
+     - 34.6171
+     - +41
+     - +2
+     - 118
    * - ss_cold
      - 20
-     - 0.0001
-     - 36.9763
-     - +367
-     - 36.9822
-     - +458
-     - +147
-     - 42
+     - 1e-05
+     - 34.6204
+     - +139
+     - 34.6205
+     - +139
+     - +3
+     - 87
+   * - ff_hot
+     - 1
+     - 1e-06
+     - 21.2912
+     - +0
+     - 21.2912
+     - +0
+     - +0
+     - 1134
+   * - ff_hot
+     - 10
+     - 1e-05
+     - 21.2942
+     - +141
+     - 21.2942
+     - +140
+     - -0
+     - 161
+   * - ff_hot
+     - 20
+     - 1e-06
+     - 21.2908
+     - -17
+     - 21.2908
+     - -18
+     - +1
+     - 123
+   * - ff_hot
+     - 20
+     - 1e-05
+     - 21.2920
+     - +39
+     - 21.2920
+     - +40
+     - +0
+     - 102
 
-The cheapest case within 100 ppm of the reference at both corners is the 10 ns step at
-reltol 1e-5, and the trim bench uses it. It costs no more time than the default reltol of
-1e-3, which read the period 440 ppm (tt) and 630 ppm (ss_cold) long and scattered single
-periods by 300 to 800 ppm. At reltol 1e-5 single periods scatter by 4 ppm (tt) and 8 ppm
-(ss_cold) after 300 us. The 1 ns reference itself was not checked against a finer step, and
-ff_hot was not run.
+The 20 ns step at reltol 1e-6 lies within 41 ppm of the reference at every corner and runs
+faster than the 10 ns step at reltol 1e-5 that the trim bench used before, which read the
+period 103 ppm long at tt and 141 ppm at ff_hot on the extracted core. The trim bench now uses
+20 ns at reltol 1e-6. Scratch runs at tt from the same extraction showed that reltol, not the
+step, sets most of the error (27.4510 us at 1 ns and reltol 1e-4, 27.4526 at 20 ns and 1e-6,
+27.4549 at 10 ns and 1e-6), so the error does not fall steadily with the step. The 1 ns
+reference was not checked against a finer step.
 
-The mean period at ss_cold moved by 146 ppm between the windows from 200 us even with the
-1 ns step, and by 26 ppm between those from 300 us, so the settling time is 300 us. The trim
-bench fails a transient whose two windows differ by more than 100 ppm.
+From the same 1 ns runs, windows that start at 200 us creep by 12 ppm (tt) and 17 ppm
+(ss_cold) and lie 6 to 9 ppm from the late periods, and windows from 150 us creep by 107 and
+200 ppm. The trim bench now starts its windows at 200 us and still fails a transient whose
+two windows differ by more than 100 ppm.
 
-The study was run before the comparator, the reset timer and the range segment were changed,
-and it has not been repeated on the current netlists.
+An earlier study on the schematic (netlists of b248942, 1 ns reference at reltol 1e-4, tt
+and ss_cold only) had chosen 10 ns at reltol 1e-5 and a settling time of 300 us.
 
 Cint against the trim window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
