@@ -261,9 +261,10 @@ step, sets most of the error (27.4510 us at 1 ns and reltol 1e-4, 27.4526 at 20 
 reference was not checked against a finer step.
 
 From the same 1 ns runs, windows that start at 200 us creep by 12 ppm (tt) and 17 ppm
-(ss_cold) and lie 6 to 9 ppm from the late periods, and windows from 150 us creep by 107 and
-200 ppm. The trim bench now starts its windows at 200 us and still fails a transient whose
-two windows differ by more than 100 ppm.
+(ss_cold). That extraction still had the old start-up detector. With the ratio detector
+(extracted at tt, 20 ns at reltol 1e-6) single periods are 490 ppm short at 220 us, 173 ppm at
+247 us and within 15 ppm of the final period from 301 us on, so the trim bench keeps its
+windows from 300 us. It fails a transient whose two windows differ by more than 100 ppm.
 
 An earlier study on the schematic (netlists of b248942, 1 ns reference at reltol 1e-4, tt
 and ss_cold only) had chosen 10 ns at reltol 1e-5 and a settling time of 300 us.

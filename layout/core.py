@@ -593,8 +593,8 @@ ROWS = [
      "vss"),
     # start-up and dead-reference detector at the foot of the rows, next to cs and away from voutp, vint, rtop and n2,
     # with the taps of the nets that have columns near the channel
-    ("p", [p_dummy("ma3"), ("msi4", "vbn", "vss", "si3"), ("msi3", "si3", "vss", "si2"), ("msi2", "si2", "vss", "si1"),
-           ("msi1", "si1", "s", "vdd"), ("msc", "vdd", "vbp", "s"), p_dummy("ma3")],
+    ("p", [p_dummy("ma3"), ("msi4", "vbn", "s", "si3"), ("msi3", "si3", "vss", "si2"), ("msi2", "si2", "vss", "si1"),
+           ("msi1", "si1", "vss", "vdd"), ("msc", "vdd", "vbp", "s"), p_dummy("ma3")],
      ["vss", "s", "vbp"],
      ["vdd", "s", "si1", "si2", "si3", "vbn"],
      "vdd"),

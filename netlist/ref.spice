@@ -47,15 +47,18 @@ xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.
 xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * start-up injector
-* cs holds s low at power-up (five times the gate of msi1, the only unit on s) and msi
+* cs holds s low at power-up (five times the gate of msi4, the only unit on s) and msi
 * feeds vbn. Once the reference runs, msc charges s to vdd and msi is off.
 * msi1 to msi4 in series limit the injection to 90 to 260 na over the corners. With 0.4 to
 * 1.1 uA from one unit, the loop settled at a few percent of the injected current in
 * the mirrors, below the detector's trip, and held the detector on.
-xmsi1 si1 s vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* The unit on s sits at the vbn end. At the vdd end it left si1 to si3 charged, and they
+* drained into vbn through msi4 for hundreds of microseconds, which moved the period by
+* 235 ppm at 300 us (tt, extracted).
+xmsi1 si1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsi2 si2 vss si1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsi3 si3 vss si2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmsi4 vbn vss si3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmsi4 vbn s si3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsc s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 

@@ -33,14 +33,14 @@ DRIFT_LIMIT = 250.0
 # from the zero-supply point and ramps the supply up, as at power-up. Step and reltol come from
 # tools/convergence.py on the extracted core (doc/verification.rst): a 20 ns step at reltol 1e-6
 # lies within 41 ppm of a 1 ns step at every corner, where 10 ns at reltol 1e-5 read up to
-# 141 ppm long, and it runs faster. The mean period moves by at most 17 ppm between windows
-# that start at 200 us in the 1 ns runs.
+# 141 ppm long, and it runs faster. With the ratio detector the period is still 173 ppm short
+# at 250 us and within 15 ppm of its final value from 300 us (tt, extracted).
 MAX_STEP = 20e-9
 RELTOL = 1e-6
 RAMP = 10e-6
-SETTLE_TIME = 200e-6
+SETTLE_TIME = 300e-6
 PERIODS = 6
-FIRST_STOP = 760e-6
+FIRST_STOP = 840e-6
 STOP_MARGIN = 1.15
 CR_RATIO_BOUND = 1.3
 SETTLED_PPM = 100.0
