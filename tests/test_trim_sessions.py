@@ -349,9 +349,10 @@ def test_frequency_of_a_clock_that_settles(tmp_path):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_frequency_of_a_creeping_clock_fails(tmp_path, sign):
+    # each period 50 ppm longer than the one before, so the second window is 50 ppm a period longer
     periods = 30e-6 * (1 + sign * 50e-6 * np.arange(16))
     settling_clock(tmp_path / "clock.txt", periods)
-    with pytest.raises(trim.TrimError, match=f"{'[+]' if sign > 0 else '-'}300 ppm .* not settled"):
+    with pytest.raises(trim.TrimError, match=f"{'[+]' if sign > 0 else '-'}{50 * trim.PERIODS} ppm .* not settled"):
         trim.frequency(tmp_path, "clock", 1.8)
 
 

@@ -34,13 +34,14 @@ DRIFT_LIMIT = 250.0
 # tools/convergence.py on the extracted core (doc/verification.rst): a 20 ns step at reltol 1e-6
 # lies within 41 ppm of a 1 ns step at every corner, where 10 ns at reltol 1e-5 read up to
 # 141 ppm long, and it runs faster. With the ratio detector the period is still 173 ppm short
-# at 250 us and within 15 ppm of its final value from 300 us (tt, extracted).
+# at 250 us and within 15 ppm of its final value from 300 us (tt, extracted). Single periods
+# scatter by a few ppm at these settings, so windows of four periods are enough.
 MAX_STEP = 20e-9
 RELTOL = 1e-6
 RAMP = 10e-6
 SETTLE_TIME = 300e-6
-PERIODS = 6
-FIRST_STOP = 840e-6
+PERIODS = 4
+FIRST_STOP = 720e-6
 STOP_MARGIN = 1.15
 CR_RATIO_BOUND = 1.3
 SETTLED_PPM = 100.0
