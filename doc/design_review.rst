@@ -159,7 +159,7 @@ Where the covering part is not built yet, the row says so and the part is on the
        ss_cold). On the extracted core that setting read 103 ppm long at tt and 141 ppm at
        ff_hot, so the trim bench now runs at 20 ns with reltol 1e-6, within 41 ppm of a 1 ns
        step at reltol 1e-6 at every corner, with windows from 300 us. It fails when two
-       successive windows of six periods differ by more than 100 ppm.
+       successive windows of four periods differ by more than 100 ppm.
      - Study recorded in Verification, section Convergence; tests of the settling check in
        tests/test_trim_sessions.py.
    * - L6, P3

@@ -121,8 +121,8 @@ Time step and tolerance of the trim bench
 `make convergence` (tools/convergence.py) runs the whole oscillator at the trim bench's probe
 code cp = cc = 13, from the supply ramp to 1 ms, at the corner's own temperature and supply,
 with the trim bench's session. Every case is compared with a 1 ns maximum step at reltol 1e-6.
-"Trim windows" is the mean period of the first twelve periods after the trim bench's settling
-time (300 us in this run), and "late" the
+"Trim windows" is the mean period of the trim bench's two windows after its settling time
+(two windows of six periods from 300 us in this run), and "late" the
 mean of the last six periods before 1 ms. The creep is the change of the mean period from the
 first six of those periods to the next six.
 
