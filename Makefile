@@ -59,3 +59,12 @@ rdac: build/tables/resistor_fits.csv build/tables/switches.csv
 .PHONY: convergence
 convergence:
 	$(PYTHON) tools/convergence.py
+
+# supply-dip grid at every corner, outside CI; tables in build/brownout_grid
+# GRID_FLAGS = --schematic simulates the schematic of core, BROWNOUT_GRID=quick only the 0 V dips and slow ramps
+.PHONY: brownout-grid
+brownout-grid: $(LAYOUT)
+	@for corner in tt ss_cold ff_hot; do \
+	  BROWNOUT_GRID=$(BROWNOUT_GRID) signoff sim tools/brownout_grid.toml brownout_grid --corner $$corner $(GRID_FLAGS) \
+	    || exit 1; \
+	done
