@@ -798,6 +798,82 @@ estimated wire loads the same draws gave alpha_opt from 157 to 468 ppm/C. So the
 core does not yet go into the rows of signoff/osc32k.toml: alpha_opt_sigma, met on the
 schematic, would be missed.
 
+Supply dips
+~~~~~~~~~~~
+
+The start-up circuit was checked on the schematic of the core (build/lvs/core.spice at
+9e314e4's netlists, `signoff sim ... --schematic`), since the drawn core does not hold its
+devices yet. The detector bench gave the trip and current below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trip at 1.62 V
+     - trip at 1.98 V
+     - detector current at 1.62 / 1.98 V
+   * - tt
+     - 3.9%
+     - 6.2%
+     - 0.75 / 1.25 nA (0.88 nA at 1.8 V)
+   * - ss_cold
+     - 3.6%
+     - 4.2%
+     - 0.59 / 0.72 nA
+   * - ff_hot
+     - 5.3%
+     - 15.7%
+     - 3.1 / 6.3 nA
+
+The absolute bias sank 15 pA at ss_cold and 2.3 nA at ff_hot, 1.98 V. The vbp pull-down
+carried 0.03 pA at tt and 0.6 pA at ff_hot while the reference ran.
+
+The brownout bench gave these restart times (us from the supply's return to 1.62 V, or from
+the release of the mid-rail nodes). rtop was within 0.004% of its value before the dip in
+every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 200 us dip to 0.6 V
+     - 124
+     - 135
+     - 98
+   * - 200 us dip to 0.3 V
+     - 136
+     - 157
+     - 99
+   * - 200 us dip to 0 V
+     - 148
+     - 176
+     - 107
+   * - dip to 0 V, s held at 0.5 V
+     - 148
+     - 176
+     - 107
+   * - dip to 0 V, s held at 1.0 V
+     - 148
+     - 175
+     - 106
+   * - 500 us fall and rise to 0 V
+     - 82
+     - 111
+     - 34
+   * - rst, hold, clk and rsw at mid-rail
+     - 122
+     - 193
+     - 106
+
+Each corner's session took 24 to 27 min with the three corners running at once. The
+reduced grid (`make brownout-grid BROWNOUT_GRID=quick GRID_FLAGS=--schematic`, run at
+ss_cold only) restarted after dips to 0 V held 1 us, 10 us, 100 us and 1 ms in 170 to
+179 us, and after falls and rises of 100 us and 1 ms in 174 and 42 us. It took 12 min.
+The full grid and the extracted core were not run.
+
 CI time
 -------
 
