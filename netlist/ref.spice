@@ -52,10 +52,13 @@ xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * msi1 to msi4 in series limit the injection to 90 to 260 na over the corners. With 0.4 to
 * 1.1 uA from one unit, the loop settled at a few percent of the injected current in
 * the mirrors, below the detector's trip, and held the detector on.
-xmsi1 si1 s vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmsi2 si2 vss si1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmsi3 si3 vss si2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmsi4 vbn vss si3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* msi1 sits next to vbn. With it next to vdd, the stack's inner nodes drained into vbn for
+* hundreds of microseconds after it turned off, and the period still moved by 140 ppm
+* between the trim bench's settling windows.
+xmsi1 vbn s si1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmsi2 si1 vss si2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmsi3 si2 vss si3 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmsi4 si3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmsc s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xcs s vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
