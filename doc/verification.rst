@@ -801,9 +801,9 @@ schematic, would be missed.
 Supply dips
 ~~~~~~~~~~~
 
-The start-up circuit was checked on the schematic of the core (build/lvs/core.spice at
-9e314e4's netlists, `signoff sim ... --schematic`), since the drawn core does not hold its
-devices yet. The detector bench gave the trip and current below.
+The start-up circuit was checked on the schematic of the core (`signoff sim ...
+--schematic`), since the drawn core does not hold its devices yet. The detector bench gave
+the trip and current below at f655f34 (the same figures to three digits at 3702659).
 
 .. list-table::
    :header-rows: 1
@@ -868,7 +868,10 @@ every case.
      - 193
      - 106
 
-Each corner's session took 24 to 27 min with the three corners running at once. The
+The table is from 3702659's netlists, whose injector stack had its switch next to vdd. With
+the switch moved next to vbn (f655f34), the dip to 0 V and the mid-rail start at ss_cold
+gave 175 and 193 us. Each corner's session took 24 to 27 min with the three corners running
+at once. The
 reduced grid (`make brownout-grid BROWNOUT_GRID=quick GRID_FLAGS=--schematic`, run at
 ss_cold only) restarted after dips to 0 V held 1 us, 10 us, 100 us and 1 ms in 170 to
 179 us, and after falls and rises of 100 us and 1 ms in 174 and 42 us. It took 12 min.
