@@ -50,6 +50,21 @@ Benches
    * - rtc
      - res_xhigh_tc against the bare kit device and the model card
      - card_tc_error_ppm, rel_error_25_ppm
+   * - detector
+     - a running reference at the nominal code, and a second ref whose vbn is held at the
+       first one's while a bench source lifts its vbp by 0.4 V over 3 ms
+     - trip_share_pct (current of an M3 unit replica at the trip, over its running value),
+       detector_na (detector and absolute bias once running), bias_pa, pulldown_pa
+   * - brownout
+     - running oscillator at the nominal code, 10 ns step and reltol 1e-5, one session a
+       corner: 200 us dips to 0.6, 0.3 and 0 V, dips to 0 V with s held at 0.5 and 1.0 V, a
+       500 us fall and rise to 0 V, and rst, hold, clk and rsw held at mid-rail for the first
+       20 us. Each run pauses 1 ms after the return and ends there once clk has held its
+       period for 0.5 ms, else it runs to 3.1 ms after the return.
+     - brownout_recovery_us (worst time from the return to 1.62 V to the clk edge after which
+       every period stays within 1% of the period before the dip, printed only if every case
+       has one), rtop_settle_pct (worst rtop over the last two periods of the run against
+       its value before the dip), and both for each case
 
 Results
 -------
@@ -851,6 +866,85 @@ signoff run signoff/core.toml passed at 22ed08a (115 devices matched, fault caug
 (81,940 um2). signoff sim signoff/osc32k.toml startup at tt, ss_cold and ff_hot met its three
 rows on this extraction. The first full cycle came at most 134 us after the supply and the
 reference settled within 203 us, but the re-arm took 2322 us at ss_cold, 0 C, against 3000.
+
+Supply dips
+~~~~~~~~~~~
+
+The start-up circuit was checked on the schematic of the core (`signoff sim ...
+--schematic`), since the drawn core does not hold its devices yet. The detector bench gave
+the trip and current below at f655f34 (the same figures to three digits at 3702659).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trip at 1.62 V
+     - trip at 1.98 V
+     - detector current at 1.62 / 1.98 V
+   * - tt
+     - 3.9%
+     - 6.2%
+     - 0.75 / 1.25 nA (0.88 nA at 1.8 V)
+   * - ss_cold
+     - 3.6%
+     - 4.2%
+     - 0.59 / 0.72 nA
+   * - ff_hot
+     - 5.3%
+     - 15.7%
+     - 3.1 / 6.3 nA
+
+The absolute bias sank 15 pA at ss_cold and 2.3 nA at ff_hot, 1.98 V. The vbp pull-down
+carried 0.03 pA at tt and 0.6 pA at ff_hot while the reference ran.
+
+The brownout bench gave these restart times (us from the supply's return to 1.62 V, or from
+the release of the mid-rail nodes). rtop was within 0.004% of its value before the dip in
+every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 200 us dip to 0.6 V
+     - 124
+     - 135
+     - 98
+   * - 200 us dip to 0.3 V
+     - 136
+     - 157
+     - 99
+   * - 200 us dip to 0 V
+     - 148
+     - 176
+     - 107
+   * - dip to 0 V, s held at 0.5 V
+     - 148
+     - 176
+     - 107
+   * - dip to 0 V, s held at 1.0 V
+     - 148
+     - 175
+     - 106
+   * - 500 us fall and rise to 0 V
+     - 82
+     - 111
+     - 34
+   * - rst, hold, clk and rsw at mid-rail
+     - 122
+     - 193
+     - 106
+
+The table is from 3702659's netlists, whose injector stack had its switch next to vdd. With
+the switch moved next to vbn (f655f34), the dip to 0 V and the mid-rail start at ss_cold
+gave 175 and 193 us. Each corner's session took 24 to 27 min with the three corners running
+at once. The
+reduced grid (`make brownout-grid BROWNOUT_GRID=quick GRID_FLAGS=--schematic`, run at
+ss_cold only) restarted after dips to 0 V held 1 us, 10 us, 100 us and 1 ms in 170 to
+179 us, and after falls and rises of 100 us and 1 ms in 174 and 42 us. It took 12 min.
+The full grid and the extracted core were not run.
 
 CI time
 -------
