@@ -2,7 +2,7 @@ oscillator restart after supply dips, forced start-up charge and a latch started
 .include ../netlist/core.spice
 .include ../netlist/osc32k.spice
 
-.param vdd=1.8 vlow=0 tdip=1m tfall=10n hold=200u trise=10n held=0 vheld=0.5 midrail=0
+.param vdd=1.8 vlow=0 tdip=400u tfall=10n hold=200u trise=10n held=0 vheld=0.5 midrail=0
 .param tmid=20u
 vsupply supply 0 pwl 0 0 10u {vdd} {tdip} {vdd} {tdip+tfall} {vlow} {tdip+tfall+hold} {vlow}
 + {tdip+tfall+hold+trise} {vdd}
@@ -51,7 +51,7 @@ set rtop_before = 0
 
 foreach case 1 2 3 4 5 6 7
   let vlow = 0
-  let tdip = 1m
+  let tdip = 400u
   let tfall = 10n
   let hold = 200u
   let trise = 10n
@@ -106,9 +106,9 @@ foreach case 1 2 3 4 5 6 7
   end
   let stop = t_nominal + 3.1m
 
-  * The run pauses 1 ms after the return and ends there once clk has held its period
+  * The run pauses 0.7 ms after the return and ends there once clk has held its period
   * for 0.5 ms. Otherwise it resumes to 3.1 ms after the return.
-  let check = t_nominal + 1m
+  let check = t_nominal + 0.7m
   delete all
   stop when time > $&check
   tran 10n $&stop 0 10n
