@@ -123,7 +123,7 @@ foreach case 1 2 3 4 5 6 7
       let t_return = tmid
     else
       meas tran t_return when v(vdd)=1.618 rise=1 from=$&tdip
-      let before = rising and (time[1,last] gt tdip - 200u) and (time[1,last] lt tdip)
+      let before = rising and (time[0,last-1] gt tdip - 200u) and (time[1,last] lt tdip)
       let count_before = vecmax(before)*mean(before)*length(before)
       if count_before > 2.5
         let from_before = tdip - 200u
@@ -139,8 +139,10 @@ foreach case 1 2 3 4 5 6 7
       end
     end
 
-    * clk edges after the return, and the last period outside 1% of the period before
-    let after = rising and (time[1,last] gt t_return)
+    * clk edges after the return, and the last period outside 1% of the period before.
+    * An edge counts when the sample before it lies after the return, so that meas, which
+    * may also find an edge that straddles the return, has at least as many.
+    let after = rising and (time[0,last-1] gt t_return)
     let count = vecmax(after)*mean(after)*length(after)
     let recovered = 0
     let steady = 0

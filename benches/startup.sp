@@ -27,6 +27,8 @@ rcc2 vdd cc2 10k
 rcc3 vdd cc3 10k
 rcc4 0 cc4 10k
 
+* Maximum step 250 ns: at 1 us the extracted core at ff_hot, 0 C, stalled after about 400 us
+* with clk held near 1.45 V, while 250 ns and 100 ns agree within 1 us on every figure.
 .control
 save v(vdd) v(clk) v(xosc.rtop)
 set first_worst = 0
@@ -36,7 +38,7 @@ set clk_found = 1
 foreach ramp 10u 1m
   alterparam ramp=$ramp
   reset
-  tran 0.1u 3m 0 1u
+  tran 0.1u 3m 0 250n
   meas tran t_supply when v(vdd)=1.618 rise=1
   set supply_time = "$&t_supply"
   let last = length(time) - 1
@@ -80,7 +82,7 @@ end
 alterparam ramp=10u
 alterparam pull=1
 reset
-tran 0.1u 4.5m 0 1u
+tran 0.1u 4.5m 0 250n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 let above = v(clk) gt half

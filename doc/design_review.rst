@@ -207,6 +207,68 @@ Where the covering part is not built yet, the row says so and the part is on the
        in rows of its own, and its nets carry 1 to 13 fF instead of 22 to 37.
      - Extraction printed by layout/core.py --extract; the drawn core's own configuration
        signoff/core.toml.
+   * - D1, B1, B2, B3
+     - ss_cold, supply dips to 0.6, 0.3 and 0 V, and tt, a dip to 0.6 V: the reference did
+       not restart within 3 ms, since vbp rose with the returning supply on its capacitor to
+       vdd, the start-up capacitor kept its charge, and a detector of M1 copies on vbn read
+       the injector's current into vbn as a live reference.
+     - high
+     - The detector compares one M3 unit on vbp (mdp) with an NMOS copy on vbn at about
+       Iref/20 (mdn), so it judges the reference by its mirrors and its trip is a device
+       ratio and not a supply-set pull-up; an absolute bias (mba, mbb, mbn, mab) lets it
+       fire from the all-zero state. While it fires, mds empties the start-up capacitor, so
+       the injector (four long PMOS units on s, the switch next to vbn) starts again, and
+       mpd pulls vbp down through mpl, a long NMOS on vbn, which limits the pull-down to a
+       few Iref and lets it go as the reference returns. The devices are drawn in three
+       rows at the foot of the core.
+     - brownout bench (seven cases: dips to 0.6, 0.3 and 0 V, 0 V dips with s forced to 0.5
+       and 1.0 V, a 500 us fall and rise, a start with the reset latch and clock at
+       mid-rail) and the project rows brownout_recovery (at most 3 ms) and
+       brownout_rtop_settle (at most 5%) at every corner on the extracted core; detector
+       bench, the project rows detector_trip_share (2 to 25% at 1.62 and 1.98 V at every
+       corner) and detector_current (at most 1 nA at tt), on the schematic of ref, since
+       they read device currents; startup bench re-arm case. Figures in Verification,
+       section Supply dips. Faults startup_on_vbp and startup_no_emptying, planted in the
+       schematic and the drawn core alike.
+   * - D2
+     - tt, the ten samples on the extracted core: alpha_opt's sigma was 145 ppm/C against
+       100, so the configuration still simulated the schematic with estimated wire loads.
+     - high
+     - signoff/osc32k.toml lists core with its layout key, so every row that places the core
+       simulates Magic's extraction of build/layout/core.gds; the estimated wire loads are
+       gone from the netlists. alpha_opt_sigma stands on the pending list with its figure;
+       no attempt to meet it on the extracted core has been recorded yet.
+     - The rows of signoff/osc32k.toml in the clean-clone CI run (Verification, section
+       Results on the extracted core).
+   * - D3, B5
+     - .ci/run with every row on the extracted core: thirteen trim sessions of about 25 min
+       each, and a full grid of supply dips at about 17 transients a corner.
+     - medium
+     - The trim bench takes windows of four periods from 300 us at a 20 ns step (L5); the
+       brownout bench runs seven cases in one session a corner, each with 400 us of running
+       before the dip, and stops 0.7 ms after the return once clk has held its period for
+       0.5 ms. The full grid is `make brownout-grid`, outside CI.
+     - The time of the clean-clone run, recorded in Verification, section CI time.
+   * - D4
+     - `make osc` on a clean clone printed 32.90 kHz and 113.1 nW and exited 1 on the missed
+       ripple row.
+     - medium
+     - The main job is tools/osc.py, a plain ngspice deck with the kit's model library, which
+       exits 0 when the oscillator ran and printed its figures and 1 when ngspice fails or a
+       figure is missing.
+     - tests/test_osc_plain.py; `make osc` in the clean-clone CI run.
+   * - B4
+     - any return where clk runs in bursts: a figure taken at the second clk edge reads tens
+       of microseconds while the reference keeps dying.
+     - medium
+     - The restart is the first clk edge after which every period stays within 1% of the
+       period before the dip to the end of the run, with at least three such periods and
+       clk still running at the end; none found prints no figure, which fails the row. The
+       bench also prints rtop's settling against its value before the dip.
+     - tests/test_brownout_bench.py runs the bench's measurement on a behavioural oscillator
+       with a known restart: a burst before the restart, a clock that rises with the
+       returning supply, a clock at twice the period, a dead clock, the worst case in either
+       order, rtop 3% off. The fault startup_no_emptying fails reference_rearm.
 
 Changes made after the review
 -----------------------------

@@ -164,3 +164,46 @@ Main command failed although the oscillator ran (tt)
    the deck runs and prints freq_khz and power_nw, and 1 when ngspice fails or a figure is
    missing (tests/test_osc_plain.py). On the schematic without estimated wire loads it
    printed 33.33 kHz and 111.5 nW at tt.
+
+No restart after a supply dip (ss_cold and tt)
+   After 200 us dips to 0.6, 0.3 and 0 V at ss_cold, and to 0.6 V at tt, the reference
+   stayed near zero current for the 3 ms that followed. During the dip vbn kept 0.3 to
+   0.4 V on its capacitor; when the supply returned, the capacitor from vbp to vdd lifted
+   vbp with it and switched the PMOS mirrors off, the start-up capacitor had kept its charge
+   through msc's drain junction, and the detector, two M1 copies on vbn against a
+   supply-set pull-up, took the injector's current into vbn for a live reference. The
+   start-up circuit was rebuilt: a ratio detector (one M3 unit on vbp against an NMOS copy
+   of about Iref/20 on vbn) with an absolute bias for the all-zero state, a switch that
+   empties the start-up capacitor while the detector fires, and a vbp pull-down limited to a
+   few Iref by a long NMOS on vbn. The brownout bench restarts every case at every corner
+   (Verification, section Supply dips).
+
+Injector stack draining into vbn (tt, extracted)
+   With the injector's switch (the unit whose gate is s) next to vdd, the three inner nodes
+   of the four-unit stack were left charged when it turned off and drained into vbn for
+   hundreds of microseconds, so the period still moved by 140 ppm between the trim bench's
+   settling windows. The switch is now the unit next to vbn, and the period is within 15 ppm
+   of its final value from 301 us on.
+
+Trim transients at a 10 ns step on the extracted core (tt, ff_hot)
+   The 10 ns step at reltol 1e-5, chosen on the schematic, read the period 103 ppm long at
+   tt and 141 ppm at ff_hot against a 1 ns step on the extracted core, past the 100 ppm
+   allowed. reltol sets most of the error. The trim bench runs at 20 ns with reltol 1e-6,
+   within 41 ppm at every corner (Verification, section Convergence).
+
+Brownout bench crashed on a clock edge at the return (tt, extracted)
+   The bench counted clk's rising edges after the supply's return from the samples and then
+   asked meas for each of them. On the extracted core clk rose with the returning supply
+   and crossed half of it about 1 ns before vdd reached 1.618 V, with the next sample after
+   that instant, so the count held one edge that meas, which interpolates, did not find;
+   ngspice then failed the measure and crashed (signoff sim at tt). An edge now counts only
+   when the sample before it also lies after the return, and tests/test_brownout_bench.py
+   plants such an edge in a behavioural oscillator.
+
+Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
+   On the extracted core at ff_hot, 0 C, the startup bench's 10 us ramp gave a clock for
+   about 400 us and then clk held near 1.45 V with rtop at -0.51 V to the end, so the
+   reference seemed to settle only after 2992 us and the re-arm case found no clock
+   (signoff sim at 78c76d1). The same deck at a 10 ns step ran on without a stop, and at 250
+   and 100 ns it gave the same first cycle, settling and re-arm within 1 us (53.4, 121.4 to
+   121.8 and 387 to 388 us), so the stall was the step. The bench now runs at 250 ns.

@@ -35,7 +35,7 @@ Benches
        alpha_opt, tc_headroom_ppm, tc_window_lo, tc_window_hi
    * - startup
      - supply ramps of 10 us and 1 ms through 100 ohm, then vbn pulled to vss for 1 us through
-       a bench switch at 1 ms of a running oscillator
+       a bench switch at 1 ms of a running oscillator, at a 250 ns maximum step
      - first_cycle_us, ref_settle_us (the worse ramp), rearm_us (release to the end of the
        first full clk cycle, printed only if clk ran before and still runs at the end)
    * - loop
@@ -52,15 +52,17 @@ Benches
      - card_tc_error_ppm, rel_error_25_ppm
    * - detector
      - a running reference at the nominal code, and a second ref whose vbn is held at the
-       first one's while a bench source lifts its vbp by 0.4 V over 3 ms
+       first one's while a bench source lifts its vbp by 0.4 V over 3 ms; the schematic of
+       ref, since it reads device currents by name
      - trip_share_pct (current of an M3 unit replica at the trip, over its running value),
        detector_na (detector and absolute bias once running), bias_pa, pulldown_pa
    * - brownout
      - running oscillator at the nominal code, 10 ns step and reltol 1e-5, one session a
        corner: 200 us dips to 0.6, 0.3 and 0 V, dips to 0 V with s held at 0.5 and 1.0 V, a
        500 us fall and rise to 0 V, and rst, hold, clk and rsw held at mid-rail for the first
-       20 us. Each run pauses 1 ms after the return and ends there once clk has held its
-       period for 0.5 ms, else it runs to 3.1 ms after the return.
+       20 us, each after 400 us of running. Each run pauses 0.7 ms after the return and ends
+       there once clk has held its period for 0.5 ms, else it runs to 3.1 ms after the
+       return.
      - brownout_recovery_us (worst time from the return to 1.62 V to the clk edge after which
        every period stays within 1% of the period before the dip, printed only if every case
        has one), rtop_settle_pct (worst rtop over the last two periods of the run against
