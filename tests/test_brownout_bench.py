@@ -24,14 +24,15 @@ RETURN_SLOW = 400e-6 + 500e-6 + 100e-6 + 500e-6
 CROSS_SLOW = 400e-6 + 500e-6 + 100e-6 + 500e-6 * 1.618 / 1.8
 
 
-def run(tmp_path, cases="1 6", before=PERIOD, after=PERIOD, delay="100u", burst=0, rtop_after=0.06, follow=0):
+def run(tmp_path, cases="1 6", before=PERIOD, after=PERIOD, delay="100u", burst=0, rtop_after=0.06, follow=0,
+        fake=FAKE):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     text = BENCH.read_text()
     assert INCLUDES in text and CASES in text, "the bench's includes or case list changed"
     params = (f".param fake_before={before} fake_after={after} fake_delay={delay} fake_burst={burst} fake_follow={follow}\n"
               f".param fake_rtop=0.06 fake_rtop_after={rtop_after}\n")
-    text = text.replace(INCLUDES, f".include {FAKE}\n" + params).replace(CASES, f"foreach case {cases}")
+    text = text.replace(INCLUDES, f".include {fake}\n" + params).replace(CASES, f"foreach case {cases}")
     deck = tmp_path / "brownout.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
@@ -99,13 +100,7 @@ def test_dead_clock_is_no_restart(tmp_path):
 
 def test_missing_rtop_fails(tmp_path):
     """A stand-in without the rtop net: ngspice stops, and no figure is printed."""
-    text = FAKE.read_text().replace("rtop", "rtopx")
     broken = tmp_path / "fake.spice"
-    broken.write_text(text)
-    deck_text = BENCH.read_text().replace(INCLUDES, f".include {broken}\n.param fake_before=31.25u fake_after=31.25u"
-                                          " fake_delay=100u fake_burst=0 fake_follow=0 fake_rtop=0.06 fake_rtop_after=0.06\n")
-    deck_text = deck_text.replace(CASES, "foreach case 1")
-    deck = tmp_path / "brownout.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    assert "brownout_recovery_us" not in result.stdout and "rtop_settle_pct =" not in result.stdout
+    broken.write_text(FAKE.read_text().replace("rtop", "rtopx"))
+    result, figures = run(tmp_path, cases="1", fake=broken)
+    assert "brownout_recovery_us" not in figures and "rtop_settle_pct" not in figures
