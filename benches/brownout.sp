@@ -124,7 +124,7 @@ foreach case 1 2 3 4 5 6 7
     else
       meas tran t_return when v(vdd)=1.618 rise=1 from=$&tdip
       let before = rising and (time[0,last-1] gt tdip - 200u) and (time[1,last] lt tdip)
-      let count_before = vecmax(before)*mean(before)*length(before)
+      let count_before = floor(vecmax(before)*mean(before)*length(before) + 0.5)
       if count_before > 2.5
         let from_before = tdip - 200u
         meas tran edge_first when v(clk)=$&half rise=1 from=$&from_before
@@ -143,7 +143,9 @@ foreach case 1 2 3 4 5 6 7
     * An edge counts when the sample before it lies after the return, so that meas, which
     * may also find an edge that straddles the return, has at least as many.
     let after = rising and (time[0,last-1] gt t_return)
-    let count = vecmax(after)*mean(after)*length(after)
+    * The count is rounded: the product can fall just under a whole number, and vector()
+    * would then give one element too few for the loop below.
+    let count = floor(vecmax(after)*mean(after)*length(after) + 0.5)
     let recovered = 0
     let steady = 0
     if count > 4.5
