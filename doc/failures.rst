@@ -198,7 +198,11 @@ Brownout bench crashed on a clock edge at the return (tt, extracted)
    that instant, so the count held one edge that meas, which interpolates, did not find;
    ngspice then failed the measure and crashed (signoff sim at tt). An edge now counts only
    when the sample before it also lies after the return, and tests/test_brownout_bench.py
-   plants such an edge in a behavioural oscillator.
+   plants such an edge in a behavioural oscillator. At ss_cold the bench then crashed with a
+   segmentation fault: the count of 16 edges, taken as the mean of a 0/1 vector times its
+   length, came out as 15.999999999999998 over 133,288 samples, so the vector made for the
+   edges was one element short and the loop wrote past its end. The counts are now rounded
+   to whole numbers.
 
 Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
    On the extracted core at ff_hot, 0 C, the startup bench's 10 us ramp gave a clock for
