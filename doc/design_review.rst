@@ -119,9 +119,11 @@ Where the covering part is not built yet, the row says so and the part is on the
        trim bench at tt on that netlist gave alpha_opt of 157 to 468 ppm/C over the ten
        samples, sigma 94 ppm/C, against 64 to 670 and 178 at e08bf63, and every sample's
        drift after trim between 11.1 and 38.9 ppm/C. On the extracted core (scratch copy
-       of 2e30ede) the ten samples give 188 to 740 ppm/C, sigma 145 (missed): the mirror
+       of 2e30ede) the ten samples gave 188 to 740 ppm/C, sigma 145 (missed): the mirror
        strings, M2 and the amplifier move the comparator delay about equally (Verification,
-       the study on the extracted core), so the extracted core stays out of the rows.
+       the study on the extracted core). The rows now simulate the extracted core, and at
+       1913ccb the ten samples gave 116 to 528 ppm/C, sigma 125.1 (missed, on the pending
+       list), every sample's drift after trim within 40 ppm/C.
      - Project row alpha_opt_sigma (sigma over the 10 samples, at most 100 ppm/C) and
        drift_mismatch.
    * - L3, P2
@@ -268,7 +270,12 @@ Where the covering part is not built yet, the row says so and the part is on the
      - tests/test_brownout_bench.py runs the bench's measurement on a behavioural oscillator
        with a known restart: a burst before the restart, a clock that rises with the
        returning supply, a clock at twice the period, a dead clock, the worst case in either
-       order, rtop 3% off. The fault startup_no_emptying fails reference_rearm.
+       order, rtop 3% off. The fault startup_no_emptying fails reference_rearm in CI. Run
+       once outside CI against the brownout bench at ss_cold on the extracted core (scratch
+       copy of 1913ccb with the rounded edge counts, the fault patch applied), it gave no
+       steady clk within 3.1 ms in each of the first five cases, with rtop 83 to 100% away
+       from its value before the dip; that run was stopped there, before the last two
+       cases.
 
 Changes made after the review
 -----------------------------

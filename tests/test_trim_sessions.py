@@ -129,7 +129,7 @@ def drawn_core(folder, extra=""):
     """A cells file that holds core itself, as the extraction of the drawn core would."""
     cells = folder / "cells_drawn.spice"
     core = (ROOT / "netlist" / "core.spice").read_text()
-    cells.write_text(bench_cells(folder).read_text() + "\n" + core + extra)
+    cells.write_text(bench_cells(folder, top=["rdac"]).read_text() + "\n" + core + extra)
     header = folder / "header.spice"
     header.write_text(".temp 27\n")
     return header, cells
@@ -146,7 +146,8 @@ def test_drawn_core_replaces_its_schematic_level(tmp_path):
 
 
 def test_schematic_core_keeps_both_levels(tmp_path):
-    design = trim.Design.load(*drawn_core(tmp_path)[:1], bench_cells(tmp_path), ROOT)
+    """A cells file with the rdac alone, as a trim bench that places only the rdac would get."""
+    design = trim.Design.load(*drawn_core(tmp_path)[:1], bench_cells(tmp_path, top=["rdac"]), ROOT)
     assert [path.name for path in design.levels] == ["core.spice", "osc32k.spice"]
     assert "core.spice" in trim.Session(design, tmp_path, "deck", block=True).deck()
 

@@ -33,12 +33,14 @@ LATE_PERIODS = 6
 LIMIT_PPM = 100.0
 
 
-def cells_netlist(folder, replace=None):
-    """The trim bench's cells and the project's cells under them, once each, in one file, with any
-    cell's file replaced."""
+def cells_netlist(folder, replace=None, top=None):
+    """The trim bench's cells (or the cells named in top) and the project's cells under them, once
+    each, in one file, with any cell's file replaced."""
     replace = replace or {}
-    config = tomllib.loads((ROOT / "signoff" / "osc32k.toml").read_text())
-    cells = list(next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim"))
+    if top is None:
+        config = tomllib.loads((ROOT / "signoff" / "osc32k.toml").read_text())
+        top = next(entry["cell"] for entry in config["bench"] if entry["name"] == "trim")
+    cells = list(top)
     for cell in cells:
         for line in trim.statements((ROOT / "netlist" / f"{cell}.spice").read_text()):
             name = trim.instance(line)[2] if line.lower().startswith("x") else ""
