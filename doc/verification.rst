@@ -129,6 +129,62 @@ period) was 10.7% at tt, with 2.66 us of comparator, 0.12 us of buffers and a 0.
 pulse (osc bench, signoff sim at e08bf63). rtop's ripple over the ramp was 3.89 to 4.30% of its
 mean, against the 1% aimed at.
 
+Results on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One .ci/run on a clean clone at commit d5d3099 simulated every row on Magic's extraction of
+the drawn core with the schematic RDAC (signoff labels these rows "on the schematic", since
+the RDAC has no layout). The trim bench's own record of each corner and sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner or sample
+     - code cp, cc, cr
+     - freq error %
+     - drift ppm/C
+     - supply %/V
+     - model error %
+     - alpha_opt ppm/C
+     - headroom ppm/C
+   * - tt
+     - 24, 12, 0
+     - 0.163
+     - 25.4
+     - 1.45
+     - 0.171
+     - 376
+     - 202
+   * - ss_cold
+     - 4, 11, 0
+     - 0.026
+     - 31.7
+     - 1.28
+     - 0.164
+     - 349
+     - 146
+   * - ff_hot
+     - 24, 15, 1
+     - 0.302
+     - 24.8
+     - 1.24
+     - 0.133
+     - 405
+     - 154
+
+The ten samples at tt gave alpha_opt of 279, 424, 365, 522, 116, 461, 327, 528, 310 and
+311 ppm/C (seeds 1 to 10; sigma 125.1 against 100, missed), drifts after trim of 5.6 to
+39.6 ppm/C (10 of 10 within 250), supply sensitivities of 1.01 to 1.58 %/V, trimmed
+frequency errors of 0.0002 to 0.44%, and model errors of the linear stand-in fit of 0.09 to
+0.40% (samples 6 and 8 above 0.3; no row judges the samples there). Samples 4, 5 and 8 keep
+75, 43 and 68 ppm/C of headroom; the headroom row is judged at the corners.
+
+The whole oscillator at the nominal code ran at 31.99 kHz and 126.5 nW at tt, 25.50 kHz and
+87.5 nW at ss_cold and 41.05 kHz and 244.9 nW at ff_hot. The delay share was 12.8% at tt
+(2.98 us of comparator, 0.33 us of buffers, 0.77 us reset pulse), 13.0% at ss_cold and
+12.2% at ff_hot; rtop's ripple 4.85, 4.53 and 5.10%; the residue 3.5, 1.4 and 5.8 uV. The
+reference loop's phase margin lay between 79.4 and 85.7 degrees.
+
 Checks outside CI
 -----------------
 
@@ -946,7 +1002,86 @@ at once. The
 reduced grid (`make brownout-grid BROWNOUT_GRID=quick GRID_FLAGS=--schematic`, run at
 ss_cold only) restarted after dips to 0 V held 1 us, 10 us, 100 us and 1 ms in 170 to
 179 us, and after falls and rises of 100 us and 1 ms in 174 and 42 us. It took 12 min.
-The full grid and the extracted core were not run.
+The full grid was not run, neither on the schematic nor on the extracted core.
+
+On the extracted core
+^^^^^^^^^^^^^^^^^^^^^
+
+Since the start-up devices are drawn, the brownout and startup benches simulate Magic's
+extraction of the core with the schematic RDAC. The clean-clone CI run at d5d3099 gave these
+restart times (us, as above), with rtop within 0.0014% of its value before the dip in every
+case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 200 us dip to 0.6 V
+     - 106.4
+     - 145.4
+     - 53.9
+   * - 200 us dip to 0.3 V
+     - 121.0
+     - 172.8
+     - 63.2
+   * - 200 us dip to 0 V
+     - 132.4
+     - 190.8
+     - 71.6
+   * - dip to 0 V, s held at 0.5 V
+     - 132.4
+     - 190.8
+     - 71.5
+   * - dip to 0 V, s held at 1.0 V
+     - 131.8
+     - 190.1
+     - 71.0
+   * - 500 us fall and rise to 0 V
+     - 90.2
+     - 99.2
+     - 62.1
+   * - rst, hold, clk and rsw at mid-rail
+     - 127.6
+     - 162.4
+     - 62.7
+
+The startup bench in the same run (extracted core, 250 ns step), at 0 and 70 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first full cycle (us)
+     - reference within 5% (us)
+     - re-arm (us)
+   * - tt
+     - 79.6 and 79.3
+     - 147.7 and 147.4
+     - 1168.0 and 153.6
+   * - ss_cold
+     - 134.7 and 130.0
+     - 195.6 and 187.4
+     - 2327.7 and 335.2
+   * - ff_hot
+     - 53.4 and 53.8
+     - 121.4 and 121.4
+     - 388.3 and 82.9
+
+The re-arm at 0 C is the slowest case: with vbn pulled to vss both copies of the ratio
+detector are off, and only the absolute bias, a few picoamperes at ss, 0 C, takes the sense
+node to the trip. It meets the 3 ms row with 0.67 ms to spare at ss_cold. The detector bench
+still runs on the schematic of ref, since it reads device currents by name, which the
+extraction renumbers; its figures in that run equal the table above.
+
+The two planted start-up faults now change the schematic and the drawn core alike, and both
+were caught in that run: startup_on_vbp by the reference loop's phase margin (no margin
+printed) and startup_no_emptying by the re-arm row (no re-arm printed). Run once outside CI
+against the brownout bench at ss_cold on the extracted core, startup_no_emptying gave no
+steady clk within 3.1 ms in each of the first five cases, with rtop 83 to 100% from its value
+before the dip; that run was stopped before the last two cases.
 
 CI time
 -------
@@ -967,8 +1102,19 @@ Times measured on this machine (8 cores):
    * - .ci/run on a clean clone with an empty HOME at e08bf63, setup and both sign-off runs
        (it stopped there, because the pending list did not yet hold two missed rows)
      - 45 min
+   * - .ci/run on a clean clone with an empty HOME at d5d3099, every row on the extracted core
+       (it failed in the project's tests: one trim-session test still assumed the trim bench
+       placed the rdac alone)
+     - 50 min 41 s (305 CPU-min)
+   * - of which the spec checks of `signoff run signoff/osc32k.toml`
+     - 2445 s
+   * - of which the faults (two start-up faults, each rerunning its row at every corner)
+     - 220 s
+   * - of which the project's tests (test_trim_sessions.py about 4 min)
+     - 290 s
 
-The thirteen trim runs (three corners and ten samples) dominate the run. Since the settling
-test became two windows of six periods after 300 us at reltol 1e-5, each trim transient is
-about 1.7 times as long as before, and the run is past the 30 minutes aimed at. Each trim
-bench has 40 minutes.
+The thirteen trim runs (three corners and ten samples) dominate the run. At d5d3099 they ran
+in two waves on the eight cores (20 ns step, reltol 1e-6, two windows of four periods from
+300 us), about 25 minutes a session with eight at once; the three brownout sessions, about
+16 minutes each, started in the second wave and ended the spec check. Each trim bench has 60
+minutes and each brownout bench 120.

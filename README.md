@@ -1,7 +1,7 @@
 # osc32k
 
 osc32k is a 32.768 kHz relaxation oscillator on SKY130 for the sleep clock of a Bluetooth Low
-Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 115 nW at typical, and
+Energy radio. It runs from 1.62 to 1.98 V over 0 to 70 C, draws about 127 nW at typical, and
 holds its frequency over temperature after a two-point trim. The comparator is not made fast.
 Its delay is kept CTAT and linear by a PTAT bias, and it cancels the PTAT RC time of the core,
 following A 0.4-V 0.93-nW/kHz Relaxation Oscillator Exploiting Comparator Temperature-Dependent
@@ -47,53 +47,49 @@ sits high in the cp string.
 ## Results
 
 The figures below come from one CI run (.ci/run on a clean clone with an empty HOME,
-`signoff run` on each configuration) at commit 5062f65, taken from the runs' spec/table.md.
-Every figure of signoff/osc32k.toml is from ngspice on the schematic with estimated wire
-loads. The last row is from signoff/core.toml, which simulates Magic's extraction of the drawn
-core with the schematic RDAC. Rows marked missed or not measured stand on the pending list.
+`signoff run` on each configuration) at commit d5d3099, taken from the run's spec/table.md.
+Every row simulated Magic's extraction of the drawn core (build/layout/core.gds) with the
+schematic RDAC, which has no layout yet; signoff labels such rows "on the schematic" for the
+RDAC's sake. The detector rows simulate the schematic of ref alone, since the bench reads
+device currents by name. Rows marked missed or not measured stand on the pending list.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| oscillates at typical, nominal code | 29.5 to 36 | 32.90 | kHz | tt | met |
-| oscillates at every corner, nominal code | 20 to 50 | 26.05 (26.05 to 42.42) | kHz | ss_cold | met |
-| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.382 | % | tt | met |
-| (2) drift after trim, box 0 to 70 C | at most 150 | 28.3 (23.7 to 28.3) | ppm/C | ss_cold | met |
-| stretch: drift after trim at typical | at most 80 | 23.7 | ppm/C | tt | met |
-| (3) mismatch samples within 250 ppm/C | at least 0.9 | 1 (10 of 10) | | tt | met |
-| (4) supply sensitivity after trim | at most 2 | 0.65 (0.30 to 0.65) | %/V | tt | met |
-| (5) power | at most 300 | 113.1 | nW | tt | met |
-| stretch: power | at most 150 | 113.1 | nW | tt | met |
-| (6) first full cycle after 1.62 V | at most 3000 | 94.8 | us | ss_cold, 0 C | met |
-| reference start-up within 5% | at most 1000 | 144.1 | us | ss_cold, 0 C | met |
-| (7) reference loop phase margin | at least 55 | 84.4 | deg | ss_cold, 70 C | met |
-| trim step | at most 1.6 | 1.536 | % | ff_hot | met |
-| model against transistors | at most 0.3 | 0.170 | % | tt | met by the linear stand-in fit |
+| oscillates at typical, nominal code | 29.5 to 36 | 31.99 | kHz | tt | met, extracted |
+| oscillates at every corner, nominal code | 20 to 50 | 25.50 (25.50 to 41.05) | kHz | ss_cold | met, extracted |
+| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.302 | % | ff_hot | met, extracted |
+| (2) drift after trim, box 0 to 70 C | at most 150 | 31.7 (24.8 to 31.7) | ppm/C | ss_cold | met, extracted |
+| stretch: drift after trim at typical | at most 80 | 25.4 | ppm/C | tt | met, extracted |
+| (3) mismatch samples within 250 ppm/C | at least 0.9 | 1 (10 of 10) | | tt | met, extracted |
+| (4) supply sensitivity after trim | at most 2 | 1.45 (1.24 to 1.45) | %/V | tt | met, extracted |
+| (5) power | at most 300 | 126.5 | nW | tt | met, extracted |
+| stretch: power | at most 150 | 126.5 | nW | tt | met, extracted |
+| (6) first full cycle after 1.62 V | at most 3000 | 134.7 | us | ss_cold, 0 C | met, extracted |
+| reference start-up within 5% | at most 1000 | 195.6 | us | ss_cold, 0 C | met, extracted |
+| (7) reference loop phase margin | at least 55 | 79.4 | deg | ss_cold, 70 C | met, extracted |
+| trim step | at most 1.6 | 1.536 | % | ff_hot | met (RDAC schematic) |
+| model against transistors | at most 0.3 | 0.171 | % | tt | met, extracted, by the linear stand-in fit |
 | trim logic bench, reset, slack, routing | | | | | not measured (trim_search not built) |
-| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.179 | | ss_cold, 70 C | met |
-| res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met |
-| re-arm after vbn pulled to vss (project row) | at most 3000 | 306.3 | us | ss_cold, 0 C | met |
-| TC headroom after trim (project row) | at least 100 | 113.6 (113.6 to 225.1) | ppm/C | ff_hot | met |
-| alpha_opt sigma, 10 samples (project row) | at most 100 | 93.7 | ppm/C | tt | met |
-| vint residue at the end of reset (project row) | at most 50 | 2.58 | uV | ff_hot | met |
-| rtop ripple over the ramp (project row) | at most 1 | 5.22 (4.59 to 5.22) | % | ff_hot | missed |
-| extracted core oscillates, nominal code (core) | 20 to 50 | 25.29 (25.29 to 40.74) | kHz | ss_cold | met (extracted) |
+| Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.179 | | ss_cold, 70 C | met, extracted |
+| res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met (schematic device) |
+| re-arm after vbn pulled to vss (project row) | at most 3000 | 2327.7 | us | ss_cold, 0 C | met, extracted |
+| TC headroom after trim (project row) | at least 100 | 145.7 (145.7 to 202.2) | ppm/C | ss_cold | met, extracted |
+| alpha_opt sigma, 10 samples (project row) | at most 100 | 125.1 | ppm/C | tt | missed, extracted |
+| vint residue at the end of reset (project row) | at most 50 | 5.82 | uV | ff_hot | met, extracted |
+| rtop ripple over the ramp (project row) | at most 1 | 5.10 (4.53 to 5.10) | % | ff_hot | missed, extracted |
+| detector trip, share of Iref (project row) | 2 to 25 | 3.60 to 15.68 | % | ss_cold and ff_hot | met (schematic of ref) |
+| detector current (project row) | at most 1 | 0.881 | nA | tt | met (schematic of ref) |
+| restart after a supply dip (project row) | at most 3000 | 190.8 (71.6 to 190.8) | us | ss_cold | met, extracted |
+| rtop after a supply dip (project row) | at most 5 | 0.0014 | % | ss_cold | met, extracted |
+| drawn core with the schematic RDAC, nominal code (core) | 20 to 50 | 25.50 (25.50 to 41.05) | kHz | ss_cold | met, extracted |
 
-In that run the trim chose cp = 26, cc = 13, cr = 0 at tt, cp = 5, cc = 12 at ss_cold and
-cp = 25, cc = 17, cr = 1 at ff_hot; alpha_opt was 366, 346 and 386 ppm/C, and over the ten
-samples at tt it ran from 172 to 486 ppm/C. The delay share at tt is 11.5% (osc bench,
-schematic), against the 9% aimed at. The nominal code is cp = 26, the code that tt trims to,
-since six Cint units put tt at 37.61 kHz on the old nominal code cp = 13 (CI at 0d1b009).
-
-The buffer now lifts cmpo with a pull-up of about 32 Iref during reset, and its starved
-stages carry about 32 Iref, so its delays on the drawn wiring no longer follow the supply
-(2e30ede). The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted
-fault (an M6 unit wired to n2) is caught by LVS (signoff run signoff/core.toml at 2e30ede,
-extracted 25.29 to 40.74 kHz on the nominal code). With core's layout key in a scratch copy,
-the trim bench met every row at tt, ss_cold and ff_hot on the extracted core (supply 1.25 to
-1.50 %/V, headroom 138 to 189 ppm/C), but the ten samples at tt gave an alpha_opt sigma of
-145 ppm/C against 100. So the rows above still simulate the schematic with estimated wire
-loads, and the extracted core waits on the pending list (doc/verification.rst gives the
-runs).
+In that run the trim chose cp = 24, cc = 12, cr = 0 at tt, cp = 4, cc = 11 at ss_cold and
+cp = 24, cc = 15, cr = 1 at ff_hot; alpha_opt was 376, 349 and 405 ppm/C, and over the ten
+samples at tt it ran from 116 to 528 ppm/C. The delay share at tt is 12.8% (osc bench,
+extracted), against the 9% aimed at. The drawn core passes DRC in KLayout and Magic and LVS
+in netgen, and its planted fault (an M6 unit wired to n2) is caught by LVS (signoff run
+signoff/core.toml in the same run). The oscillator restarts after every supply dip of the
+brownout bench within 191 us at every corner (doc/verification.rst gives each case).
 
 ## Sign-off
 
@@ -123,14 +119,16 @@ specification are judged by `signoff` on the extracted core, not by this run.
 ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them. `python3 layout/core.py
 --extract` draws the core into build/layout/core.gds and prints the extracted wiring of voutp
 and vint against their budget. `make convergence` compares the trim bench's time step and
-reltol with a 1 ns step (about 20 minutes, outside CI).
+reltol with a 1 ns step (about 20 minutes, outside CI). `make brownout-grid` runs supply dips
+over a grid of depths, holds and slow falls and rises, outside CI (BROWNOUT_GRID=quick for a
+reduced grid).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | netlist | one SPICE subcircuit a block: ref, chg, cmp, buf, rdac, res_xhigh_tc, core, osc32k |
-| benches | ngspice decks: osc, cmpbuf, ref, loop, startup, rdac, rtc |
+| benches | ngspice decks: osc, cmpbuf, ref, loop, startup, rdac, rtc, detector, brownout |
 | tools | tables, RDAC generator, measurements, the trim command and the convergence study |
 | layout | gdstk script of the drawn core and the test of its wiring report |
 | tests | pytest tests, with inputs in tests/cases |
