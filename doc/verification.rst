@@ -133,7 +133,8 @@ Results on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One .ci/run on a clean clone at commit d5d3099 simulated every row on Magic's extraction of
-the drawn core with the schematic RDAC (signoff labels these rows "on the schematic", since
+the drawn core with the schematic RDAC, and the run at 68c1d0d gave the same spec table to
+the last digit (signoff labels these rows "on the schematic", since
 the RDAC has no layout). The trim bench's own record of each corner and sample:
 
 .. list-table::
@@ -1112,6 +1113,15 @@ Times measured on this machine (8 cores):
      - 220 s
    * - of which the project's tests (test_trim_sessions.py about 4 min)
      - 290 s
+   * - .ci/run on a clean clone with an empty HOME at 68c1d0d (exit 0; SIGNOFF PASS for
+       core, SIGNOFF OPEN for osc32k with every failure on the pending list, 167 tests passed)
+     - 53 min 1 s (327 CPU-min)
+   * - of which the spec checks of `signoff run signoff/osc32k.toml`
+     - 2554 s
+   * - of which the faults
+     - 258 s
+   * - of which the project's tests
+     - 287 s
 
 The thirteen trim runs (three corners and ten samples) dominate the run. At d5d3099 they ran
 in two waves on the eight cores (20 ns step, reltol 1e-6, two windows of four periods from
