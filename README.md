@@ -48,7 +48,8 @@ sits high in the cp string.
 
 The figures below come from one CI run (.ci/run on a clean clone with an empty HOME,
 `signoff run` on each configuration) at commit d5d3099, taken from the run's spec/table.md.
-The run at 68c1d0d, which passed whole in 53 min, gave the same table to the last digit.
+The run at 68c1d0d, whose .ci/run exited 0 in 53 min (osc32k SIGNOFF OPEN, core SIGNOFF
+PASS), gave the same table to the last digit.
 Every row simulated Magic's extraction of the drawn core (build/layout/core.gds) with the
 schematic RDAC, which has no layout yet; signoff labels such rows "on the schematic" for the
 RDAC's sake. The detector rows simulate the schematic of ref alone, since the bench reads
