@@ -16,7 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "brownout.sp"
-LEVELS = [1.4, 1.2, 1.0, 0.8, 0.6, 0.3, 0.0]
+# deepest first, so that a run cut short has the worst cases
+LEVELS = [0.0, 0.3, 0.6, 0.8, 1.0, 1.2, 1.4]
 HOLDS = ["1u", "10u", "100u", "1m"]
 RAMPS = ["100u", "1m"]
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
@@ -24,10 +25,11 @@ FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted)",
 
 
 def grid(quick):
-    """(label, vlow, tfall, hold, trise) of every point; quick keeps the 0 V column."""
+    """(label, vlow, tfall, hold, trise) of every point, the 0 V dips and the slow falls and rises
+    first; quick keeps those."""
     points = [(f"dip{round(level * 1000)}_hold{hold}", level, "10n", hold, "10n")
               for level in LEVELS for hold in HOLDS]
-    points += [(f"slow{ramp}", 0.0, ramp, "100u", ramp) for ramp in RAMPS]
+    points[len(HOLDS):len(HOLDS)] = [(f"slow{ramp}", 0.0, ramp, "100u", ramp) for ramp in RAMPS]
     if quick:
         points = [point for point in points if point[1] == 0.0]
     return points
