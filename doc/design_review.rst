@@ -249,8 +249,11 @@ Where the covering part is not built yet, the row says so and the part is on the
      - The trim bench takes windows of four periods from 300 us at a 20 ns step (L5); the
        brownout bench runs seven cases in one session a corner, each with 400 us of running
        before the dip, and stops 0.7 ms after the return once clk has held its period for
-       0.5 ms. The full grid is `make brownout-grid`, outside CI.
-     - The time of the clean-clone run, recorded in Verification, section CI time.
+       0.5 ms. The full grid is `make brownout-grid`, outside CI; run in part on the
+       extracted core, it found a dip to 0.6 V held 1 us that leaves the reference dead at
+       ss_cold (on the pending list).
+     - The time of the clean-clone run, recorded in Verification, section CI time (53 min
+       at 68c1d0d); the grid's results in Verification, section Supply dips.
    * - D4
      - `make osc` on a clean clone printed 32.90 kHz and 113.1 nW and exited 1 on the missed
        ripple row.

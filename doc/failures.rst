@@ -211,3 +211,10 @@ Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
    (signoff sim at 78c76d1). The same deck at a 10 ns step ran on without a stop, and at 250
    and 100 ns it gave the same first cycle, settling and re-arm within 1 us (53.4, 121.4 to
    121.8 and 387 to 388 us), so the stall was the step. The bench now runs at 250 ns.
+
+Reference dead after a short dip to 0.6 V (ss_cold, extracted)
+   The supply-dip grid on the extracted core found that a dip to 0.6 V held for only 1 us
+   leaves the reference at ss_cold dead for the 3.1 ms that follow, with rtop 91% below its
+   value before the dip, while longer holds at 0.6 V and every dip to 0 or 0.3 V restart
+   within 204 us. At tt the same dip restarts after 2280 us. The cause has not been looked
+   into and there is no fix yet; the case stands on the pending list.

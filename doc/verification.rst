@@ -1003,7 +1003,7 @@ at once. The
 reduced grid (`make brownout-grid BROWNOUT_GRID=quick GRID_FLAGS=--schematic`, run at
 ss_cold only) restarted after dips to 0 V held 1 us, 10 us, 100 us and 1 ms in 170 to
 179 us, and after falls and rises of 100 us and 1 ms in 174 and 42 us. It took 12 min.
-The full grid was not run, neither on the schematic nor on the extracted core.
+The full grid was not run on the schematic; on the extracted core it was run in part (below).
 
 On the extracted core
 ^^^^^^^^^^^^^^^^^^^^^
@@ -1076,6 +1076,61 @@ detector are off, and only the absolute bias, a few picoamperes at ss, 0 C, take
 node to the trip. It meets the 3 ms row with 0.67 ms to spare at ss_cold. The detector bench
 still runs on the schematic of ref, since it reads device currents by name, which the
 extraction renumbers; its figures in that run equal the table above.
+
+The supply-dip grid (`make brownout-grid`, tools/brownout_grid.py) was run on the extracted
+core at the three corners at once, three points at a time each, and stopped before it ended:
+the first run (at 68c1d0d, shallowest dips first) gave the 1.4 V column and part of the 1.2 V
+column, the second (at fdb1307, deepest first) the 0 V column, the slow falls and rises, the
+0.3 and 0.6 V columns and one point at 0.8 V. The 1.0 V column, most of 0.8 V and half of
+1.2 V were not run. Each point is a dip from 1 ms of running, held 1 us, 10 us, 100 us or
+1 ms, or a fall and rise of 100 us or 1 ms to 0 V. Worst restart over the holds run (us from
+the return to 1.62 V to the clk edge after which every period stays within 1% of the period
+before the dip):
+
+.. list-table::
+   :header-rows: 1
+
+   * - dip
+     - tt
+     - ss_cold
+     - ff_hot
+   * - to 0 V
+     - 130
+     - 204
+     - 67
+   * - fall and rise to 0 V
+     - 111
+     - 152
+     - 67
+   * - to 0.3 V
+     - 118
+     - 188
+     - 57
+   * - to 0.6 V
+     - 2280 (held 1 us)
+     - none after the 1 us hold; 189 for the others
+     - none after the 10 and 100 us holds (the bench's measure failed); 62 for the others
+   * - to 0.8 V (1 ms hold only)
+     - 202
+     - not run
+     - 109
+   * - to 1.2 V (1 and 10 us holds)
+     - 150
+     - 120
+     - 156
+   * - to 1.4 V
+     - 119
+     - 76
+     - 131
+
+Two cases fail and one is slow. At ss_cold a dip to 0.6 V held for 1 us leaves the reference
+dead: no steady clk within 3.1 ms, and rtop 91% from its value before the dip at the end. At
+tt the same dip restarts only after 2280 us, inside 3 ms but with little to spare. The seven
+cases of the brownout row hold for 200 us, so the row did not see either. At ff_hot the dips to
+0.6 V held 10 and 100 us printed no restart because a measure of the bench failed (meas found
+one clk edge fewer than the sample count: 28 against 29), so whether the clock restarted there
+is not known from these runs; rtop was within 0.0003% of its value at the end. The causes were
+not looked into; all three stand on the pending list.
 
 The two planted start-up faults now change the schematic and the drawn core alike, and both
 were caught in that run: startup_on_vbp by the reference loop's phase margin (no margin
