@@ -140,9 +140,10 @@ foreach case 1 2 3 4 5 6 7
     end
 
     * clk edges after the return, and the last period outside 1% of the period before.
-    * An edge counts when the sample before it lies after the return, so that meas, which
-    * may also find an edge that straddles the return, has at least as many.
-    let after = rising and (time[0,last-1] gt t_return)
+    * An edge counts when the sample before it lies 10 ns after the return, so that meas,
+    * whose from is the return rounded to six digits (up to 5 ns off) and which may also find
+    * an edge that straddles the return, has at least as many.
+    let after = rising and (time[0,last-1] gt t_return + 10n)
     * The count is rounded: the product can fall just under a whole number, and vector()
     * would then give one element too few for the loop below.
     let count = floor(vecmax(after)*mean(after)*length(after) + 0.5)

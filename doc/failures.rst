@@ -202,7 +202,11 @@ Brownout bench crashed on a clock edge at the return (tt, extracted)
    segmentation fault: the count of 16 edges, taken as the mean of a 0/1 vector times its
    length, came out as 15.999999999999998 over 133,288 samples, so the vector made for the
    edges was one element short and the loop wrote past its end. The counts are now rounded
-   to whole numbers.
+   to whole numbers. In the supply-dip grid at ff_hot a measure failed again, with 29 edges counted and 28
+   found: meas takes its from as the return written out by $& with six significant digits,
+   up to 5 ns away from the return itself, so an edge just after the return could be counted
+   and not found. An edge now counts only when the sample before it lies 10 ns after the
+   return.
 
 Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
    On the extracted core at ff_hot, 0 C, the startup bench's 10 us ramp gave a clock for
