@@ -1109,7 +1109,7 @@ before the dip):
    * - to 0.6 V
      - 2280 (held 1 us)
      - none after the 1 us hold; 189 for the others
-     - 62 (the 10 and 100 us holds from the second run printed none; see below)
+     - 62 (the 10 and 100 us holds, rerun after a fix of the bench: 43 and 53)
    * - to 0.8 V (1 ms hold only)
      - 202
      - not run
@@ -1131,8 +1131,8 @@ cases of the brownout row hold for 200 us, so the row did not see either. At ff_
 one clk edge fewer than the sample count: 28 against 29). meas took its from as the return
 written out with six significant digits, up to 5 ns off, so an edge just after the return was
 counted and not found; the bench now counts an edge only when the sample before it lies 10 ns
-after the return. The grid's deck of the 10 us hold, rerun alone with ngspice and that change,
-restarted in 42.8 us. The causes of the two restart cases were not looked into; both stand on
+after the return. The grid's decks of the 10 and 100 us holds, rerun alone with ngspice and that
+change, restarted in 42.8 and 53.5 us. The causes of the two restart cases were not looked into; both stand on
 the pending list.
 
 The two planted start-up faults now change the schematic and the drawn core alike, and both
