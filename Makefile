@@ -62,7 +62,7 @@ convergence:
 	$(PYTHON) tools/convergence.py
 
 # supply-dip grid at every corner, outside CI; tables in build/brownout_grid
-# GRID_FLAGS = --schematic simulates the schematic of core, BROWNOUT_GRID=quick only the 0 V dips and slow ramps
+# GRID_FLAGS = --schematic simulates the schematic of core, BROWNOUT_GRID=quick only the 0 V dips and slow ramps, BROWNOUT_GRID=a,b the points named
 .PHONY: brownout-grid
 brownout-grid: $(LAYOUT)
 	@for corner in tt ss_cold ff_hot; do \

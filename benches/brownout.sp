@@ -43,13 +43,18 @@ smid_rsw xdut.xcore.rsw midlevel midgate 0 bench_switch
 .option reltol=1e-5
 .control
 save v(vdd) v(clk) v(xdut.rtop)
+* number of ones in a 0/1 vector; rounded, since the mean times the length can fall just under
+* a whole number, and vector() would then give one element too few
+define ones(x) floor(mean(x)*length(x) + 0.5)
 set found = 1
 set recovery_worst = 0
 set settle_worst = 0
-set period_before = 0
-set rtop_before = 0
+* the period and rtop before the dip live in the const plot, which every run keeps, since a
+* string holds only six digits
+let period_before = 0
+let rtop_before = 0
 
-foreach case 1 2 3 4 5 6 7
+foreach case 1 2 3 4 5 6 7 8
   let vlow = 0
   let tdip = 400u
   let tfall = 10n
@@ -88,6 +93,13 @@ foreach case 1 2 3 4 5 6 7
     let midrail = 1
     let tdip = 10m
   end
+  * a short dip below vbp's level, which left the mirrors starved while vbp's capacitor
+  * went to vdd
+  if $case = 8
+    set name = dip600_1u
+    let vlow = 0.6
+    let hold = 1u
+  end
   alterparam vlow=$&vlow
   alterparam tdip=$&tdip
   alterparam tfall=$&tfall
@@ -119,49 +131,57 @@ foreach case 1 2 3 4 5 6 7
     let half = v(vdd)[last]/2
     let above = v(clk) gt half
     let rising = above[1,last] and not above[0,last-1]
+    * each rising edge's time, interpolated between the samples either side of the crossing;
+    * the denominator is 1 where there is no edge
+    let clk_before = v(clk)[0,last-1]
+    let clk_after = v(clk)[1,last]
+    let step = time[1,last] - time[0,last-1]
+    let crossing = time[0,last-1] + (half - clk_before)*step/(rising*(clk_after - clk_before) + (1 - rising))
     if midrail = 1
       let t_return = tmid
     else
       meas tran t_return when v(vdd)=1.618 rise=1 from=$&tdip
       let before = rising and (time[0,last-1] gt tdip - 200u) and (time[1,last] lt tdip)
-      let count_before = floor(vecmax(before)*mean(before)*length(before) + 0.5)
+      let count_before = ones(before)
       if count_before > 2.5
-        let from_before = tdip - 200u
-        meas tran edge_first when v(clk)=$&half rise=1 from=$&from_before
-        meas tran edge_final when v(clk)=$&half rise=$&count_before from=$&from_before
+        * edge times from the same vectors that counted them
+        let candidates = before*crossing + (1 - before)*1e3
+        let edge_first = vecmin(candidates)
+        let edge_final = vecmax(before*crossing)
         let period = (edge_final - edge_first)/(count_before - 1)
-        set period_before = "$&period"
         let window_start = tdip - 2*period
         meas tran rtop_mean avg v(xdut.rtop) from=$&window_start to=$&tdip
-        set rtop_before = "$&rtop_mean"
+        set origin = $curplot
+        setplot const
+        let period_before = {$origin}.period
+        let rtop_before = {$origin}.rtop_mean
+        setplot $origin
       else
         set found = 0
       end
     end
 
-    * clk edges after the return, and the last period outside 1% of the period before.
-    * An edge counts when the sample before it lies 10 ns after the return, so that meas,
-    * whose from is the return rounded to six digits (up to 5 ns off) and which may also find
-    * an edge that straddles the return, has at least as many.
-    let after = rising and (time[0,last-1] gt t_return + 10n)
-    * The count is rounded: the product can fall just under a whole number, and vector()
-    * would then give one element too few for the loop below.
-    let count = floor(vecmax(after)*mean(after)*length(after) + 0.5)
+    * clk edges after the return, counted and timed from the same vectors, and the last period
+    * outside 1% of the period before. An edge counts when the sample before it lies after
+    * the return.
+    let after = rising and (time[0,last-1] gt t_return)
+    let count = ones(after)
     let recovered = 0
     let steady = 0
     if count > 4.5
+      * the k-th edge is the earliest candidate left; each one taken is moved out of reach
+      let candidates = after*crossing + (1 - after)*1e3
       let edges = vector(count)
       let k = 0
       while k < count
-        let rise_number = k + 1
-        meas tran edge when v(clk)=$&half rise=$&rise_number from=$&t_return
-        let edges[k] = edge
+        let edges[k] = vecmin(candidates)
+        let candidates = candidates + (candidates le edges[k])*1e3
         let k = k + 1
       end
       let last_bad = 0
       let k = 1
       while k < count
-        if abs((edges[k] - edges[k - 1])/$period_before - 1) > 0.01
+        if abs((edges[k] - edges[k - 1])/const.period_before - 1) > 0.01
           let last_bad = k
         end
         let k = k + 1
@@ -169,7 +189,7 @@ foreach case 1 2 3 4 5 6 7
 
       * three good periods after the restart, and clk still running at the end
       if last_bad < count - 3.5
-        if edges[count - 1] > time[last] - 3*$period_before
+        if edges[count - 1] > time[last] - 3*const.period_before
           let recovered = 1
           let recovery_us = (edges[last_bad] - t_return)*1e6
           let steady = time[last] - edges[last_bad]
@@ -200,9 +220,9 @@ foreach case 1 2 3 4 5 6 7
 
   * rtop over the last two periods of the run against its value before the dip
   let window_end = time[last]
-  let window_start = window_end - 2*$period_before
+  let window_start = window_end - 2*const.period_before
   meas tran rtop_after avg v(xdut.rtop) from=$&window_start to=$&window_end
-  let settle_pct = abs(rtop_after/$rtop_before - 1)*100
+  let settle_pct = abs(rtop_after/const.rtop_before - 1)*100
   let run_us = (window_end - t_return)*1e6
   echo "rtop_settle_$name = $&settle_pct % at $&run_us us"
   if settle_pct > $settle_worst

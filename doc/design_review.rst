@@ -222,10 +222,14 @@ Where the covering part is not built yet, the row says so and the part is on the
        the injector (four long PMOS units on s, the switch next to vbn) starts again, and
        mpd pulls vbp down through mpl, a long NMOS on vbn, which limits the pull-down to a
        few Iref and lets it go as the reference returns. The devices are drawn in three
-       rows at the foot of the core.
-     - brownout bench (seven cases: dips to 0.6, 0.3 and 0 V, 0 V dips with s forced to 0.5
-       and 1.0 V, a 500 us fall and rise, a start with the reset latch and clock at
-       mid-rail) and the project rows brownout_recovery (at most 3 ms) and
+       rows at the foot of the core. The supply-dip grid then found a 1 us dip to 0.6 V
+       that left the mirrors starved at ss_cold (and slow at tt), with vbp lifted on its
+       capacitor to vdd after the junctions had held it just below vss, and both copies
+       low, so the ratio read alive. vbp's capacitor now goes to vss, and the fire
+       inverter's pull-down is 2 um long, so the sense node fires about 1.6 times sooner.
+     - brownout bench (eight cases: 200 us dips to 0.6, 0.3 and 0 V, 0 V dips with s forced
+       to 0.5 and 1.0 V, a 500 us fall and rise, a start with the reset latch and clock at
+       mid-rail, a 1 us dip to 0.6 V) and the project rows brownout_recovery (at most 3 ms) and
        brownout_rtop_settle (at most 5%) at every corner on the extracted core; detector
        bench, the project rows detector_trip_share (2 to 25% at 1.62 and 1.98 V at every
        corner) and detector_current (at most 1 nA at tt), on the schematic of ref, since
@@ -247,11 +251,11 @@ Where the covering part is not built yet, the row says so and the part is on the
        each, and a full grid of supply dips at about 17 transients a corner.
      - medium
      - The trim bench takes windows of four periods from 300 us at a 20 ns step (L5); the
-       brownout bench runs seven cases in one session a corner, each with 400 us of running
+       brownout bench runs eight cases in one session a corner, each with 400 us of running
        before the dip, and stops 0.7 ms after the return once clk has held its period for
-       0.5 ms. The full grid is `make brownout-grid`, outside CI; run in part on the
-       extracted core, it found a dip to 0.6 V held 1 us that leaves the reference dead at
-       ss_cold (on the pending list).
+       0.5 ms. The full grid is `make brownout-grid`, outside CI; run on the extracted core,
+       it found a dip to 0.6 V held 1 us that left the reference dead at ss_cold, which is
+       now the brownout bench's eighth case (D1).
      - The time of the clean-clone run, recorded in Verification, section CI time (53 min
        at 68c1d0d); the grid's results in Verification, section Supply dips.
    * - D4
@@ -296,8 +300,9 @@ the first landing, listed last, have not been through a review of their own.
 - A latch holds rst from the comparator's trip until a timer at 3 Iref ends the pulse, and
   voutp is clamped while rst is high. The discharge switch has a driver stage of its own.
 - The CS stage is an lvt device, so the trip sits about 0.1 V under vbn.
-- vbn has 2 pF to vss at the comparator, and vbp one capacitor of 2 pF to vdd in the
-  reference; the second vbp capacitor (1 pF) was merged into it.
+- vbn has 2 pF to vss at the comparator, and vbp one capacitor of 2 pF in the reference;
+  the second vbp capacitor (1 pF) was merged into it. That capacitor goes to vss and not to
+  vdd, so that vbp keeps its level through a supply dip.
 - The range segment is two Cint units (about +25% of the period), so the slow and fast
   corners trim away from the ends of the cp string.
 - With six Cint units the nominal code is cp = 26, cc = 13, cr = 0, the code that typical

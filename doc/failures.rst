@@ -205,8 +205,11 @@ Brownout bench crashed on a clock edge at the return (tt, extracted)
    to whole numbers. In the supply-dip grid at ff_hot a measure failed again, with 29 edges counted and 28
    found: meas takes its from as the return written out by $& with six significant digits,
    up to 5 ns away from the return itself, so an edge just after the return could be counted
-   and not found. An edge now counts only when the sample before it lies 10 ns after the
-   return.
+   and not found. An edge then counted only when the sample before it lay 10 ns after the
+   return. The bench now times the edges from the same samples that count them, by linear
+   interpolation, and keeps the period and rtop before the dip in ngspice's const plot:
+   as strings they had kept only six digits, which put a floor of about 1e-4% under the
+   rtop settling figure.
 
 Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
    On the extracted core at ff_hot, 0 C, the startup bench's 10 us ramp gave a clock for
@@ -216,9 +219,24 @@ Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
    and 100 ns it gave the same first cycle, settling and re-arm within 1 us (53.4, 121.4 to
    121.8 and 387 to 388 us), so the stall was the step. The bench now runs at 250 ns.
 
-Reference dead after a short dip to 0.6 V (ss_cold, extracted)
+Mirrors starved after a short dip (ss_cold and tt, extracted)
    The supply-dip grid on the extracted core found that a dip to 0.6 V held for only 1 us
-   leaves the reference at ss_cold dead for the 3.1 ms that follow, with rtop 91% below its
-   value before the dip, while longer holds at 0.6 V and every dip to 0 or 0.3 V restart
-   within 204 us. At tt the same dip restarts after 2280 us. The cause has not been looked
-   into and there is no fix yet; the case stands on the pending list.
+   left the reference at ss_cold near zero current for the 3.1 ms that followed, with rtop
+   91% below its value before the dip, and at tt the same dip restarted only after 2280 us.
+   Longer holds at 0.6 V and every dip to 0 or 0.3 V restarted within 204 us. Waveforms at
+   ss_cold (a scratch deck of the grid point, 10 ns step) showed the cause. vbp, on its
+   capacitor to vdd, followed the falling supply below vss, where the junctions on vbp held
+   it near -0.26 V, and the returning supply then lifted it to 0.75 V, 0.2 V above its
+   running level, so the mirrors came back at a few percent of their current. vbn fell with
+   them, so the ratio detector read a live reference, and the loop climbed back only at the
+   rate of ma1's current on 2 pF, about 5 mV per millisecond. The capacitor on vbp now goes
+   to vss, so vbp keeps its level through a dip and the mirrors come back at or above their
+   running current. A capacitor split between vdd and vss (1 pF each) restarted the 1 ms
+   fall and rise in 14 us but left the reference dead after a 1 us dip to 0 V, and was not
+   kept. With the capacitor on vss a slow rise leaves vbp low and the mirrors overdriven,
+   the amplifier then overshoots vbp into the dead state, and the detector took 1.3 ms to
+   fire at ss_cold (1489 us for the 1 ms fall and rise). The fire inverter's pull-down,
+   whose gate was most of the sense node's capacitance, is now 2 um long instead of 8,
+   which brought that case to 954 us and the re-arm at ss, 0 C from 2320 to 1482 us. These
+   figures come from scratch copies of the extracted netlist of 34c49a1 with the changes
+   typed in; Verification, section Supply dips, gives the runs on the redrawn core.

@@ -24,7 +24,8 @@ Benches
        clk falling), tau_rst_ns (rst pulse), vint_residue_uv (vint as rst starts to fall),
        rtop_ripple_pct (peak-to-peak of rtop over the ramp, over its mean)
    * - cmpbuf
-     - whole oscillator at the nominal code at 1.62, 1.8 and 1.98 V, one period after 300 us
+     - whole oscillator at the nominal code at 1.62, 1.8 and 1.98 V, one period after 300 us;
+       no row uses it, so CI does not run it (`signoff sim signoff/osc32k.toml cmpbuf`)
      - tau_cmp_ns, tau_buf_ns, tau_rst_ns and vint_residue_uv at each supply,
        delay_supply_pct_per_v (change of the non-ramp part of the period over the range, as a
        share of the period per volt), residue_worst_uv
@@ -59,8 +60,8 @@ Benches
    * - brownout
      - running oscillator at the nominal code, 10 ns step and reltol 1e-5, one session a
        corner: 200 us dips to 0.6, 0.3 and 0 V, dips to 0 V with s held at 0.5 and 1.0 V, a
-       500 us fall and rise to 0 V, and rst, hold, clk and rsw held at mid-rail for the first
-       20 us, each after 400 us of running. Each run pauses 0.7 ms after the return and ends
+       500 us fall and rise to 0 V, rst, hold, clk and rsw held at mid-rail for the first
+       20 us, and a dip to 0.6 V held 1 us, each after 400 us of running. Each run pauses 0.7 ms after the return and ends
        there once clk has held its period for 0.5 ms, else it runs to 3.1 ms after the
        return.
      - brownout_recovery_us (worst time from the return to 1.62 V to the clk edge after which

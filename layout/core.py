@@ -36,7 +36,7 @@ DEVICES = [
     ("ref", "mbn", "n", 0.5, 20, 1),
     ("ref", "mab", "n", 2, 20, 1),
     ("ref", "mfp", "plvt", 0.55, 1, 1),
-    ("ref", "mfn", "n", 0.42, 8, 1),
+    ("ref", "mfn", "n", 0.42, 2, 1),
     ("ref", "mpd", "n", 0.42, 4, 1),
     ("ref", "mpl", "n", 2, 20, 1),
     ("ref", "mds", "n", 0.42, 1, 1),
@@ -647,7 +647,7 @@ REACH = 13.0
 CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row in (1, 3)}
 CINT[1, 2] = ("vint", "cbot", "csega")
 CINT[3, 2] = ("vint", "cbot", "csegb")
-DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
+DECAPS = [("cd", "vbp", "vss"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
 # the timer capacitor sits left of the buffer's n switch row: name, top net, bottom net, row
 BESIDE = [("ct", "tm", "vss", 3)]
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "brownout.sp"
 FAKE = ROOT / "tests" / "cases" / "brownout_fake_osc.spice"
 INCLUDES = ".include ../netlist/core.spice\n.include ../netlist/osc32k.spice\n"
-CASES = "foreach case 1 2 3 4 5 6 7"
+CASES = "foreach case 1 2 3 4 5 6 7 8"
 PERIOD = 31.25e-6
 
 # nominal return of the supply to vdd in cases 1 and 6 of the bench, and the time at which it
@@ -25,13 +25,13 @@ CROSS_SLOW = 400e-6 + 500e-6 + 100e-6 + 500e-6 * 1.618 / 1.8
 
 
 def run(tmp_path, cases="1 6", before=PERIOD, after=PERIOD, delay="100u", burst=0, rtop_after=0.06, follow=0,
-        fake=FAKE):
+        fake=FAKE, rtop=0.06):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     text = BENCH.read_text()
     assert INCLUDES in text and CASES in text, "the bench's includes or case list changed"
     params = (f".param fake_before={before} fake_after={after} fake_delay={delay} fake_burst={burst} fake_follow={follow}\n"
-              f".param fake_rtop=0.06 fake_rtop_after={rtop_after}\n")
+              f".param fake_rtop={rtop} fake_rtop_after={rtop_after}\n")
     text = text.replace(INCLUDES, f".include {fake}\n" + params).replace(CASES, f"foreach case {cases}")
     deck = tmp_path / "brownout.sp"
     deck.write_text(text)
@@ -55,8 +55,7 @@ def test_known_restart(tmp_path):
 
 
 def test_clock_following_the_supply_at_the_return(tmp_path):
-    """clk rises with vdd just before the return: that edge is no restart, and the count of edges
-    after the return agrees with what meas finds."""
+    """clk rises with vdd just before the return: that edge is no restart."""
     result, figures = run(tmp_path, cases="1", follow=1)
     assert result.returncode == 0, result.stdout[-2000:]
     assert figures["recovery_dip600"] == pytest.approx((RETURN_DIP600 + 100e-6 - CROSS_DIP600) * 1e6, abs=0.1)
@@ -85,6 +84,15 @@ def test_rtop_settle(tmp_path):
     result, figures = run(tmp_path, cases="1", rtop_after=0.0618)
     assert result.returncode == 0, result.stdout[-2000:]
     assert figures["rtop_settle_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_rtop_settle_to_ten_ppm(tmp_path):
+    """rtop before the dip with more digits than a control-script string keeps: rounded to six
+    digits it would read 0.00108%."""
+    before = 0.06123455
+    result, figures = run(tmp_path, cases="1", rtop=before, rtop_after=before * 1.00001)
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert figures["rtop_settle_pct"] == pytest.approx(0.001, abs=1e-5)
 
 
 def test_clock_at_twice_the_period_is_no_restart(tmp_path):

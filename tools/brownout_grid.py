@@ -24,14 +24,23 @@ SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
 FAILURE = re.compile(r"^(Error|.*Timestep too small|.*simulation\(s\) aborted)", re.M)
 
 
-def grid(quick):
+def grid(select=""):
     """(label, vlow, tfall, hold, trise) of every point, the 0 V dips and the slow falls and rises
-    first; quick keeps those."""
-    points = [(f"dip{round(level * 1000)}_hold{hold}", level, "10n", hold, "10n")
-              for level in LEVELS for hold in HOLDS]
-    points[len(HOLDS):len(HOLDS)] = [(f"slow{ramp}", 0.0, ramp, "100u", ramp) for ramp in RAMPS]
-    if quick:
-        points = [point for point in points if point[1] == 0.0]
+    first; select "quick" keeps those, a comma-separated list of labels keeps the points named."""
+    def dips(levels):
+        return [(f"dip{round(level * 1000)}_hold{hold}", level, "10n", hold, "10n")
+                for level in levels for hold in HOLDS]
+    slow = [(f"slow{ramp}", 0.0, ramp, "100u", ramp) for ramp in RAMPS]
+    deepest = min(LEVELS)
+    points = dips([deepest]) + slow + dips(sorted(level for level in LEVELS if level != deepest))
+    if select == "quick":
+        return [point for point in points if point[1] == 0.0]
+    if select:
+        labels = select.split(",")
+        unknown = sorted(set(labels) - {point[0] for point in points})
+        if unknown:
+            raise ValueError(f"no grid point named {', '.join(unknown)}")
+        return [point for point in points if point[0] in labels]
     return points
 
 
@@ -83,8 +92,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     arguments = parser.parse_args()
-    # BROWNOUT_GRID=quick keeps the dips to 0 V and the slow ramps
-    quick = os.environ.get("BROWNOUT_GRID") == "quick"
+    # BROWNOUT_GRID=quick keeps the dips to 0 V and the slow ramps, BROWNOUT_GRID=a,b the points named
+    try:
+        points = grid(os.environ.get("BROWNOUT_GRID", ""))
+    except ValueError as error:
+        print(f"brownout_grid: {error}", file=sys.stderr)
+        return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         corner, vdd = os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"]
@@ -95,13 +108,13 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
     schematic = re.search(r"^\.subckt ref\b", cells.read_text(), re.M | re.I) is not None
 
-    points = grid(quick)
     with ThreadPoolExecutor(arguments.jobs) as pool:
         rows = list(pool.map(lambda point: run(folder, header, cells, vdd, point, schematic), points))
 
     out = ROOT / "build" / "brownout_grid"
     out.mkdir(parents=True, exist_ok=True)
-    with open(out / f"{corner}.csv", "w", newline="") as stream:
+    name = corner if len(points) == len(grid()) else f"{corner}_part"
+    with open(out / f"{name}.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["case", "vlow_v", "tfall", "hold", "trise", "recovery_us", "rtop_settle_pct", "note"])
         for point, row in zip(points, rows):
