@@ -13,7 +13,7 @@ setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync coreutils >/dev/null
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 
@@ -34,7 +34,7 @@ signoff: $(LAYOUT)
 	exit $$status
 
 pytest: build/tables/resistor_fits.csv build/tables/switches.csv
-	$(PYTHON) -m pytest -q tests layout/test_core.py
+	$(PYTHON) -m pytest -q tests layout/test_core.py tb flow
 
 tables:
 	$(PYTHON) tools/tables.py

@@ -500,6 +500,52 @@ mean square 470, 430 and 310 ns), and M6 least (130 ns). Bringing the sigma of a
 145 to under 100 ppm/C needs the delay's variance about halved, so all three groups would
 need more area; that was not attempted here.
 
+Attempts on alpha_opt's spread (extracted core)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three enlargements of the groups above were simulated on the extracted core without being
+drawn. Since mult enters only the kit's mismatch weight, mult = k on every extracted unit of
+a group gives that group the mismatch of k times its area, while the capacitance of the
+larger devices and their layout stay those of the drawn core. The netlists were Magic's
+extraction of the core at 34c49a1 with the schematic RDAC, as the osc bench's ten samples at
+tt (`signoff sim ... osc --corner tt --samples 10`) wrote them, edited by a scratch script
+(not committed). Each variant first ran the osc bench decks of those samples with ngspice,
+and the spread of the comparator delay (tau_cmp_ns, which follows alpha_opt with a
+correlation of 0.90) is its first figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - groups enlarged (area factor)
+     - sigma of tau_cmp_ns over 10 samples (ns)
+   * - none (the drawn core)
+     -
+     - 515
+   * - 1
+     - M3, M4 and M5 strings (2.25, three strings of three units each)
+     - 471
+   * - 2
+     - as 1, and M2 (4)
+     - 415
+   * - 3
+     - as 2, and the amplifier, ma1 to ma4 (4)
+     - 335
+   * - (the amplifier's loads ma3 and ma4 alone)
+     - ma3, ma4 (4)
+     - 442
+
+The third attempt was then run through the trim bench: tools/trim.py with the signoff
+environment pointed at each sample's header and emulated netlist, at tt, seeds 1 to 10.
+alpha_opt was 338, 419, 342, 479, 233, 424, 360, 468, 354 and 351 ppm/C, a standard
+deviation of 72.8 ppm/C against 125.0 for the drawn core on the same seeds (CI run at
+d5d3099). The drift after trim lay between 18.1 and 32.1 ppm/C, the headroom between 118 and
+254 ppm/C, the trimmed frequency within 0.29% and the linear fit within 0.24% of the
+transistors. So the row is within reach with 36 mirror units instead of 16 and M2 and the
+amplifier at four times their area, but those devices are not drawn, and the row stands on
+the pending list with the drawn core's 125.1 ppm/C. Attempts 1 and 2 were not run through
+the trim bench; scaled by their delay spread they would give about 114 and 101 ppm/C.
+
 Crossings of the ranges
 ~~~~~~~~~~~~~~~~~~~~~~~
 

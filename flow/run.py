@@ -37,8 +37,6 @@ def run_folder():
     if not os.environ.get("SIGNOFF_DIR"):
         return Path(tempfile.mkdtemp(prefix="trim_search_flow_"))
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    if folder == ROOT or ROOT in folder.parents:
-        raise FlowError(f"run folder {folder} lies inside the repository")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

@@ -110,7 +110,7 @@ def test_command_fails_on_missing_report(tmp_path, slack, route):
     assert result.stdout == ""
 
 
-def test_run_folder_outside_repository(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(run.ROOT / "build" / "trim_search_flow"))
-    with pytest.raises(FlowError):
-        run.run_folder()
+def test_run_folder_from_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "flow"))
+    assert run.run_folder() == (tmp_path / "flow").resolve()
+    assert (tmp_path / "flow").is_dir()

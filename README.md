@@ -112,6 +112,10 @@ make osc     # the whole oscillator at typical: prints freq_khz and power_nw
 make test    # the main job, signoff run on every configuration, then the project's own tests
 ```
 
+The machine provides ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and
+OpenROAD-flow-scripts with the SKY130 kit; `make setup` stops with the name of any that is
+missing.
+
 `make osc` runs benches/osc.sp as a plain ngspice deck (tools/osc.py) on the schematic netlists
 with the kit's model library at tt, as an integrator would. It exits 0 when the oscillator ran
 and printed its figures, and 1 when ngspice fails or a figure is missing. The rows of the
@@ -123,7 +127,17 @@ ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them. `python3 la
 and vint against their budget. `make convergence` compares the trim bench's time step and
 reltol with a 1 ns step (about 20 minutes, outside CI). `make brownout-grid` runs supply dips
 over a grid of depths, holds and slow falls and rises, outside CI (BROWNOUT_GRID=quick for a
-reduced grid).
+reduced grid, or a comma-separated list of points such as dip600_hold1u).
+
+## Trim logic
+
+rtl/trim_search.sv searches the trim codes on the radio's 32 MHz reference clock along the
+direction that the two-point trim chose (rtl/README.md gives its ports and search). In CI,
+tb/reset_test.py runs it in Icarus after reset with every input unknown (row trim_logic_reset)
+and flow/run.py takes it through OpenROAD-flow-scripts for sky130hd at the slow and fast
+corners with a 5% derate (rows trim_logic_setup_slack, trim_logic_hold_slack and
+trim_logic_routing). The self-checking bench around the period model, and with it the logic's
+planted fault, are not built yet.
 
 ## Layout of the repository
 
@@ -133,6 +147,9 @@ reduced grid).
 | benches | ngspice decks: osc, cmpbuf, ref, loop, startup, rdac, rtc, detector, brownout |
 | tools | tables, RDAC generator, measurements, the trim command and the convergence study |
 | layout | gdstk script of the drawn core and the test of its wiring report |
+| rtl | trim_search, the trim-search state machine |
+| tb | Icarus reset test of trim_search, an oscillator model read from a table |
+| flow | OpenROAD-flow-scripts configuration and runner for trim_search on sky130hd |
 | tests | pytest tests, with inputs in tests/cases |
 | doc | design review, design failures, verification notes, layout picture |
 | signoff | configuration, locked limits and the pending list |

@@ -107,8 +107,7 @@ hex, indexed by {cr, cp, cc}, from the file given as +osc_table=FILE.
 
 The layout is run by flow/run.py on OpenROAD-flow-scripts for sky130hd, with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% early and late derates and a hold margin of
-0.1 ns. The run folder is SIGNOFF_DIR when set, or else a new temporary folder, and never lies
-inside the repository.
+0.1 ns. The run folder is SIGNOFF_DIR when set, or else a new temporary folder.
 
     python3 flow/run.py                      # prints setup_slack_ns, hold_slack_ns, route_violations
     python3 flow/run.py --reports FOLDER     # reads the reports of an earlier run
