@@ -93,8 +93,7 @@ foreach case 1 2 3 4 5 6 7 8
     let midrail = 1
     let tdip = 10m
   end
-  * a short dip below vbp's level, which left the mirrors starved while vbp's capacitor
-  * went to vdd
+  * a short dip that once left the mirrors and M1 starved together
   if $case = 8
     set name = dip600_1u
     let vlow = 0.6

@@ -222,11 +222,13 @@ Where the covering part is not built yet, the row says so and the part is on the
        the injector (four long PMOS units on s, the switch next to vbn) starts again, and
        mpd pulls vbp down through mpl, a long NMOS on vbn, which limits the pull-down to a
        few Iref and lets it go as the reference returns. The devices are drawn in three
-       rows at the foot of the core. The supply-dip grid then found a 1 us dip to 0.6 V
-       that left the mirrors starved at ss_cold (and slow at tt), with vbp lifted on its
-       capacitor to vdd after the junctions had held it just below vss, and both copies
-       low, so the ratio read alive. vbp's capacitor now goes to vss, and the fire
-       inverter's pull-down is 2 um long, so the sense node fires about 1.6 times sooner.
+       rows at the foot of the core. The supply-dip grid then found short dips (0.6 V for
+       1 us, 0.8 V for 10 and 100 us) that left the mirrors and M1 both starved at
+       ss_cold, which the ratio reads as alive. A supply-return kick (ck from vdd onto the
+       gate of mkd, an lvt switch across cs, let down by mkl, an M1 copy) now empties cs
+       on every fast return, so the injector restarts the reference as at power-up, and
+       the fire inverter's pull-down is 2 um long, so the sense node fires about 1.6 times
+       sooner.
      - brownout bench (eight cases: 200 us dips to 0.6, 0.3 and 0 V, 0 V dips with s forced
        to 0.5 and 1.0 V, a 500 us fall and rise, a start with the reset latch and clock at
        mid-rail, a 1 us dip to 0.6 V) and the project rows brownout_recovery (at most 3 ms) and
@@ -254,8 +256,8 @@ Where the covering part is not built yet, the row says so and the part is on the
        brownout bench runs eight cases in one session a corner, each with 400 us of running
        before the dip, and stops 0.7 ms after the return once clk has held its period for
        0.5 ms. The full grid is `make brownout-grid`, outside CI; run on the extracted core,
-       it found a dip to 0.6 V held 1 us that left the reference dead at ss_cold, which is
-       now the brownout bench's eighth case (D1).
+       it found short dips that left the reference dead at ss_cold; the dip to 0.6 V held
+       1 us is now the brownout bench's eighth case (D1).
      - The time of the clean-clone run, recorded in Verification, section CI time (53 min
        at 68c1d0d); the grid's results in Verification, section Supply dips.
    * - D4
@@ -300,9 +302,10 @@ the first landing, listed last, have not been through a review of their own.
 - A latch holds rst from the comparator's trip until a timer at 3 Iref ends the pulse, and
   voutp is clamped while rst is high. The discharge switch has a driver stage of its own.
 - The CS stage is an lvt device, so the trip sits about 0.1 V under vbn.
-- vbn has 2 pF to vss at the comparator, and vbp one capacitor of 2 pF in the reference;
-  the second vbp capacitor (1 pF) was merged into it. That capacitor goes to vss and not to
-  vdd, so that vbp keeps its level through a supply dip.
+- vbn has 2 pF to vss at the comparator, and vbp one capacitor of 2 pF to vdd in the
+  reference; the second vbp capacitor (1 pF) was merged into it.
+- The start-up has a supply-return kick (ck, mkd, mkl) besides the ratio detector, since a
+  fast return can starve the mirrors and M1 together.
 - The range segment is two Cint units (about +25% of the period), so the slow and fast
   corners trim away from the ends of the cp string.
 - With six Cint units the nominal code is cp = 26, cc = 13, cr = 0, the code that typical

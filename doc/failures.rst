@@ -219,24 +219,31 @@ Start-up bench stalled at a 1 us step (ff_hot, 0 C, extracted)
    and 100 ns it gave the same first cycle, settling and re-arm within 1 us (53.4, 121.4 to
    121.8 and 387 to 388 us), so the stall was the step. The bench now runs at 250 ns.
 
-Mirrors starved after a short dip (ss_cold and tt, extracted)
+Mirrors starved after a supply return (ss_cold and tt, extracted)
    The supply-dip grid on the extracted core found that a dip to 0.6 V held for only 1 us
    left the reference at ss_cold near zero current for the 3.1 ms that followed, with rtop
    91% below its value before the dip, and at tt the same dip restarted only after 2280 us.
-   Longer holds at 0.6 V and every dip to 0 or 0.3 V restarted within 204 us. Waveforms at
-   ss_cold (a scratch deck of the grid point, 10 ns step) showed the cause. vbp, on its
-   capacitor to vdd, followed the falling supply below vss, where the junctions on vbp held
-   it near -0.26 V, and the returning supply then lifted it to 0.75 V, 0.2 V above its
-   running level, so the mirrors came back at a few percent of their current. vbn fell with
-   them, so the ratio detector read a live reference, and the loop climbed back only at the
-   rate of ma1's current on 2 pF, about 5 mV per millisecond. The capacitor on vbp now goes
-   to vss, so vbp keeps its level through a dip and the mirrors come back at or above their
-   running current. A capacitor split between vdd and vss (1 pF each) restarted the 1 ms
-   fall and rise in 14 us but left the reference dead after a 1 us dip to 0 V, and was not
-   kept. With the capacitor on vss a slow rise leaves vbp low and the mirrors overdriven,
-   the amplifier then overshoots vbp into the dead state, and the detector took 1.3 ms to
-   fire at ss_cold (1489 us for the 1 ms fall and rise). The fire inverter's pull-down,
-   whose gate was most of the sense node's capacitance, is now 2 um long instead of 8,
-   which brought that case to 954 us and the re-arm at ss, 0 C from 2320 to 1482 us. These
-   figures come from scratch copies of the extracted netlist of 34c49a1 with the changes
-   typed in; Verification, section Supply dips, gives the runs on the redrawn core.
+   Run later at 34c49a1, the dips to 0.8 V held 10 and 100 us at ss_cold gave no clock
+   either. Waveforms at ss_cold (a scratch deck of the grid point, 10 ns step) showed the
+   cause. vbp, on its capacitor to vdd, followed the falling supply below vss, where ma1
+   (whose gate is the held vbn) conducted backwards and held it near -0.26 V, and the
+   returning supply then lifted it to 0.75 V, 0.2 V above its running level, so the mirrors
+   came back at a few percent of their current. vbn fell with them, so the ratio detector
+   read a live reference, and the loop climbed back only at the rate of ma1's current on
+   vbp, about 5 mV per millisecond.
+
+   Three changes were tried on scratch copies of the extracted netlist and dropped. With
+   vbp's capacitor on vss the 1 us dip restarted in 67 us, but the mirror gates still tie
+   vbp to vdd, so during a 100 us hold vbp sank with the supply, the return overdrove the
+   mirrors, and the amplifier overshot vbp into the same starved state: no clock after
+   100 us holds at 0.3, 0.6, 0.8, 1.0 and 1.2 V at ss_cold (grid on the redrawn core at
+   68438d8). A capacitor split between vdd and vss (1 pF each) left the reference dead after
+   a 1 us dip to 0 V, and a mirror copy in series with ma4 to limit the overshoot left it dead
+   after a 100 us fall and rise. The fix acts on the return itself: a small capacitor from
+   vdd couples the supply's fast return onto a node that drives an lvt switch across the
+   start-up capacitor, so the injector restarts the reference as at power-up, and an M1 copy
+   lets the node down once the reference carries current again. The fire inverter's
+   pull-down, whose gate was most of the sense node's capacitance, is now 2 um long instead
+   of 8, which brought the re-arm at ss, 0 C from 2320 to 1493 us. With both, the scratch
+   netlist restarted the 1 us dip to 0.6 V in 116 us at ss_cold and 93 us at tt;
+   Verification, section Supply dips, gives the grid.

@@ -40,6 +40,9 @@ DEVICES = [
     ("ref", "mpd", "n", 0.42, 4, 1),
     ("ref", "mpl", "n", 2, 20, 1),
     ("ref", "mds", "n", 0.42, 1, 1),
+    ("ref", "mkd", "nlvt", 0.42, 0.5, 1),
+    ("ref", "mkl", "n", 0.5, 20, 1),
+    ("ref", "ck", "mim", 12, 12, 1),
     ("ref", "cd", "mim", 31.5, 31.5, 1),
     ("ref", "cs", "mim", 15.7, 15.7, 1),
     ("chg", "m5", "p", 0.55, 20, 8),
@@ -604,10 +607,10 @@ ROWS = [
      ["vdd", "ba", "bb", "fire", "sense"],
      "vdd"),
     ("n", [n_dummy("mseg"), ("mseg", "cbot", "cr", "vss"), ("mseg", "vss", "cr", "cbot"), ("mds", "s", "fire", "vss"),
-           ("mpd", "vbp", "fire", "pull"), ("mpl", "pull", "vbn", "vss"), ("mdn", "vss", "vbn", "sense"),
+           ("mkd", "s", "kick", "vss"), ("mkl", "kick", "vbn", "vss"), ("mpd", "vbp", "fire", "pull"), ("mpl", "pull", "vbn", "vss"), ("mdn", "vss", "vbn", "sense"),
            ("mbn", "bb", "bb", "vss"), ("mab", "vss", "bb", "sense"), ("mfn", "vss", "sense", "fire"), n_dummy("mds")],
      ["cr", "fire", "vbn", "bb", "sense"],
-     ["vss", "cbot", "s", "vbp", "pull", "sense", "bb", "fire"],
+     ["vss", "cbot", "s", "vbp", "pull", "sense", "bb", "fire", "kick"],
      "vss"),
 ]
 
@@ -647,7 +650,7 @@ REACH = 13.0
 CINT = {(column, row): ("vint", "vss", "cint") for column in (1, 2, 3) for row in (1, 3)}
 CINT[1, 2] = ("vint", "cbot", "csega")
 CINT[3, 2] = ("vint", "cbot", "csegb")
-DECAPS = [("cd", "vbp", "vss"), ("cdn", "vbn", "vss"), ("cs", "s", "vss")]
+DECAPS = [("cd", "vbp", "vdd"), ("cdn", "vbn", "vss"), ("cs", "s", "vss"), ("ck", "kick", "vdd")]
 # the timer capacitor sits left of the buffer's n switch row: name, top net, bottom net, row
 BESIDE = [("ct", "tm", "vss", 3)]
 

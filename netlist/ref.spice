@@ -43,11 +43,8 @@ xma2 na n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 xma3 na na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xma4 vbp_amp na vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* dominant pole, 2 pf to vss. On a capacitor to vdd, vbp followed a dip of the supply below
-* vss, lost charge to the junctions there, and came back lifted with the supply, so the
-* mirrors restarted from a few percent of their current, too slow for 3 ms at ss_cold.
-* To vss, vbp keeps its level through a dip, and the mirrors come back on at or above it.
-xcd vbp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* dominant pole, 2 pf to vdd so that vbp follows supply ramps
+xcd vbp vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * start-up injector
 * cs holds s low at power-up (five times the gate of msi1, the only unit on s) and msi
@@ -84,7 +81,7 @@ xmab sense bb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 p
 
 * fire inverter, switching point high (lvt pull-up, weak pull-down) so that sense need not
 * fall far on picoamps. mfn is short because its gate is most of sense's capacitance: at
-* l = 8 the re-arm took 2.3 ms at ss, 0 c.
+* l = 8 the re-arm took 2.3 ms at ss, 0 c, against 1.5 ms at l = 2.
 xmfp fire sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmfn fire sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -96,4 +93,15 @@ xmpl pull vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 p
 
 * cs emptied while firing, so the injector starts again
 xmds s fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* supply-return kick
+* A fast return of the supply after a dip can leave the mirrors and M1 both starved, which
+* the ratio detector reads as alive. ck couples the return onto kick, and mkd empties cs,
+* so the injector restarts the reference as at power-up. mkl, an M1 copy of about Iref/40,
+* lets kick down only once the reference carries current again, and holds it at vss while
+* running. mkd is lvt, and ck large against the 25 ff of wiring and gate on kick, so that
+* the kick after a dip to 0.6 v clears mkd's threshold at ss, 0 c.
+xck kick vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xmkd s kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmkl kick vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 .ends ref
