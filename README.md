@@ -28,7 +28,9 @@ period is Cint R / 2 plus the comparator, buffer and reset delays, which all sca
 are CTAT. The res_high_po string (cp) trims frequency, the res_xhigh_po string (cc) trims the
 compound resistor TC, 989 kohm of res_generic_po in the fixed part lifts the reachable TC
 window, and cr adds a third of Cint for corners whose RC is low. A detector of the
-reference current re-arms the start-up whenever the reference stops.
+reference current re-arms the start-up whenever the reference stops, and every fast return of
+the supply after a dip empties the start-up capacitor, so the reference restarts as at
+power-up.
 
 ## Pins
 
