@@ -1124,15 +1124,19 @@ node to the trip. It meets the 3 ms row with 0.67 ms to spare at ss_cold. The de
 still runs on the schematic of ref, since it reads device currents by name, which the
 extraction renumbers; its figures in that run equal the table above.
 
-The supply-dip grid (`make brownout-grid`, tools/brownout_grid.py) was run on the extracted
-core at the three corners at once, three points at a time each, and stopped before it ended:
-the first run (at 68c1d0d, shallowest dips first) gave the 1.4 V column and part of the 1.2 V
-column, the second (at fdb1307, deepest first) the 0 V column, the slow falls and rises, the
-0.3 and 0.6 V columns and one point at 0.8 V. The 1.0 V column, most of 0.8 V and half of
-1.2 V were not run. Each point is a dip from 1 ms of running, held 1 us, 10 us, 100 us or
-1 ms, or a fall and rise of 100 us or 1 ms to 0 V. Worst restart over the holds run (us from
-the return to 1.62 V to the clk edge after which every period stays within 1% of the period
-before the dip):
+The supply-dip grid (`make brownout-grid`, tools/brownout_grid.py) runs the brownout bench's
+measurement on dips from 1 ms of running, to 0, 0.3, 0.6, 0.8, 1.0, 1.2 and 1.4 V held 1 us,
+10 us, 100 us or 1 ms, and on falls and rises of 100 us and 1 ms to 0 V, held 100 us. Each
+figure below is the time from the return to 1.62 V to the clk edge after which every period
+stays within 1% of the period before the dip, in us; "none" means no such edge within 3.1 ms.
+
+Without the supply-return kick
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The grid was first run on the extracted core in part, three points at a time at each corner:
+at 68c1d0d (shallowest dips first) the 1.4 V column and part of the 1.2 V column, at fdb1307
+(deepest first) the 0 V column, the falls and rises, the 0.3 and 0.6 V columns and one point at
+0.8 V. Worst restart over the holds run:
 
 .. list-table::
    :header-rows: 1
@@ -1170,17 +1174,20 @@ before the dip):
      - 76
      - 131
 
-Two cases fail and one is slow. At ss_cold a dip to 0.6 V held for 1 us leaves the reference
-dead: no steady clk within 3.1 ms, and rtop 91% from its value before the dip at the end. At
-tt the same dip restarts only after 2280 us, inside 3 ms but with little to spare. The seven
-cases of the brownout row hold for 200 us, so the row did not see either. At ff_hot the dips to
-0.6 V held 10 and 100 us printed no restart because a measure of the bench failed (meas found
-one clk edge fewer than the sample count: 28 against 29). meas took its from as the return
-written out with six significant digits, up to 5 ns off, so an edge just after the return was
-counted and not found; the bench now counts an edge only when the sample before it lies 10 ns
-after the return. The grid's decks of the 10 and 100 us holds, rerun alone with ngspice and that
-change, restarted in 42.8 and 53.5 us. The causes of the two restart cases were not looked into; both stand on
-the pending list.
+At ff_hot the dips to 0.6 V held 10 and 100 us first printed no restart because a measure of
+the bench failed (Design failures, brownout bench); rerun alone after the fix they restarted in
+42.8 and 53.5 us. At ss_cold the dip to 0.6 V held 1 us left the reference starved (Design
+failures, mirrors starved after a supply return). The same netlist (34c49a1's extraction, grid
+tool run with the signoff environment pointed at it, not through `make`) gave at ss_cold no
+clock after the dips to 0.8 V held 10 and 100 us, 434 us after the 1 us hold, and 165 and 294
+us after the dips to 1.0 V held 10 and 100 us.
+
+With vbp's capacitor on vss (68438d8, since reverted), `make brownout-grid` was run at ss_cold
+on every point but the 1.4 V column and the 1 ms holds at 0.8 and 1.2 V, and at tt and ff_hot
+on the 0, 0.3 and 0.6 V columns, the falls and rises and the 1 us dips to 0.8 and 1.0 V. At
+ss_cold the 100 us holds at 0.3, 0.6, 0.8, 1.0 and 1.2 V gave no clock, the 1 ms hold at 1.0 V
+took 1087 us, the falls and rises 870 and 920 us, and the other points at most 201 us. At tt
+every point run restarted within 322 us and at ff_hot within 229 us.
 
 The two planted start-up faults now change the schematic and the drawn core alike, and both
 were caught in that run: startup_on_vbp by the reference loop's phase margin (no margin

@@ -97,11 +97,13 @@ xmds s fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 * supply-return kick
 * A fast return of the supply after a dip can leave the mirrors and M1 both starved, which
 * the ratio detector reads as alive. ck couples the return onto kick, and mkd empties cs,
-* so the injector restarts the reference as at power-up. mkl, an M1 copy of about Iref/40,
-* lets kick down only once the reference carries current again, and holds it at vss while
-* running. mkd is lvt, and ck large against the 25 ff of wiring and gate on kick, so that
-* the kick after a dip to 0.6 v clears mkd's threshold at ss, 0 c.
+* so the injector restarts the reference as at power-up. mkl, an M1 unit, lets kick down
+* within tens of microseconds once vbn carries current, and holds it at vss while running.
+* As an M1 copy of Iref/40 it held cs empty for over a millisecond after power-up at
+* ss_cold, and the trim bench's period had not settled at 300 us. mkd is lvt, and ck large
+* against the 25 ff of wiring and gate on kick, so that the kick after a dip to 0.6 v
+* clears mkd's threshold at ss, 0 c.
 xck kick vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xmkd s kick vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmkl kick vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xmkl kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ref
