@@ -247,3 +247,11 @@ Mirrors starved after a supply return (ss_cold and tt, extracted)
    of 8, which brought the re-arm at ss, 0 C from 2320 to 1493 us. With both, the scratch
    netlist restarted the 1 us dip to 0.6 V in 116 us at ss_cold and 93 us at tt;
    Verification, section Supply dips, gives the grid.
+
+Start-up capacitor held empty after power-up (ss_cold, extracted)
+   With the supply-return kick's pull-down an M1 copy of about Iref/40, the kick node stayed
+   above mkd's threshold for over a millisecond after the trim bench's 10 us supply ramp at
+   ss_cold, so cs was held empty and the injector kept feeding vbn while the bench took its
+   windows. The period at 17.5 C and 1.62 V then moved by 101 ppm between two windows and
+   the bench stopped (CI run at 226c815). The pull-down is now an M1 unit, which lets the
+   node down within tens of microseconds once vbn carries current.

@@ -187,6 +187,12 @@ The whole oscillator at the nominal code ran at 31.99 kHz and 126.5 nW at tt, 25
 12.2% at ff_hot; rtop's ripple 4.85, 4.53 and 5.10%; the residue 3.5, 1.4 and 5.8 uV. The
 reference loop's phase margin lay between 79.4 and 85.7 degrees.
 
+The CI run at 408b28b, with the supply-return kick drawn, gave the same corner figures to
+within a few tenths of a percent (README, Results). Its ten samples at tt gave alpha_opt of
+342, 190, 241, 347, 494, 181, 268, 222, 439 and 521 ppm/C (sigma 124.9). These are other draws
+than at d5d3099 on the same seeds: the kit draws mismatch per device in the order of the
+netlist, and the drawn kick added three devices to the extraction.
+
 Checks outside CI
 -----------------
 
@@ -1056,9 +1062,12 @@ On the extracted core
 ^^^^^^^^^^^^^^^^^^^^^
 
 Since the start-up devices are drawn, the brownout and startup benches simulate Magic's
-extraction of the core with the schematic RDAC. The clean-clone CI run at d5d3099 gave these
-restart times (us, as above), with rtop within 0.0014% of its value before the dip in every
-case:
+extraction of the core with the schematic RDAC. The clean-clone CI run at 408b28b, with the
+supply-return kick, restarted the eight cases of the brownout bench within 133, 164 and 95 us
+at tt, ss_cold and ff_hot (the 1 us dip to 0.6 V in 96, 84 and 73 us), with rtop within
+0.0025% of its value before the dip. The run at d5d3099, before the kick and without the
+eighth case, gave these restart times (us, as above), with rtop within 0.0014% of its value
+before the dip in every case:
 
 .. list-table::
    :header-rows: 1
@@ -1189,6 +1198,72 @@ ss_cold the 100 us holds at 0.3, 0.6, 0.8, 1.0 and 1.2 V gave no clock, the 1 ms
 took 1087 us, the falls and rises 870 and 920 us, and the other points at most 201 us. At tt
 every point run restarted within 322 us and at ff_hot within 229 us.
 
+With the supply-return kick
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The kick (ck, mkd and mkl in the reference) was first typed into 34c49a1's extraction with
+ck of 8 by 8 um, mkl an M1 copy of about Iref/40, 5 fF of wiring on kick and the fire
+inverter's pull-down 2 um long, and the grid tool was run on that netlist at ss_cold on every
+point (worst over the holds, us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - dip
+     - 1 us
+     - 10 us
+     - 100 us
+     - 1 ms
+   * - to 0 V
+     - 169
+     - 187
+     - 185
+     - 185
+   * - to 0.3 V
+     - 141
+     - 159
+     - 166
+     - 166
+   * - to 0.6 V
+     - 116
+     - 131
+     - 138
+     - 141
+   * - to 0.8 V
+     - 65
+     - 114
+     - 118
+     - 65
+   * - to 1.0 V
+     - 84
+     - 75
+     - 69
+     - 71
+   * - to 1.2 V
+     - 5
+     - 121
+     - 153
+     - 161
+   * - to 1.4 V
+     - 6
+     - 77
+     - 66
+     - 68
+
+The falls and rises of 100 us and 1 ms restarted in 113 and 12 us. Drawn (2b6212b, ck of 12
+by 12 um against 16 fF of extracted wiring on kick), `make brownout-grid` restarted the dip to
+0.6 V held 1 us and the dips to 0.8 V held 10 and 100 us at ss_cold in 114, 112 and 117 us,
+and at tt and ff_hot the dips to 0 V held 1 us and 1 ms, to 0.3 V held 100 us, to 0.6 V held
+1 and 100 us, to 0.8 V held 10 us and both falls and rises within 130 and 103 us. In that
+design's CI run the trim bench at ss_cold stopped: at 17.5 C and 1.62 V the period moved by
+101 ppm between windows, because mkl, at Iref/40, held cs empty for over a millisecond after
+the bench's supply ramp. mkl is now an M1 unit (408b28b). On that core `make brownout-grid`
+at ss_cold restarted the dips to 0 V held 1 us and 1 ms in 170 and 185 us, to 0.3 V held
+100 us in 167 us, to 0.6 V held 1 us in 116 us, to 0.8 V held 10 and 100 us in 114 and
+119 us, to 1.0 V held 100 us in 69 us, and the 1 ms fall and rise in 13 us. The other points
+of the grid were not run on that core, and tt and ff_hot were not run on it outside the
+brownout bench of CI.
+
 The two planted start-up faults now change the schematic and the drawn core alike, and both
 were caught in that run: startup_on_vbp by the reference loop's phase margin (no margin
 printed) and startup_no_emptying by the re-arm row (no re-arm printed). Run once outside CI
@@ -1234,6 +1309,19 @@ Times measured on this machine (8 cores):
      - 258 s
    * - of which the project's tests
      - 287 s
+   * - .ci/run on a clean clone with an empty HOME at 226c815 (SIGNOFF FAIL for osc32k: the
+       trim bench at ss_cold stopped on its settling test, Design failures, start-up
+       capacitor held empty after power-up)
+     - 49 min 3 s
+   * - .ci/run on a clean clone with an empty HOME at 408b28b (exit 0; SIGNOFF PASS for
+       core, SIGNOFF OPEN for osc32k, 204 tests passed)
+     - 51 min 26 s
+   * - of which the spec checks of `signoff run signoff/osc32k.toml`
+     - 2536 s
+   * - of which the faults
+     - 203 s
+   * - of which the project's tests
+     - 271 s
 
 The thirteen trim runs (three corners and ten samples) dominate the run. At d5d3099 they ran
 in two waves on the eight cores (20 ns step, reltol 1e-6, two windows of four periods from

@@ -49,51 +49,58 @@ sits high in the cp string.
 ## Results
 
 The figures below come from one CI run (.ci/run on a clean clone with an empty HOME,
-`signoff run` on each configuration) at commit d5d3099, taken from the run's spec/table.md.
-The run at 68c1d0d, whose .ci/run exited 0 in 53 min (osc32k SIGNOFF OPEN, core SIGNOFF
-PASS), gave the same table to the last digit.
-Every row simulated Magic's extraction of the drawn core (build/layout/core.gds) with the
-schematic RDAC, which has no layout yet; signoff labels such rows "on the schematic" for the
-RDAC's sake. The detector rows simulate the schematic of ref alone, since the bench reads
-device currents by name. Rows marked missed or not measured stand on the pending list.
+`signoff run` on each configuration) at commit 408b28b, taken from the run's spec/table.md.
+It exited 0 in 51 min 26 s, with SIGNOFF PASS for core and SIGNOFF OPEN for osc32k, every
+failure of which stands on the pending list. Every row simulated Magic's extraction of the
+drawn core (build/layout/core.gds) with the schematic RDAC, which has no layout yet; signoff
+labels such rows "on the schematic" for the RDAC's sake. The detector rows simulate the
+schematic of ref alone, since the bench reads device currents by name. The logic rows come
+from Icarus and OpenROAD-flow-scripts. Rows marked missed or not measured stand on the
+pending list.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
-| oscillates at typical, nominal code | 29.5 to 36 | 31.99 | kHz | tt | met, extracted |
+| oscillates at typical, nominal code | 29.5 to 36 | 31.98 | kHz | tt | met, extracted |
 | oscillates at every corner, nominal code | 20 to 50 | 25.50 (25.50 to 41.05) | kHz | ss_cold | met, extracted |
-| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.302 | % | ff_hot | met, extracted |
+| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.307 | % | ff_hot | met, extracted |
 | (2) drift after trim, box 0 to 70 C | at most 150 | 31.7 (24.8 to 31.7) | ppm/C | ss_cold | met, extracted |
 | stretch: drift after trim at typical | at most 80 | 25.4 | ppm/C | tt | met, extracted |
 | (3) mismatch samples within 250 ppm/C | at least 0.9 | 1 (10 of 10) | | tt | met, extracted |
 | (4) supply sensitivity after trim | at most 2 | 1.45 (1.24 to 1.45) | %/V | tt | met, extracted |
-| (5) power | at most 300 | 126.5 | nW | tt | met, extracted |
-| stretch: power | at most 150 | 126.5 | nW | tt | met, extracted |
-| (6) first full cycle after 1.62 V | at most 3000 | 134.7 | us | ss_cold, 0 C | met, extracted |
-| reference start-up within 5% | at most 1000 | 195.6 | us | ss_cold, 0 C | met, extracted |
-| (7) reference loop phase margin | at least 55 | 79.4 | deg | ss_cold, 70 C | met, extracted |
+| (5) power | at most 300 | 126.8 | nW | tt | met, extracted |
+| stretch: power | at most 150 | 126.8 | nW | tt | met, extracted |
+| (6) first full cycle after 1.62 V | at most 3000 | 135.1 | us | ss_cold, 0 C | met, extracted |
+| reference start-up within 5% | at most 1000 | 193.8 | us | ss_cold, 0 C | met, extracted |
+| (7) reference loop phase margin | at least 55 | 79.5 | deg | ss_cold, 70 C | met, extracted |
 | trim step | at most 1.6 | 1.536 | % | ff_hot | met (RDAC schematic) |
 | model against transistors | at most 0.3 | 0.171 | % | tt | met, extracted, by the linear stand-in fit |
-| trim logic bench, reset, slack, routing | | | | | not measured (trim_search not built) |
+| trim logic bench | 0 failures | | | | not measured (bench not built) |
+| trim logic unknown outputs after reset | 0 | 0 | | Icarus | met |
+| trim logic setup slack, slow corner, 5% derate | at least 0 | 4.233 | ns | sky130hd | met, routed |
+| trim logic hold slack, fast corner, 5% derate | at least 0 | 0.137 | ns | sky130hd | met, routed |
+| trim logic routing and antenna violations | 0 | 0 | | sky130hd | met, routed |
 | Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.179 | | ss_cold, 70 C | met, extracted |
 | res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met (schematic device) |
-| re-arm after vbn pulled to vss (project row) | at most 3000 | 2327.7 | us | ss_cold, 0 C | met, extracted |
-| TC headroom after trim (project row) | at least 100 | 145.7 (145.7 to 202.2) | ppm/C | ss_cold | met, extracted |
-| alpha_opt sigma, 10 samples (project row) | at most 100 | 125.1 | ppm/C | tt | missed, extracted |
-| vint residue at the end of reset (project row) | at most 50 | 5.82 | uV | ff_hot | met, extracted |
-| rtop ripple over the ramp (project row) | at most 1 | 5.10 (4.53 to 5.10) | % | ff_hot | missed, extracted |
-| detector trip, share of Iref (project row) | 2 to 25 | 3.60 to 15.68 | % | ss_cold and ff_hot | met (schematic of ref) |
+| re-arm after vbn pulled to vss (project row) | at most 3000 | 1360.2 | us | ss_cold, 0 C | met, extracted |
+| TC headroom after trim (project row) | at least 100 | 145.6 (145.6 to 202.3) | ppm/C | ss_cold | met, extracted |
+| alpha_opt sigma, 10 samples (project row) | at most 100 | 124.9 | ppm/C | tt | missed, extracted |
+| vint residue at the end of reset (project row) | at most 50 | 5.95 | uV | ff_hot | met, extracted |
+| rtop ripple over the ramp (project row) | at most 1 | 5.07 (4.51 to 5.07) | % | ff_hot | missed, extracted |
+| detector trip, share of Iref (project row) | 2 to 25 | 4.32 to 16.46 | % | ss_cold and ff_hot | met (schematic of ref) |
 | detector current (project row) | at most 1 | 0.881 | nA | tt | met (schematic of ref) |
-| restart after a supply dip (project row) | at most 3000 | 190.8 (71.6 to 190.8) | us | ss_cold | met, extracted |
-| rtop after a supply dip (project row) | at most 5 | 0.0014 | % | ss_cold | met, extracted |
+| restart after a supply dip (project row) | at most 3000 | 163.6 (95.3 to 163.6) | us | ss_cold | met, extracted |
+| rtop after a supply dip (project row) | at most 5 | 0.0025 | % | ss_cold | met, extracted |
 | drawn core with the schematic RDAC, nominal code (core) | 20 to 50 | 25.50 (25.50 to 41.05) | kHz | ss_cold | met, extracted |
 
 In that run the trim chose cp = 24, cc = 12, cr = 0 at tt, cp = 4, cc = 11 at ss_cold and
-cp = 24, cc = 15, cr = 1 at ff_hot; alpha_opt was 376, 349 and 405 ppm/C, and over the ten
-samples at tt it ran from 116 to 528 ppm/C. The delay share at tt is 12.8% (osc bench,
+cp = 24, cc = 15, cr = 1 at ff_hot; alpha_opt was 376, 348 and 405 ppm/C, and over the ten
+samples at tt it ran from 181 to 521 ppm/C. The delay share at tt is 12.8% (osc bench,
 extracted), against the 9% aimed at. The drawn core passes DRC in KLayout and Magic and LVS
 in netgen, and its planted fault (an M6 unit wired to n2) is caught by LVS (signoff run
-signoff/core.toml in the same run). The oscillator restarts after every supply dip of the
-brownout bench within 191 us at every corner (doc/verification.rst gives each case).
+signoff/core.toml in the same run). The oscillator restarts after every case of the brownout
+bench, including a 1 us dip to 0.6 V, within 164 us at every corner (doc/verification.rst
+gives each case and the grid of dips run outside CI). `make osc` in the same clone printed
+33.37 kHz and 111.9 nW (schematic, tt) and exited 0.
 
 ## Sign-off
 
