@@ -69,3 +69,19 @@ brownout-grid: $(LAYOUT)
 	  BROWNOUT_GRID=$(BROWNOUT_GRID) signoff sim tools/brownout_grid.toml brownout_grid --corner $$corner $(GRID_FLAGS) \
 	    || exit 1; \
 	done
+
+# reachable (R, TC) set of the rdac at every corner, card and bare res_xhigh_po TC, and the
+# period model's drift over the trim space from the latest trim runs; outside CI
+.PHONY: trim-map
+trim-map: $(LAYOUT)
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim tools/trim_map.toml reach --corner $$corner || exit 1; \
+	done
+	$(PYTHON) tools/trim_map.py --plot
+
+# period jitter estimated from .noise at every corner on the extracted core, outside CI
+.PHONY: jitter
+jitter: $(LAYOUT)
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim tools/jitter.toml jitter --corner $$corner || exit 1; \
+	done

@@ -31,6 +31,7 @@ rcc4 0 cc4 10k
 * with clk held near 1.45 V, while 250 ns and 100 ns agree within 1 us on every figure.
 .control
 save v(vdd) v(clk) v(xosc.rtop)
+set wr_vecnames
 set first_worst = 0
 set settle_worst = 0
 set clk_found = 1
@@ -39,6 +40,7 @@ foreach ramp 10u 1m
   alterparam ramp=$ramp
   reset
   tran 0.1u 3m 0 250n
+  wrdata startup_$ramp.txt v(vdd) v(clk) v(xosc.rtop)
   meas tran t_supply when v(vdd)=1.618 rise=1
   set supply_time = "$&t_supply"
   let last = length(time) - 1

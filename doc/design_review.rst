@@ -84,8 +84,11 @@ Where the covering part is not built yet, the row says so and the part is on the
    * - DR9
      - trim_search moving both codes together changes the TC.
      - medium
-     - The search moves along the code direction set by the two-point trim.
-     - Not built yet (trim_search is on the pending list).
+     - trim_search steps cp by one and cc by round(s dir), where dir is the cc steps per cp
+       step that hold the compound TC near the code the two-point trim chose (rtl/README.md).
+     - tb/trim_bench.py (the logic bench in CI): every search that ends off a clamp must end
+       within 1.5 cc steps of the trim code's compound TC; the planted fault
+       trim_search_cc_rounds_down is caught by it.
    * - R1
      - Model card TC of res_xhigh_po (-2470 ppm/C), which ngspice drops: the plan's 53:47
        strings reach about -450 ppm/C at their most PTAT code, so drift after trim would be
@@ -178,9 +181,12 @@ Where the covering part is not built yet, the row says so and the part is on the
      - any corner not named tt, ss_cold or ff_hot: the trim command held its resistors in a
        table keyed by corner name.
      - medium
-     - The trim command simulates the rdac alone at the corner (13 operating points at each
-       of 0, 27 and 70 C) and builds R and TC at every code from them. A corner whose
-       models are missing fails with a message that names it.
+     - The trim command simulates the rdac at the corner (13 operating points at each of 0, 27
+       and 70 C, with the core placed unpowered before it so that a sample draws the same
+       mismatch as in osc32k) and builds R and TC at every code from them. The period model
+       takes its other parameters from the block session at the corner (model/period.py),
+       and nothing is keyed by corner name. A corner whose models are missing fails with a
+       message that names it.
      - tests/test_trim_sessions.py: an unseen corner (sf_mid) and an unservable one
        (sf_nokit).
    * - P1

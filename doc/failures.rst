@@ -255,3 +255,12 @@ Start-up capacitor held empty after power-up (ss_cold, extracted)
    windows. The period at 17.5 C and 1.62 V then moved by 101 ppm between two windows and
    the bench stopped (CI run at 226c815). The pull-down is now an M1 unit, which lets the
    node down within tens of microseconds once vbn carries current.
+
+Period model off at codes far from the block codes (tt, mismatch samples, extracted)
+   The first period model took R(code) from the rdac simulated alone. A sample draws its
+   mismatch in the order of the netlist, so the rdac alone drew other numbers than inside
+   osc32k, and at the trimmed codes of samples 2 and 6 (cc = 24 and 26, eleven codes from the
+   block codes) the model missed the transistors by 0.52 and 0.42% (signoff sim of the trim
+   bench at tt before the change). The rdac of sample 2 placed behind an unpowered core gave
+   3885 ppm more at cp = 2, cc = 24 than alone, the model's own error there. The rdac deck
+   now places the core, unpowered, before the rdac, as osc32k does.

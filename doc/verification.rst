@@ -30,10 +30,21 @@ Benches
        delay_supply_pct_per_v (change of the non-ramp part of the period over the range, as a
        share of the period per volt), residue_worst_uv
    * - trim
-     - tools/trim.py: one ngspice session a corner or sample, probe codes at 0 and 70 C, a
-       linear fit of the period that chooses cp, cc and cr, then checks on the transistors
+     - tools/trim.py: the rdac at 0, 27 and 70 C with the core placed unpowered before it; a
+       block session at 27 C and 1.8 V (probe code 13, 13, 0, the code 21, 13, 0 and the probe
+       with cr set) whose period phases give the model's parameters; one trim session that
+       runs the probe code at 0 and 70 C, corrects the period model, lets it choose cp, cc and
+       cr, and checks the chosen code on the transistors
      - freq_error_pct, drift_ppm_per_c, drift_within_250, supply_pct_per_v, model_error_pct,
-       alpha_opt, tc_headroom_ppm, tc_window_lo, tc_window_hi
+       alpha_opt, tc_headroom_ppm, tc_window_lo, tc_window_hi, model_scale_ppm,
+       model_tc_offset_ppm, model_drift_ppm_per_c
+   * - logic
+     - tb/trim_bench.py: trim_search in Icarus around tables of the period model (two a model
+       file, at the card and the bare res_xhigh_po TC), then the reset test
+     - failures, checks, unknown_outputs
+   * - flow
+     - flow/run.py: OpenROAD-flow-scripts for sky130hd, slow and fast Liberty, 5% derate
+     - setup_slack_ns, hold_slack_ns, route_violations
    * - startup
      - supply ramps of 10 us and 1 ms through 100 ohm, then vbn pulled to vss for 1 us through
        a bench switch at 1 ms of a running oscillator, at a 250 ns maximum step

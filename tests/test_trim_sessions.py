@@ -95,12 +95,18 @@ def test_two_seeds_differ_at_the_start_point(bench, tmp_path):
 def test_block_session_agrees_with_the_trim_session(bench, tmp_path):
     header, netlist = bench
     design = trim.Design.load(header(3), netlist, ROOT)
-    block, iref = trim.block_session(design, tmp_path, START)
+    block, iref, phases = trim.block_session(design, tmp_path, {"probe": trim.PROBE_CODE})
     session = trim.Session(design, tmp_path, "main")
     session.tran("start", START, trim.FIRST_STOP, probes=True)
     session.run(timeout=600)
     assert not trim.disagreement(block, trim.start_values(tmp_path, "start", design.probes(False)))
     assert 2e-9 < iref < 50e-9
+    # the phases add up to the period of the same transient
+    period = 1 / trim.frequency(tmp_path, "block_probe", 1.8)
+    lengths = [phases["probe"][name] for name in ("tau_RC", "tau_comp", "tau_buf", "tau_rst")]
+    assert sum(lengths) == pytest.approx(period, rel=1e-3)
+    assert lengths[0] > 0.7 * period and min(lengths) > 0
+    assert 0.05 < phases["probe"]["vref"] < 0.08
 
 
 def test_reordered_netlist_fails_the_trim(bench, tmp_path):
@@ -221,7 +227,7 @@ def test_corner_without_models_fails_by_name(tmp_path):
     assert not re.search(r"(?m)^\w+ = ", done.stdout)
 
 
-# the fit, on a made-up oscillator whose period follows the rdac
+# the choice, on a made-up oscillator whose period follows the rdac
 
 ALPHA = 250.0
 TCS = {"cp": 507e-6, "cc": -2471e-6}
@@ -236,14 +242,12 @@ def made_up_rdac():
                      {name: [[lsb[name] * 2 ** bit * scale for bit in range(5)] for scale in drift[name]] for name in TCS})
 
 
-def made_up_periods(rdac, scale=1.0, alpha=ALPHA):
-    periods = {}
-    for temp in trim.PROBE_TEMPS:
-        for cp, cc, cr in trim.PROBE_CODES:
-            ohms = float(rdac.ohms(cp, cc))
-            drift = (float(rdac.compound_tc(cp, cc)) - alpha) * 1e-6 * (temp - 27)
-            periods[temp, (cp, cc, cr)] = scale * 7.4e-12 * ohms * (1.2 if cr else 1.0) * (1 + drift)
-    return periods
+def made_up_model(scale=1.0, alpha=ALPHA):
+    """Period 7.4 ps an ohm, 1.2 times that with cr set, and a frequency TC of zero at a compound TC of alpha."""
+    table = made_up_rdac().table()
+    return trim.Model(table["fixed"], table["cp"], table["cc"], vref=0.064, vref_slope=0.0, probe=(13, 13),
+                      c_over_k=7.4e-12, range_ratio=1.2, tau_rc0=0.0, q1=0.0, sw=0.0, comp0=0.0, q_buf=0.0, buf0=0.0,
+                      q_rst=0.0, rst0=0.0, scale=scale, tc_offset=-alpha * 1e-6)
 
 
 def test_made_up_rdac_sums_its_segments():
@@ -262,41 +266,31 @@ def test_rdac_needs_every_temperature():
         trim.Rdac([1e6, 1e6], {"cp": [[1e3] * 5] * 2, "cc": [[1e3] * 5] * 2})
 
 
-def test_optimum_tc_of_a_made_up_oscillator():
-    rdac = made_up_rdac()
-    assert trim.optimum_tc(made_up_periods(rdac), rdac) == pytest.approx(ALPHA, abs=0.5)
+@pytest.mark.parametrize("alpha", [ALPHA, 400.0])
+def test_optimum_tc_of_a_made_up_oscillator(alpha):
+    assert trim.optimum_tc(made_up_model(alpha=alpha), 0) == pytest.approx(alpha, abs=3)
 
 
 def test_choice_meets_frequency_and_tc():
-    rdac = made_up_rdac()
-    chosen = trim.choose(trim.Fit(made_up_periods(rdac)), rdac)
+    model = made_up_model()
+    chosen = trim.choose(model)
     assert abs(chosen["error_pct"]) < 0.5
     assert abs(chosen["tc_ppm"]) < 20
     assert abs(chosen["frequency"] / trim.TARGET_HZ - 1) == pytest.approx(abs(chosen["error_pct"]) / 100, rel=1e-6)
-    assert chosen["window"][0] <= float(rdac.compound_tc(*chosen["code"][:2])) <= chosen["window"][1]
+    assert chosen["window"][0] <= float(model.compound_tc(*chosen["code"][:2])) <= chosen["window"][1]
 
 
 def test_tc_out_of_reach_keeps_the_frequency():
-    rdac = made_up_rdac()
-    chosen = trim.choose(trim.Fit(made_up_periods(rdac, alpha=700.0)), rdac)
+    chosen = trim.choose(made_up_model(alpha=700.0))
     assert abs(chosen["error_pct"]) <= trim.FREQ_BOUND
     assert chosen["tc_ppm"] > 150
-    assert trim.optimum_tc(made_up_periods(rdac, alpha=700.0), rdac) == pytest.approx(700.0, abs=1)
+    assert trim.optimum_tc(made_up_model(alpha=700.0), 0) == pytest.approx(700.0, abs=5)
 
 
 def test_fast_corner_takes_the_range_segment():
-    rdac = made_up_rdac()
-    chosen = trim.choose(trim.Fit(made_up_periods(rdac, scale=0.7)), rdac)
+    chosen = trim.choose(made_up_model(scale=0.7))
     assert chosen["code"][2] == 1
     assert abs(chosen["error_pct"]) < 0.5
-
-
-def test_fit_reproduces_its_probes():
-    rdac = made_up_rdac()
-    periods = made_up_periods(rdac)
-    fit = trim.Fit(periods)
-    for (temp, code), period in periods.items():
-        assert float(fit.period(temp, *code)) == pytest.approx(period, rel=1e-9)
 
 
 @pytest.mark.parametrize("code", [(32, 13, 0), (13, -1, 0), (13, 13, 2), (12.5, 13, 0)])
@@ -367,6 +361,68 @@ def test_start_values_average_whole_periods(tmp_path):
     rows = "\n".join(f" {a:.12e}  {b:.6e}  {c:.9e}" for a, b, c in zip(time, clock, probe))
     (tmp_path / "start.txt").write_text(" time  v(clk)  v(rtop)\n" + rows + "\n")
     assert trim.start_values(tmp_path, "start", {"rtop": "v(rtop)"})["rtop"] == pytest.approx(0.064, rel=1e-4)
+
+
+def write_phases(path, lengths, count=30, vdd=1.8, edge=2e-9):
+    """clk, rsw, vint, cmpo and rtop of a period made of the given tau_RC, tau_comp, tau_buf and tau_rst."""
+    ramp, compare, buffer, reset = lengths
+    period, vref = sum(lengths), 0.064
+    marks, rows = [], []
+    for index in range(count):
+        start = 3e-6 + index * period
+        marks.append((start, start + ramp, start + ramp + compare, start + ramp + compare + buffer))
+    time = np.union1d(np.linspace(0, 3e-6 + count * period, 60001),
+                      [mark + offset for group in marks for mark in group for offset in (0, edge)])
+    clk, rsw, vint, cmpo = (np.zeros_like(time) for _ in range(4))
+    for end_of_reset, trip, flip, begin in marks:
+        after = time >= end_of_reset
+        inside = after & (time < begin + reset)
+        slope = vref / ramp
+        vint = np.where(inside & (time >= end_of_reset), (time - end_of_reset) * slope, vint)
+        cmpo = np.where(inside, np.where(time < flip, vdd, np.where(time < flip + edge, vdd * (1 - (time - flip) / edge), 0.0)), cmpo)
+        high = (time >= begin) & (time < begin + reset)
+        rsw = np.where(high, np.minimum(1.0, (time - begin) / edge) * vdd, rsw)
+        clk = np.where(high, np.minimum(1.0, (time - begin) / edge) * vdd, clk)
+    table = np.column_stack([time, clk, np.full_like(time, vref), vint, cmpo, rsw])
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in table)
+    path.write_text(" time  v(clk)  v(rtop)  v(vint)  v(cmpo)  v(rsw)\n" + rows + "\n")
+
+
+NETS = {"rtop": "v(rtop)", "vint": "v(vint)", "cmpo": "v(cmpo)", "rsw": "v(rsw)"}
+
+
+def test_phases_of_a_known_period(tmp_path):
+    lengths = (23.6e-6, 2.7e-6, 0.2e-6, 3.5e-6)
+    write_phases(tmp_path / "known.txt", lengths)
+    found = trim.phases(tmp_path, "known", 1.8, NETS)
+    for name, length in zip(("tau_RC", "tau_comp", "tau_buf", "tau_rst"), lengths):
+        assert found[name] == pytest.approx(length, abs=5e-9), name
+    assert found["vref"] == pytest.approx(0.064, rel=1e-6)
+
+
+def test_phases_of_a_period_with_the_delays_swapped(tmp_path):
+    lengths = (23.6e-6, 0.2e-6, 2.7e-6, 3.5e-6)
+    write_phases(tmp_path / "swapped.txt", lengths)
+    found = trim.phases(tmp_path, "swapped", 1.8, NETS)
+    assert found["tau_comp"] == pytest.approx(0.2e-6, abs=5e-9)
+    assert found["tau_buf"] == pytest.approx(2.7e-6, abs=5e-9)
+
+
+def test_phases_without_a_comparator_edge_fail(tmp_path):
+    write_phases(tmp_path / "stuck.txt", (23.6e-6, 2.7e-6, 0.2e-6, 3.5e-6))
+    text = (tmp_path / "stuck.txt").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[4] = "1.8"
+    (tmp_path / "stuck.txt").write_text("\n".join([text[0], *(" ".join(row) for row in rows)]) + "\n")
+    with pytest.raises(trim.TrimError, match="cmpo|crossing|never"):
+        trim.phases(tmp_path, "stuck", 1.8, NETS)
+
+
+def test_phases_of_a_missing_net_fail(tmp_path):
+    write_phases(tmp_path / "known.txt", (23.6e-6, 2.7e-6, 0.2e-6, 3.5e-6))
+    with pytest.raises(trim.TrimError):
+        trim.phases(tmp_path, "known", 1.8, NETS | {"vint": "v(xcore.vint)"})
 
 
 def test_frequency_of_a_short_run_fails(tmp_path):

@@ -14,14 +14,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model.period import Model, ModelError  # noqa: E402
 
 TARGET_HZ = 32768.0
 BITS = 5
 PROBE_CODE = (13, 13, 0)
-PROBE_CODES = ((13, 13, 0), (21, 13, 0), (13, 21, 0), (13, 13, 1))
 PROBE_TEMPS = (0.0, 70.0)
+# block benches of the model at 27 C and 1.8 V: the probe code, a second cp code, the range segment
+BLOCK_CODES = {"probe": PROBE_CODE, "second": (21, 13, 0), "range": (13, 13, 1)}
 TRIM_VDD = 1.8
 NOMINAL = (27.0, 1.8)
 DRIFT_TEMPS = (0.0, 17.5, 35.0, 52.5, 70.0)
@@ -42,6 +45,7 @@ RAMP = 10e-6
 SETTLE_TIME = 300e-6
 PERIODS = 4
 FIRST_STOP = 720e-6
+RANGE_STOP = 860e-6
 STOP_MARGIN = 1.15
 CR_RATIO_BOUND = 1.3
 SETTLED_PPM = 100.0
@@ -245,6 +249,12 @@ class Design:
             found["vbn"] = f"v({top}{self.core[0]}.vbn)"
         return found
 
+    def phase_nets(self, block):
+        """{role: ngspice vector} of the core's nets that mark the phases of a period."""
+        top = "" if block else "xdut."
+        return {"rtop": f"v({top}{self.rtop})",
+                **{name: f"v({top}{self.core[0]}.{name})" for name in ("vint", "cmpo", "rsw")}}
+
     def dut(self, block):
         harness = {port: "0" if port == "vss" else port for port in self.ports}
         if not block:
@@ -303,10 +313,13 @@ class Session:
         self.lines = ["set numdgt=10", "set wr_vecnames", "set wr_singlescale"]
         self.saved = ["v(clk)", *design.probes(block).values()] + (["i(vmeter_iref)"] * block)
 
-    def tran(self, label, point, stop, probes=False, max_step=MAX_STEP):
-        """A transient from power-up, which writes clk, and the probes where asked, to LABEL.txt."""
+    def tran(self, label, point, stop, probes=False, phases=False, max_step=MAX_STEP):
+        """A transient from power-up, which writes clk, and the probes and phase nets where asked, to LABEL.txt."""
         stop = f"{stop:.6g}" if isinstance(stop, float) else stop
-        saved = " ".join(self.saved if probes else self.saved[:1])
+        vectors = self.saved if probes else self.saved[:1]
+        if phases:
+            vectors = vectors + [net for net in self.design.phase_nets(self.block).values() if net not in vectors]
+        saved = " ".join(vectors)
         self.lines += [f"* {label}", *conditions(point), *self.options, f"save {saved}",
                        f"tran {max_step:g} {stop} 0 {max_step:g}", f"wrdata {label}.txt {saved}", "destroy all"]
 
@@ -385,6 +398,8 @@ def rdac_deck(design):
         f"vsupply vdd 0 {TRIM_VDD:g}",
         *(f"v{pin} {pin} 0 {{{TRIM_VDD:g}*b_{pin}}}" for pin in pins[3:]),
         f"itest 0 rtop {TEST_CURRENT:g}",
+        "* core unpowered, so that the rdac draws the mismatch that it draws inside osc32k",
+        " ".join([design.core[0], *("0" for _ in design.core[1]), design.core[2], *design.core[3]]),
         f"xrdac {' '.join(nets.get(port, port) for port in design.rdac_ports)} rdac",
     ]
 
@@ -397,7 +412,9 @@ def rdac_deck(design):
             control += [*(f"alterparam b_{pin}={levels[pin]}" for pin in pins[3:]), "reset", f"option temp={temp:g}",
                         "option noopiter", "op", f"let {rdac_name(temp, label)} = v(rtop)/{TEST_CURRENT:g}",
                         f"print {rdac_name(temp, label)}", "destroy all"]
-    return "\n".join(["* osc32k trim, rdac alone", f'.include "{design.header}"', f'.include "{design.cells}"',
+    levels = [path for path in design.levels if path.name != "osc32k.spice"]
+    includes = [design.header, design.cells, *levels]
+    return "\n".join(["* osc32k trim, rdac", *(f'.include "{path}"' for path in includes),
                       *harness, ".control", *control, "echo trim_session_done", ".endc", ".end", ""])
 
 
@@ -405,9 +422,9 @@ def rdac_name(temp, label):
     return f"rdac_t{temp:g}_{label}"
 
 
-# A mismatch sample draws other numbers for the rdac alone than inside osc32k, since the draw
-# follows the netlist. The resistors are large, so R and its TC move little; the oscillator
-# session's own draw is still checked by the compare step.
+# A mismatch sample draws its numbers in the order of the netlist, so the rdac deck places the
+# core first, unpowered, as osc32k does. Alone, the rdac drew other numbers, and at tt the
+# model then missed the transistors by up to 0.4% at codes far from the block codes.
 def measure_rdac(design, folder, corner, timeout=600):
     """The rdac at the corner, from its operating points with a test current into rtop."""
     try:
@@ -485,75 +502,82 @@ def start_values(folder, label, vectors):
     return found
 
 
+def phases(folder, label, vdd, nets):
+    """Mean length of each phase of the period over the measured windows: tau_RC from the end of
+    reset (rsw falling) to vint = rtop, tau_comp from there to cmpo falling, tau_buf from there to
+    rsw rising, tau_rst to rsw falling again; and vref, the mean of rtop over the ramps."""
+    data, start, end = window(folder, label, vdd, nets.values())
+    time = data["time"]
+    try:
+        ends = measure.crossings(time, data[nets["rsw"]], vdd / 2, "fall")
+        begins = measure.crossings(time, data[nets["rsw"]], vdd / 2, "rise")
+        trips = measure.crossings(time, data[nets["vint"]] - data[nets["rtop"]], 0.0, "rise")
+        flips = measure.crossings(time, data[nets["cmpo"]], vdd / 2, "fall")
+    except MeasureError as error:
+        raise TrimError(f"{label}: {error}") from None
+    ends = ends[(ends >= start) & (ends <= end)]
+    rows = []
+    for first, second in zip(ends[:-1], ends[1:]):
+        marks = [first]
+        for found in (trips, flips, begins):
+            inside = found[(found > marks[-1]) & (found < second)]
+            if inside.size == 0:
+                raise TrimError(f"{label}: the period from {first * 1e6:.3f} us has no trip, cmpo fall and reset in order")
+            marks.append(inside[0])
+        marks.append(second)
+        ramp = (time >= first) & (time <= marks[1])
+        rows.append([*np.diff(marks), np.mean(data[nets["rtop"]][ramp])])
+    if len(rows) < PERIODS:
+        raise TrimError(f"{label}: {len(rows)} whole periods between resets, and {PERIODS} are needed")
+    values = np.mean(rows, axis=0)
+    return dict(zip(("tau_RC", "tau_comp", "tau_buf", "tau_rst", "vref"), map(float, values)))
+
+
 def disagreement(first, second):
     """The roles whose values differ by more than the same draw allows."""
     return [role for role in first
             if abs(first[role] - second[role]) > AGREE_REL * max(abs(first[role]), abs(second[role])) + AGREE_ABS]
 
 
-# linear period model
+# codes from the period model
 
-class Fit:
-    """Period linear in cp and cc at each probe temperature, cr as a ratio, linear in temperature between."""
-
-    def __init__(self, periods):
-        self.planes, self.ratios = {}, {}
-        base = [code for code in PROBE_CODES if code[2] == 0]
-        for temp in PROBE_TEMPS:
-            matrix = np.array([[1.0, cp, cc] for cp, cc, _ in base])
-            try:
-                self.planes[temp] = np.linalg.solve(matrix, [periods[temp, code] for code in base])
-            except np.linalg.LinAlgError:
-                raise TrimError("the probe codes do not span cp and cc") from None
-            ranged = [code for code in PROBE_CODES if code[2] == 1][0]
-            self.ratios[temp] = periods[temp, ranged] / self.period_at(temp, ranged[0], ranged[1], 0)
-
-    def period_at(self, temp, cp, cc, cr):
-        offset, per_cp, per_cc = self.planes[temp]
-        ratio = np.where(np.asarray(cr) == 1, self.ratios.get(temp, 1.0), 1.0)
-        return (offset + per_cp * np.asarray(cp) + per_cc * np.asarray(cc)) * ratio
-
-    def period(self, temp, cp, cc, cr):
-        low, high = (self.period_at(probe, cp, cc, cr) for probe in PROBE_TEMPS)
-        return low + (high - low) * (temp - PROBE_TEMPS[0]) / (PROBE_TEMPS[1] - PROBE_TEMPS[0])
-
-    def tc(self, cp, cc, cr):
-        """Frequency TC in ppm/C over the probe temperatures."""
-        low, high = (self.period_at(probe, cp, cc, cr) for probe in PROBE_TEMPS)
-        return -(high - low) / (PROBE_TEMPS[1] - PROBE_TEMPS[0]) / self.period(NOMINAL[0], cp, cc, cr) * 1e6
+def all_codes():
+    return (grid.ravel() for grid in np.meshgrid(np.arange(2 ** BITS), np.arange(2 ** BITS), (0, 1), indexing="ij"))
 
 
-def choose(fit, rdac):
-    cp, cc, cr = (grid.ravel() for grid in np.meshgrid(np.arange(2 ** BITS), np.arange(2 ** BITS), (0, 1), indexing="ij"))
-    error = (1 / fit.period(NOMINAL[0], cp, cc, cr) / TARGET_HZ - 1) * 100
-    tc = fit.tc(cp, cc, cr)
+def choose(model):
+    """The code nearest 32.768 kHz at 27 C with the least predicted TC, and the compound TC window
+    of the codes within half a cp step of the best frequency."""
+    cp, cc, cr = all_codes()
+    error = (model.frequency(cp, cc, cr) / TARGET_HZ - 1) * 100
+    tc = model.tc(cp, cc, cr)
     allowed = np.abs(error) <= max(FREQ_BOUND, np.abs(error).min())
     best = int(np.argmin(np.where(allowed, (error / FREQ_WEIGHT) ** 2 + (tc / TC_WEIGHT) ** 2, np.inf)))
     code = (int(cp[best]), int(cc[best]), int(cr[best]))
 
-    # compound TCs of the codes within half a cp step of the best frequency
-    half_step = 50 * abs(fit.period(NOMINAL[0], code[0] + 1, code[1], code[2]) / fit.period(NOMINAL[0], *code) - 1)
+    half_step = 50 * abs(float(model.period(min(code[0] + 1, 2 ** BITS - 1), code[1], code[2])) /
+                         float(model.period(max(code[0] - 1, 0), code[1], code[2])) - 1) / 2
     near = np.abs(error) <= np.abs(error).min() + half_step
-    window = rdac.compound_tc(cp[near], cc[near])
+    window = model.compound_tc(cp[near], cc[near])
     return {"code": code, "error_pct": float(error[best]), "tc_ppm": float(tc[best]),
-            "frequency": float(1 / fit.period(NOMINAL[0], *code)), "window": (float(window.min()), float(window.max()))}
+            "frequency": float(model.frequency(*code)), "window": (float(window.min()), float(window.max()))}
 
 
-def optimum_tc(periods, rdac):
-    """Compound resistor TC at which the measured frequency TC of the probe codes crosses zero."""
-    base = [code for code in PROBE_CODES if code[2] == 0]
-    span = PROBE_TEMPS[1] - PROBE_TEMPS[0]
-    compound, drift = [], []
-    for cp, cc, cr in base:
-        low, high = periods[PROBE_TEMPS[0], (cp, cc, cr)], periods[PROBE_TEMPS[1], (cp, cc, cr)]
-        nominal = low + (high - low) * (NOMINAL[0] - PROBE_TEMPS[0]) / span
-        compound.append(float(rdac.compound_tc(cp, cc)))
-        drift.append(-(high - low) / span / nominal * 1e6)
+def optimum_tc(model, cr, band=0.05):
+    """Compound resistor TC at which the model's frequency TC crosses zero, over the codes of one
+    cr within band of 32.768 kHz."""
+    cp, cc, ranged = all_codes()
+    keep = ranged == cr
+    cp, cc = cp[keep], cc[keep]
+    near = np.abs(model.frequency(cp, cc, cr) / TARGET_HZ - 1) <= band
+    if np.count_nonzero(near) < 3:
+        near = np.ones_like(cp, dtype=bool)
+    compound, drift = model.compound_tc(cp[near], cc[near]), model.tc(cp[near], cc[near], cr)
     if np.ptp(compound) < 1:
-        raise TrimError("the probe codes have the same compound TC, so alpha_opt can't be found")
+        raise TrimError("the codes near the target have the same compound TC, so alpha_opt can't be found")
     slope, offset = np.polyfit(compound, drift, 1)
     if abs(slope) < 1e-3:
-        raise TrimError("the frequency TC does not follow the compound TC of the probe codes")
+        raise TrimError("the model's frequency TC does not follow the compound TC")
     return -offset / slope
 
 
@@ -586,30 +610,35 @@ def step_compare(folder):
 
 
 def step_plan(folder):
-    state, rdac = load_state(folder)
+    state, _ = load_state(folder)
     period = 1 / frequency(folder, "start", TRIM_VDD)
-    base = rdac.ohms(*PROBE_CODE[:2])
-    stops = {}
-    for index, (temp, code) in enumerate(state["probe_order"]):
-        ratio = rdac.ohms(*code[:2]) / base
-        ratio *= CR_RATIO_BOUND if code[2] else 1
-        stops[f"stop_probe{index}"] = SETTLE_TIME + period * ratio * (2 * PERIODS + 1.5) * STOP_MARGIN
+    stops = {f"stop_probe{index}": SETTLE_TIME + period * (2 * PERIODS + 1.5) * STOP_MARGIN
+             for index, _ in enumerate(state["probe_order"])}
     write_raw(Path(folder) / "plan.raw", stops)
 
 
 def step_choose(folder):
-    state, rdac = load_state(folder)
-    periods = {(temp, tuple(code)): 1 / frequency(folder, probe_label(temp, code), TRIM_VDD) for temp, code in state["probe_order"]}
-    fit = Fit(periods)
-    chosen = choose(fit, rdac)
-    alpha = optimum_tc(periods, rdac)
+    state, _ = load_state(folder)
+    try:
+        model = Model.from_blocks(state["rdac"], state["blocks"])
+    except ModelError as error:
+        raise TrimError(f"the period model can't be built: {error}") from None
+    periods = {temp: 1 / frequency(folder, probe_label(temp, code), TRIM_VDD) for temp, code in state["probe_order"]}
+    before = {temp: float(model.period(*PROBE_CODE, temp, corrected=False)) for temp in PROBE_TEMPS}
+    model.correct(periods[PROBE_TEMPS[0]], periods[PROBE_TEMPS[1]], PROBE_CODE, PROBE_TEMPS)
+    chosen = choose(model)
+    alpha = optimum_tc(model, chosen["code"][2])
     values = {f"chosen_{pin}": level for pin, level in bits(chosen["code"]).items()}
     for index, (label, temp, vdd) in enumerate(state["checks"]):
-        values[f"stop_check{index}"] = SETTLE_TIME + float(fit.period(temp, *chosen["code"])) * (2 * PERIODS + 1.5) * STOP_MARGIN
+        period = float(model.period(*chosen["code"], temp, vdd))
+        values[f"stop_check{index}"] = SETTLE_TIME + period * (2 * PERIODS + 1.5) * STOP_MARGIN
     write_raw(Path(folder) / "choose.raw", values)
-    record = chosen | {"alpha_opt": alpha, "probe_periods": {f"{temp:g} {code}": value for (temp, code), value in periods.items()},
-                       "planes": {f"{temp:g}": list(fit.planes[temp]) for temp in PROBE_TEMPS},
-                       "ratios": {f"{temp:g}": fit.ratios[temp] for temp in PROBE_TEMPS}}
+    model.notes = {"corner": state["corner"], "probe_periods": {f"{temp:g}": periods[temp] for temp in PROBE_TEMPS},
+                   "uncorrected_error_ppm": {f"{temp:g}": (before[temp] / periods[temp] - 1) * 1e6
+                                             for temp in PROBE_TEMPS}}
+    model.save(Path(folder) / "model.json")
+    record = chosen | {"alpha_opt": alpha, "scale": model.scale, "tc_offset_ppm": model.tc_offset * 1e6,
+                       "terms": {name: float(value) for name, value in model.terms(*chosen["code"]).items()}}
     Path(folder, "fit.json").write_text(json.dumps(record, indent=1))
 
 
@@ -629,20 +658,27 @@ def run_step(name):
 
 # the bench
 
-# The block session places core and rdac itself to measure Iref through an ammeter. The compare step
-# stops the trim when the two sessions start apart, as they do when their netlists draw other mismatch.
-def block_session(design, folder, point):
-    """Iref and the start point on core and rdac placed by the bench itself."""
+# The block session places core and rdac itself to measure Iref through an ammeter, and runs the
+# model's block benches. The compare step stops the trim when the two sessions start apart, as
+# they do when their netlists draw other mismatch.
+def block_session(design, folder, codes=BLOCK_CODES):
+    """Iref, the start point and the phases of the period at the block codes, on core and rdac
+    placed by the bench itself."""
     session = Session(design, folder, "block", block=True)
-    session.tran("block_start", point, FIRST_STOP, probes=True)
+    for name, code in codes.items():
+        stop = RANGE_STOP if code[2] else FIRST_STOP
+        session.tran(f"block_{name}", Point(NOMINAL[0], TRIM_VDD, code), stop, probes=name == "probe", phases=True)
     session.run()
-    values = start_values(folder, "block_start", design.probes(True) | {"iref": "i(vmeter_iref)"})
-    return {role: value for role, value in values.items() if role != "iref"}, values["iref"]
+    values = start_values(folder, "block_probe", design.probes(True) | {"iref": "i(vmeter_iref)"})
+    nets = design.phase_nets(True)
+    blocks = {name: {"code": list(code), **phases(folder, f"block_{name}", TRIM_VDD, nets)}
+              for name, code in codes.items()}
+    return {role: value for role, value in values.items() if role != "iref"}, values["iref"], blocks
 
 
 def trim_session(design, folder, corner_temp, corner_vdd):
     start = Point(NOMINAL[0], TRIM_VDD, PROBE_CODE)
-    probe_order = [(temp, code) for temp in PROBE_TEMPS for code in PROBE_CODES]
+    probe_order = [(temp, PROBE_CODE) for temp in PROBE_TEMPS]
     checks = check_points(corner_temp, corner_vdd)
     session = Session(design, folder, "trim")
     session.tran("start", start, FIRST_STOP, probes=True)
@@ -673,11 +709,15 @@ def main():
         rdac = measure_rdac(design, folder, corner)
         write_step_script(folder)
         start = Point(NOMINAL[0], TRIM_VDD, PROBE_CODE)
-        block, iref = block_session(design, folder, start)
+        block, iref, blocks = block_session(design, folder)
+        try:
+            Model.from_blocks(rdac.table(), blocks)
+        except ModelError as error:
+            raise TrimError(f"the period model can't be built from the block session: {error}") from None
 
         session, probe_order, checks = trim_session(design, folder, corner_temp, corner_vdd)
         state = {"corner": corner, "rdac": rdac.table(), "probes": design.probes(False), "block": block,
-                 "probe_order": probe_order, "checks": checks}
+                 "blocks": blocks, "probe_order": probe_order, "checks": checks}
         Path(folder, "state.json").write_text(json.dumps(state, indent=1))
         session.run()
 
@@ -688,12 +728,13 @@ def main():
                             "so a step changed the mismatch draw")
 
         fit = json.loads(Path(folder, "fit.json").read_text())
+        model = Model.load(Path(folder, "model.json"))
         measured = {(temp, vdd): frequency(folder, label, vdd) for label, temp, vdd in checks}
         nominal = measured[NOMINAL]
         drift = measure.box_drift(DRIFT_TEMPS, [measured[temp, corner_vdd] for temp in DRIFT_TEMPS], nominal=nominal)
         supply = measure.supply_slope(*(measured[corner_temp, vdd] for vdd in SUPPLIES),
                                       volts_low=SUPPLIES[0], volts_high=SUPPLIES[-1])
-    except (TrimError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (TrimError, MeasureError, ModelError, OSError, KeyError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
@@ -708,6 +749,9 @@ def main():
         "tc_headroom_ppm": min(fit["window"][1] - fit["alpha_opt"], fit["alpha_opt"] - fit["window"][0]),
         "tc_window_lo": fit["window"][0],
         "tc_window_hi": fit["window"][1],
+        "model_scale_ppm": (fit["scale"] - 1) * 1e6,
+        "model_tc_offset_ppm": fit["tc_offset_ppm"],
+        "model_drift_ppm_per_c": float(model.drift(*fit["code"], DRIFT_TEMPS, corner_vdd)),
         "cp": cp, "cc": cc, "cr": cr,
         "freq_khz": nominal / 1e3,
         "iref_na": iref * 1e9,
@@ -719,7 +763,7 @@ def main():
     Path(folder, "trim.json").write_text(json.dumps(record, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    print(f"trim: {len(probe_order) + len(checks) + 3} transients in {time.monotonic() - began:.0f} s", file=sys.stderr)
+    print(f"trim: {len(BLOCK_CODES) + len(probe_order) + len(checks) + 2} transients in {time.monotonic() - began:.0f} s", file=sys.stderr)
     return 0
 
 

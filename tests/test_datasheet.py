@@ -1,0 +1,147 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+CONFIG = """
+[[corner]]
+name = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+vdd = 1.62
+temp = 0
+
+[[spec]]
+name = "drift"
+figure = "trim.drift_ppm_per_c"
+max = 150
+about = "drift after trim"
+
+[[spec]]
+name = "startup"
+figure = "startup.first_cycle_us"
+max = 3000
+about = "first cycle after the supply ramp"
+"""
+
+VALUES = """row,where,value,unit,netlist
+drift,tt,20.5,ppm/C,schematic
+drift,ss_cold,31.25,ppm/C,schematic
+startup,tt temp=0,80.0,us,schematic
+startup,ss_cold temp=0,135.0,us,schematic
+"""
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| drift after trim | at most 150 | 31.25 | ppm/C | ss_cold | 20.5 | 31.25 | met on the schematic |
+| first cycle after the supply ramp | at most 3000 | 135 | us | ss_cold temp=0 | 80 | 135 | met on the schematic |
+"""
+
+EXTRACTED = "* core, extracted by Magic\n.subckt core vdd vss clk\n.ends\n"
+SCHEMATIC = ".subckt core vdd vss clk\n.ends\n"
+RDAC = "* rdac\n.subckt rdac r0 r1 sub\n.ends\n"
+
+# trim point 32768 Hz; 0 C is 1/1024 high, 70 C 1/2048 low
+FREQUENCIES = {"27 C 1.8 V": 32768.0, "0 C 1.8 V": 32800.0, "17.5 C 1.8 V": 32768.0, "35 C 1.8 V": 32768.0,
+               "52.5 C 1.8 V": 32768.0, "70 C 1.8 V": 32752.0, "27 C 1.62 V": 33095.68, "27 C 1.98 V": 32440.32}
+
+
+@pytest.fixture
+def run(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/osc32k.toml").write_text(CONFIG)
+    spec = tmp_path / "build/signoff/osc32k/spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(VALUES)
+    (spec / "table.md").write_text(TABLE)
+    cold = {"27 C 1.8 V": 32768.0, "0 C 1.62 V": 32800.0, "17.5 C 1.62 V": 32790.0, "35 C 1.62 V": 32780.0,
+            "52.5 C 1.62 V": 32770.0, "70 C 1.62 V": 32760.0, "0 C 1.8 V": 32768.0, "0 C 1.98 V": 32700.0}
+    for corner, found, cells in (("tt", FREQUENCIES, EXTRACTED + RDAC), ("ss_cold", cold, RDAC + SCHEMATIC)):
+        folder = spec / "trim" / corner
+        folder.mkdir(parents=True)
+        (folder / "trim.json").write_text(json.dumps({"frequencies": found, "cp": 24, "cc": 12, "cr": 0}))
+        (folder / "cells.spice").write_text(cells)
+    for corner, cells in (("tt_temp_0", RDAC + EXTRACTED), ("ss_cold_temp_0", SCHEMATIC + RDAC)):
+        (spec / "startup" / corner).mkdir(parents=True)
+        (spec / "startup" / corner / "cells.spice").write_text(cells)
+    return spec.parent
+
+
+def test_ppm_against_temperature():
+    found = datasheet.frequencies({"frequencies": FREQUENCIES}, "trim.json")
+    ppm = datasheet.temperature_curve(found, 1.8)
+    assert ppm == pytest.approx([1e6 / 1024, 0, 0, 0, -1e6 / 2048])
+    percent = datasheet.supply_curve(found, 27)
+    assert percent == pytest.approx([1.0, 0, -1.0])
+
+
+def test_missing_frequency_is_named():
+    found = datasheet.frequencies({"frequencies": {"27 C 1.8 V": 32768.0}}, "trim.json")
+    with pytest.raises(datasheet.DatasheetError, match="0 C 1.62 V"):
+        datasheet.temperature_curve(found, 1.62)
+
+
+@pytest.mark.parametrize("cells, expected", [
+    (EXTRACTED + RDAC, "extracted"), (RDAC + EXTRACTED, "extracted"),
+    (SCHEMATIC + RDAC, "schematic"), (RDAC + SCHEMATIC, "schematic"),
+])
+def test_source_from_cells(tmp_path, cells, expected):
+    (tmp_path / "trim/tt").mkdir(parents=True)
+    (tmp_path / "trim/tt/cells.spice").write_text(cells)
+    assert datasheet.source(tmp_path, "trim", "drift_ppm_per_c", "tt") == expected
+    assert datasheet.source(tmp_path, "trim", "model_error_pct", "tt") == "model"
+    assert datasheet.source(tmp_path, "logic", "unknown_outputs", "tt") == "Icarus"
+
+
+def test_source_of_samples(tmp_path):
+    for number, cells in ((1, EXTRACTED), (2, EXTRACTED)):
+        (tmp_path / f"trim/tt_sample_{number}").mkdir(parents=True)
+        (tmp_path / f"trim/tt_sample_{number}/cells.spice").write_text(cells)
+    assert datasheet.source(tmp_path, "trim", "alpha_opt", "tt, sigma of 2 samples") == "extracted"
+    with pytest.raises(datasheet.DatasheetError, match="3 samples"):
+        datasheet.source(tmp_path, "trim", "alpha_opt", "tt, sigma of 3 samples")
+
+
+@pytest.mark.parametrize("lines", [
+    ["startup,tt temp=0,80.0,us,schematic", "startup,ss_cold temp=0,135.0,us,schematic"],
+    ["startup,ss_cold temp=0,135.0,us,schematic", "startup,tt temp=0,80.0,us,schematic"],
+])
+def test_worst_startup(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    assert datasheet.worst_startup(datasheet.read_values(path)) == ("ss_cold temp=0", "startup/ss_cold_temp_0")
+
+
+def test_figure_table(run, tmp_path):
+    out = tmp_path / "out"
+    datasheet.main(["--run", str(run), "--out", str(out)])
+    text = (out / "datasheet_figures.rst").read_text()
+    assert text.startswith(".. generated by tools/datasheet.py from")
+    assert "**31.25**" in text and "**135**" in text
+    assert text.count("     - extracted\n") == 2 and text.count("     - schematic\n") == 2
+    assert 0 < (out / "plots/freq_vs_temp.png").stat().st_size < datasheet.MAX_BYTES
+
+
+def test_missing_trim_fails(run, tmp_path, capsys):
+    (run / "spec/trim/ss_cold/trim.json").unlink()
+    assert datasheet.main(["--run", str(run), "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert "ss_cold/trim.json is missing" in error
+    assert not (tmp_path / "out/plots/freq_vs_temp.png").exists()
+
+
+def test_garbled_values_fail(run, tmp_path, capsys):
+    path = run / "spec/values.csv"
+    path.write_text(path.read_text().replace("31.25", "3I.25"))
+    assert datasheet.main(["--run", str(run), "--out", str(tmp_path / "out")]) == 1
+    assert "values.csv line 3 is garbled" in capsys.readouterr().err
+    assert not (tmp_path / "out/datasheet_figures.rst").exists()
+

@@ -136,17 +136,35 @@ ngspice sweeps, and `make rdac` writes netlist/rdac.spice from them. `python3 la
 and vint against their budget. `make convergence` compares the trim bench's time step and
 reltol with a 1 ns step (about 20 minutes, outside CI). `make brownout-grid` runs supply dips
 over a grid of depths, holds and slow falls and rises, outside CI (BROWNOUT_GRID=quick for a
-reduced grid, or a comma-separated list of points such as dip600_hold1u).
+reduced grid, or a comma-separated list of points such as dip600_hold1u). `make jitter`
+estimates the period jitter from .noise at each corner on the extracted core, and
+`python3 tools/datasheet.py --run build/signoff/osc32k --commit C` draws the datasheet's
+curves and writes its figure table from a sign-off run.
+
+## Trim and the period model
+
+The trim bench (tools/trim.py) does at each corner and sample what a production trim does with
+the part: it measures the oscillator at 0 and 70 C at the probe code cp = 13, cc = 13, cr = 0,
+corrects the period model with those two periods (a period scale and a TC offset), and lets the
+model choose cp, cc and cr for 32.768 kHz at 27 C and zero predicted TC. The model
+(model/period.py) is T = tau_RC + kappa tau1 + tau_SW + tau_buf + tau_rst, with the terms of
+the published design's Section II. Its resistances come from the rdac simulated at the corner at
+0, 27 and 70 C, and its other parameters from the phases of the period (end of reset to the
+trip, trip to cmpo, cmpo to the next reset, the reset pulse) at three codes at 27 C in a block
+session of the same netlist and mismatch draw. The transistors then check the chosen code.
+`make trim-map` writes the reachable (R, TC) set of the rdac at each corner with res_xhigh_po
+at its card TC and at ngspice's, and the model's drift over the whole trim space.
+doc/datasheet.rst gives the figures and curves.
 
 ## Trim logic
 
 rtl/trim_search.sv searches the trim codes on the radio's 32 MHz reference clock along the
-direction that the two-point trim chose (rtl/README.md gives its ports and search). In CI,
-tb/reset_test.py runs it in Icarus after reset with every input unknown (row trim_logic_reset)
-and flow/run.py takes it through OpenROAD-flow-scripts for sky130hd at the slow and fast
-corners with a 5% derate (rows trim_logic_setup_slack, trim_logic_hold_slack and
-trim_logic_routing). The self-checking bench around the period model, and with it the logic's
-planted fault, are not built yet.
+direction that the two-point trim chose (rtl/README.md gives its ports, search and testbench).
+In CI, tb/trim_bench.py runs it in Icarus around tables of the period model for both resistor
+TCs and every corner's model file, and runs the reset test with every input unknown (rows
+trim_logic_bench and trim_logic_reset); flow/run.py takes it through OpenROAD-flow-scripts for
+sky130hd at the slow and fast corners with a 5% derate (rows trim_logic_setup_slack,
+trim_logic_hold_slack and trim_logic_routing).
 
 ## Layout of the repository
 
@@ -154,11 +172,12 @@ planted fault, are not built yet.
 |---|---|
 | netlist | one SPICE subcircuit a block: ref, chg, cmp, buf, rdac, res_xhigh_tc, core, osc32k |
 | benches | ngspice decks: osc, cmpbuf, ref, loop, startup, rdac, rtc, detector, brownout |
-| tools | tables, RDAC generator, measurements, the trim command and the convergence study |
+| model | the period model |
+| tools | tables, RDAC generator, measurements, the trim command, trim map, jitter estimate, datasheet plots, convergence study |
 | layout | gdstk script of the drawn core and the test of its wiring report |
 | rtl | trim_search, the trim-search state machine |
-| tb | Icarus reset test of trim_search, an oscillator model read from a table |
+| tb | trim_search's self-checking bench on tables of the period model, and its reset test |
 | flow | OpenROAD-flow-scripts configuration and runner for trim_search on sky130hd |
 | tests | pytest tests, with inputs in tests/cases |
-| doc | design review, design failures, verification notes, layout picture |
+| doc | datasheet and its plots, design review, design failures, verification notes, layout picture |
 | signoff | configuration, locked limits and the pending list |

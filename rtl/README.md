@@ -115,3 +115,54 @@ The layout is run by flow/run.py on OpenROAD-flow-scripts for sky130hd, with the
 setup_slack_ns is the worst setup slack of the routed design at the slow corner, hold_slack_ns
 the worst hold slack at the fast corner, and route_violations the sum of the detailed router's
 violations and the nets that break the antenna rule.
+
+## Testbench
+
+tb/trim_bench.sv runs trim_search around the oscillator model tb/osc_table.sv. tb/trim_bench.py
+builds its cases from the period model files tests/cases/model_*.json, one a corner, each written
+by the trim bench at that corner, and writes the tables with tb/osc_model_table.py at 27 C and
+1.8 V. Every model file gives two tables: card, with res_xhigh_po at its model card TC, and bare,
+with the cc segments at the -1 ppm/C that ngspice gives the kit's res_xhigh_po without the
+wrapper. The fixed part of the rdac keeps the card TC in both, because the model file does not
+split it.
+
+The trim code of a table is the code that the two-point trim takes from the model (the choice in
+tools/trim.py), and dir holds the compound TC, from a plane through the codes within two steps of
+it. The bench runs with WINDOW_LOG2 = 18 and SETTLE_US = 40 to keep the simulation short, so the
+target is 268 and a cp step is about 3.5 counts.
+
+| case | start code | target | ends |
+|---|---|---|---|
+| trim | trim code | 268 | nearest step |
+| above | 4 cp steps above the trim code along dir | 268 | nearest step, walking down |
+| below | 4 cp steps below, fewer near cp = 0 | 268 | nearest step, walking up |
+| clamp_high | cp = 29 along dir | 5% below the count at cp = 31 | cp = 31 |
+| clamp_low | cp = 2 along dir | 5% above the count at cp = 0 | cp = 0 |
+| reset | as below | 268 | as below, after a reset in the second measurement of clamp_high |
+| restart | as above | 268 | as above, after a start in the second measurement of clamp_low |
+
+The expected step is found from the table. The count of a step is the window over the table's
+period, and the search is followed with either integer within one edge of it, because the window
+opens at any phase of osc. Where both can end the search, either step is accepted.
+
+| check | passes when |
+|---|---|
+| done | done falls at start and is asserted within k (settle + window + 1) + 9 cycles, for k measurements |
+| code | cp and cc equal those of the expected step |
+| count | count lies within one edge of the window over the period |
+| cr | cr equals cr_trim |
+| held | done, cp, cc, cr and count are unchanged 32 cycles later |
+| known | no output changes to X or Z after the first reset |
+| reset | the reset values hold in reset and 16 cycles after it |
+| tc | the compound TC of the result lies within 1.5 cc steps of the trim code's, where no clamp is expected |
+
+    python3 tb/trim_bench.py        # prints failures = N, checks = M, unknown_outputs = N
+
+The run folder is SIGNOFF_DIR when set, or else a new temporary folder, and trim_cases.txt in it
+lists every case. unknown_outputs is the reset test's figure. A missing model file, an unparsed
+line or a simulation that crashes or runs over 150 s ends the command with exit code 1.
+tests/faults/trim_search_cc_rounds_down.patch makes cc round down, and the bench counts failures
+with it applied.
+
+Note that SETTLE_LAST is WINDOW_LOG2 bits wide, so a SETTLE_US whose cycles exceed 2**WINDOW_LOG2
+is cut short without a warning. The defaults are far from it.
