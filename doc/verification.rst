@@ -204,6 +204,98 @@ within a few tenths of a percent (README, Results). Its ten samples at tt gave a
 than at d5d3099 on the same seeds: the kit draws mismatch per device in the order of the
 netlist, and the drawn kick added three devices to the extraction.
 
+Period model and two-point trim
+-------------------------------
+
+The trim bench builds the period model at each corner and sample from a block session at 27 C
+and 1.8 V (the probe code cp = 13, cc = 13, cr = 0, the code 21, 13, 0 and the probe code with
+cr set), corrects it with the periods of the probe code at 0 and 70 C, and lets it choose the
+code. At tt on the extracted core the phases of the probe code were 23.65 us of ramp (rsw
+falling to vint = rtop), 2.74 us of comparator (to cmpo falling), 0.16 us of buffers (to rsw
+rising) and 0.68 us of reset, with Vref at 64.0 mV. The fit gave Cint/k = 5.44 pF, a ramp
+start of 227 ns, a range ratio of 1.307, q1 = 27.2 fC (tau1 = 1.83 us), sw = 0.0257 (tau_SW =
+0.91 us with its fixed part), and Vref falling 3.1% for a doubling of R. Uncorrected, the model
+missed the probe code at 0 and 70 C by -1126 and +2839 ppm: its TC is about 57 ppm/C off,
+most of which is Cint/k, which falls by about 59 ppm/C over the range and which the model holds
+constant. The correction (scale -399 ppm, TC offset -56.6 ppm/C) then left -403 ppm at the
+probe code at 27 C, the curvature that a straight correction cannot follow (signoff sim of the
+trim bench, extracted core, commit 92a67fb).
+
+A first trial of these equations on eleven transients at tt (three codes at 27 C, the probe
+and cp = 21 at 0 and 70 C, cr set at 0 and 70 C, and the codes 13, 21, 0 and 24, 12, 0) put the
+corrected model within 470 ppm of every one of them. With R taken from the rdac alone, two of
+the ten samples missed by 0.42 and 0.52% at their trimmed codes (Design failures). With the rdac
+behind the unpowered core, the same run at 92a67fb gave a model error of 0.020, 0.031 and
+0.023% at tt, ss_cold and ff_hot and 0.003 to 0.143% over the ten samples, a trimmed frequency
+within 0.43% and drift of 15.0 to 44.3 ppm/C over the samples. In that run the choice took
+cr = 1 at tt (cp = 2, cc = 14), where the codes near 32.768 kHz leave alpha_opt 88.7 ppm/C
+from the bottom of their window, against 201.6 at cr = 0 (cp = 24, cc = 12). cr is now chosen
+for the larger headroom where both settings reach the frequency within 0.5%.
+
+alpha_opt of the samples is now given at cr = 0 by the model: 338.8, 182.7, 235.8, 342.8,
+500.0, 182.2, 270.1, 225.0, 436.6 and 509.6 ppm/C (sigma 124.4) in that run, within 12 ppm/C
+of the linear stand-in's figures at 408b28b, which measured three codes at cr = 0. At the
+chosen cr of each sample it had given a sigma of 139.4, because the range segment lowers
+alpha_opt by about 70 ppm/C and the samples chose either setting.
+
+Two planted faults were tried for the model. An lvt discharge switch at the shortest channel
+(W = 2, L = 0.15), meant to leak part of the charging current with a steep temperature
+dependence, was not caught: the model error at tt was 0.017%, since the device leaks under
+1 pA at 64 mV and 27 C. Tying the gate of the range segment's switch to vss is caught: the
+block session measures a range ratio of 1.000, the model refuses it, the trim bench stops,
+and model_agreement has no figure (signoff sim at tt on a patched copy). That patch is the
+fault in CI. The model takes every other figure from the corner's own block session, so a
+change that acts at 27 C on the block codes moves the model with the transistors; only what
+bends the period against R or temperature beyond its equations shows in model_agreement.
+
+Over the whole trim space (`make trim-map`), the reachable compound TC at the nominal
+resistance (codes within 1% of cp = 26, cc = 13) runs from +79 to +545 ppm/C at tt, +49 to
++531 at ss_cold and +109 to +544 at ff_hot with the card TC of res_xhigh_po, and from +495 to
++582, +500 to +585 and +493 to +578 ppm/C with the TC that ngspice gives the bare device
+(signoff sim of tools/trim_map.toml, commit 92a67fb).
+
+Period jitter
+-------------
+
+`make jitter` (tools/jitter.py on benches/noise.sp) estimates the period jitter at the nominal
+code from .noise at fixed operating points, since ngspice has no periodic noise analysis. On
+the extracted core (signoff sim of tools/jitter.toml, commit 92a67fb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - period jitter (rms)
+     - comparator
+     - ramp
+     - reset (kT/C)
+     - slope at the trip
+   * - tt
+     - 46.4 ns (1521 ppm)
+     - 34.5 ns
+     - 30.0 ns
+     - 8.1 ns
+     - 2.46 mV/us
+   * - ss_cold
+     - 58.7 ns (1925 ppm)
+     - 43.1 ns
+     - 38.6 ns
+     - 10.1 ns
+     - 1.78 mV/us
+   * - ff_hot
+     - 35.8 ns (1172 ppm)
+     - 27.1 ns
+     - 22.5 ns
+     - 6.3 ns
+     - 3.60 mV/us
+
+The terms are added as independent and counted from 1 Hz. The reference's noise dominates
+both large terms, and for noise slower than a period it moves the trip level and the ramp
+slope together, which largely cancels in the period, so these are upper estimates. The same
+bench shows that res_high_po and res_generic_po make 4kTR in ngspice and that res_xhigh_po's
+body makes 2.3% of it; the missing noise of the res_xhigh_po string is added by a source
+across it (3.2 ns of the total at tt).
+
 Checks outside CI
 -----------------
 

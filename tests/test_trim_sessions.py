@@ -287,6 +287,17 @@ def test_tc_out_of_reach_keeps_the_frequency():
     assert trim.optimum_tc(made_up_model(alpha=700.0), 0) == pytest.approx(700.0, abs=5)
 
 
+@pytest.mark.parametrize("scale, ranged", [(1.0, 0), (0.85, 1)])
+def test_range_segment_goes_to_the_side_with_more_headroom(scale, ranged):
+    # both settings of cr reach 32.768 kHz here; at 0.85 the long strings that cr = 0 needs sit
+    # high in cp, where the window's bottom rises, so cr = 1 leaves alpha_opt more room
+    chosen = trim.choose(made_up_model(scale=scale, alpha=150.0))
+    assert chosen["code"][2] == ranged
+    assert chosen["alpha_opt_chosen"] == pytest.approx(150.0, abs=3)
+    assert chosen["headroom"] == pytest.approx(min(chosen["window"][1] - chosen["alpha_opt_chosen"],
+                                                   chosen["alpha_opt_chosen"] - chosen["window"][0]))
+
+
 def test_fast_corner_takes_the_range_segment():
     chosen = trim.choose(made_up_model(scale=0.7))
     assert chosen["code"][2] == 1

@@ -546,21 +546,32 @@ def all_codes():
 
 
 def choose(model):
-    """The code nearest 32.768 kHz at 27 C with the least predicted TC, and the compound TC window
-    of the codes within half a cp step of the best frequency."""
+    """The code nearest 32.768 kHz at 27 C with the least predicted TC. Where both settings of cr
+    reach the frequency within FREQ_BOUND, cr is the one whose compound TC window (the codes
+    within half a cp step of its best frequency) leaves alpha_opt the more room on both sides."""
     cp, cc, cr = all_codes()
     error = (model.frequency(cp, cc, cr) / TARGET_HZ - 1) * 100
     tc = model.tc(cp, cc, cr)
-    allowed = np.abs(error) <= max(FREQ_BOUND, np.abs(error).min())
-    best = int(np.argmin(np.where(allowed, (error / FREQ_WEIGHT) ** 2 + (tc / TC_WEIGHT) ** 2, np.inf)))
-    code = (int(cp[best]), int(cc[best]), int(cr[best]))
-
-    half_step = 50 * abs(float(model.period(min(code[0] + 1, 2 ** BITS - 1), code[1], code[2])) /
-                         float(model.period(max(code[0] - 1, 0), code[1], code[2])) - 1) / 2
-    near = np.abs(error) <= np.abs(error).min() + half_step
-    window = model.compound_tc(cp[near], cc[near])
-    return {"code": code, "error_pct": float(error[best]), "tc_ppm": float(tc[best]),
-            "frequency": float(model.frequency(*code)), "window": (float(window.min()), float(window.max()))}
+    options = []
+    for ranged in (0, 1):
+        keep = cr == ranged
+        nearest = float(np.abs(error[keep]).min())
+        allowed = keep & (np.abs(error) <= max(FREQ_BOUND, nearest))
+        best = int(np.argmin(np.where(allowed, (error / FREQ_WEIGHT) ** 2 + (tc / TC_WEIGHT) ** 2, np.inf)))
+        code = (int(cp[best]), int(cc[best]), ranged)
+        half_step = 50 * abs(float(model.period(min(code[0] + 1, 2 ** BITS - 1), code[1], ranged)) /
+                             float(model.period(max(code[0] - 1, 0), code[1], ranged)) - 1) / 2
+        near = keep & (np.abs(error) <= nearest + half_step)
+        window = model.compound_tc(cp[near], cc[near])
+        alpha = optimum_tc(model, ranged)
+        options.append({"code": code, "error_pct": float(error[best]), "tc_ppm": float(tc[best]),
+                        "frequency": float(model.frequency(*code)), "window": (float(window.min()), float(window.max())),
+                        "alpha_opt_chosen": alpha, "headroom": min(float(window.max()) - alpha, alpha - float(window.min())),
+                        "nearest_pct": nearest})
+    reaching = [option for option in options if option["nearest_pct"] <= FREQ_BOUND]
+    if reaching:
+        return max(reaching, key=lambda option: option["headroom"])
+    return min(options, key=lambda option: option["nearest_pct"])
 
 
 def optimum_tc(model, cr, band=0.05):
@@ -627,7 +638,6 @@ def step_choose(folder):
     before = {temp: float(model.period(*PROBE_CODE, temp, corrected=False)) for temp in PROBE_TEMPS}
     model.correct(periods[PROBE_TEMPS[0]], periods[PROBE_TEMPS[1]], PROBE_CODE, PROBE_TEMPS)
     chosen = choose(model)
-    alpha = optimum_tc(model, chosen["code"][2])
     values = {f"chosen_{pin}": level for pin, level in bits(chosen["code"]).items()}
     for index, (label, temp, vdd) in enumerate(state["checks"]):
         period = float(model.period(*chosen["code"], temp, vdd))
@@ -637,7 +647,9 @@ def step_choose(folder):
                    "uncorrected_error_ppm": {f"{temp:g}": (before[temp] / periods[temp] - 1) * 1e6
                                              for temp in PROBE_TEMPS}}
     model.save(Path(folder) / "model.json")
-    record = chosen | {"alpha_opt": alpha, "scale": model.scale, "tc_offset_ppm": model.tc_offset * 1e6,
+    # alpha_opt is given at cr = 0 everywhere, so that samples compare; the range segment lowers
+    # it by about 70 ppm/C, and the headroom takes the optimum at the chosen cr
+    record = chosen | {"alpha_opt": optimum_tc(model, 0), "scale": model.scale, "tc_offset_ppm": model.tc_offset * 1e6,
                        "terms": {name: float(value) for name, value in model.terms(*chosen["code"]).items()}}
     Path(folder, "fit.json").write_text(json.dumps(record, indent=1))
 
@@ -746,7 +758,8 @@ def main():
         "supply_pct_per_v": supply,
         "model_error_pct": abs(fit["frequency"] / nominal - 1) * 100,
         "alpha_opt": fit["alpha_opt"],
-        "tc_headroom_ppm": min(fit["window"][1] - fit["alpha_opt"], fit["alpha_opt"] - fit["window"][0]),
+        "alpha_opt_chosen": fit["alpha_opt_chosen"],
+        "tc_headroom_ppm": fit["headroom"],
         "tc_window_lo": fit["window"][0],
         "tc_window_hi": fit["window"][1],
         "model_scale_ppm": (fit["scale"] - 1) * 1e6,
