@@ -71,13 +71,14 @@ brownout-grid: $(LAYOUT)
 	done
 
 # reachable (R, TC) set of the rdac at every corner, card and bare res_xhigh_po TC, and the
-# period model's drift over the trim space from the latest trim runs; outside CI
+# period model's drift over the trim space from the trim runs of TRIM_RUN; outside CI
+TRIM_RUN ?= build/signoff/osc32k
 .PHONY: trim-map
 trim-map: $(LAYOUT)
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim tools/trim_map.toml reach --corner $$corner || exit 1; \
 	done
-	$(PYTHON) tools/trim_map.py --plot
+	$(PYTHON) tools/trim_map.py --plot --run $(TRIM_RUN)
 
 # period jitter estimated from .noise at every corner on the extracted core, outside CI
 .PHONY: jitter

@@ -40,7 +40,7 @@ foreach ramp 10u 1m
   alterparam ramp=$ramp
   reset
   tran 0.1u 3m 0 250n
-  wrdata startup_$ramp.txt v(vdd) v(clk) v(xosc.rtop)
+  wrdata startup_{$ramp}.txt v(vdd) v(clk) v(xosc.rtop)
   meas tran t_supply when v(vdd)=1.618 rise=1
   set supply_time = "$&t_supply"
   let last = length(time) - 1

@@ -37,8 +37,9 @@ Where the covering part is not built yet, the row says so and the part is on the
      - Superseded by R1: the res_high_po string sets frequency with a 1.5% LSB, the
        res_xhigh_po string sets the TC, and a switched Cint segment (pin cr) extends the
        frequency range.
-     - rdac bench (step_pct, span) at every corner. The make target that sweeps the
-       reachable (R, TC) set is not built yet.
+     - rdac bench (step_pct, span) at every corner; `make trim-map` writes the reachable
+       (R, TC) set at each corner for the card and the bare TC of res_xhigh_po
+       (Verification, period model and two-point trim).
    * - DR4
      - ss_cold and tt, 1.62 to 1.98 V: starved delays go as C VDD / I, and cmpo returns high
        only through the 20 nA CS load.
@@ -46,7 +47,8 @@ Where the covering part is not built yet, the row says so and the part is on the
      - Reset assist: rst clamps voutp, and the last stage (clk) lifts cmpo, so the reset
        pulse is never cut short. Starved stages carry 2 to 8 Iref.
      - osc bench (tau_buf_ns, tau_rst_ns) and supply_pct_per_v of the trim bench. The
-       separate comparator and buffer bench over supply is not built yet.
+       comparator and buffer bench over supply (cmpbuf) exists but no row uses it, so CI does
+       not run it.
    * - DR5
      - tt, 27 C: a capacitor on vbp crosses near 350 kHz with negative margin, and one sized
        for 55 degrees slews for milliseconds at start-up.
@@ -250,8 +252,11 @@ Where the covering part is not built yet, the row says so and the part is on the
      - high
      - signoff/osc32k.toml lists core with its layout key, so every row that places the core
        simulates Magic's extraction of build/layout/core.gds; the estimated wire loads are
-       gone from the netlists. alpha_opt_sigma stands on the pending list with its figure;
-       no attempt to meet it on the extracted core has been recorded yet.
+       gone from the netlists. alpha_opt_sigma stands on the pending list with its figure.
+       Three attempts were recorded on the extracted core (mirror strings, M2 and the
+       amplifier given the mismatch of larger areas through the kit's mult; Verification,
+       attempts on alpha_opt's spread); the third meets the row in emulation with devices
+       that are not drawn, and the row carries them as out_of_reach.
      - The rows of signoff/osc32k.toml in the clean-clone CI run (Verification, section
        Results on the extracted core).
    * - D3, B5
@@ -263,7 +268,10 @@ Where the covering part is not built yet, the row says so and the part is on the
        before the dip, and stops 0.7 ms after the return once clk has held its period for
        0.5 ms. The full grid is `make brownout-grid`, outside CI; run on the extracted core,
        it found short dips that left the reference dead at ss_cold; the dip to 0.6 V held
-       1 us is now the brownout bench's eighth case (D1).
+       1 us is now the brownout bench's eighth case (D1). On the final core every point of
+       the grid restarts at every corner (within 187 us at ss_cold). The trim bench now runs
+       13 transients instead of 19, since the period model needs the probe code at two
+       temperatures and three block codes instead of four probe codes at two.
      - The time of the clean-clone run, recorded in Verification, section CI time (53 min
        at 68c1d0d); the grid's results in Verification, section Supply dips.
    * - D4

@@ -238,15 +238,23 @@ of the linear stand-in's figures at 408b28b, which measured three codes at cr = 
 chosen cr of each sample it had given a sigma of 139.4, because the range segment lowers
 alpha_opt by about 70 ppm/C and the samples chose either setting.
 
-Two planted faults were tried for the model. An lvt discharge switch at the shortest channel
-(W = 2, L = 0.15), meant to leak part of the charging current with a steep temperature
-dependence, was not caught: the model error at tt was 0.017%, since the device leaks under
-1 pA at 64 mV and 27 C. Tying the gate of the range segment's switch to vss is caught: the
-block session measures a range ratio of 1.000, the model refuses it, the trim bench stops,
-and model_agreement has no figure (signoff sim at tt on a patched copy). That patch is the
-fault in CI. The model takes every other figure from the corner's own block session, so a
-change that acts at 27 C on the block codes moves the model with the transistors; only what
-bends the period against R or temperature beyond its equations shows in model_agreement.
+Three planted circuit faults were tried for the model, and none is caught by model_agreement.
+An lvt discharge switch at the shortest channel (W = 2, L = 0.15), meant to leak part of the
+charging current with a steep temperature dependence, left the model error at 0.017% at tt,
+since the device leaks under 1 pA at 64 mV and 27 C (signoff sim of the trim bench at tt on a
+patched copy). The CS stage's load with its gate on voutp, which makes the second stage an
+inverter whose threshold does not follow vbn (the published design's Section III-B), doubled
+the comparator delay to 5.37 us and moved the uncorrected model by +2358 and -2256 ppm at 0
+and 70 C, but the corrected model still met the transistors within 0.058% at the chosen code
+(tools/trim.py on a scratch copy of the extracted netlist of the CI run at 11eb204). Tying the
+gate of the range segment's switch to vss makes the block session measure a range ratio of
+1.000, and the model refuses it, so the trim bench stops and model_agreement has no figure;
+signoff counts a fault only where a row goes from pass to fail, so that patch did not serve
+(CI run at 11eb204). The model takes every other figure from the corner's own block session
+and corrects scale and TC at the probe code, so a change that acts at 27 C on the block codes,
+or that moves the period linearly with temperature, moves the model with the transistors; only
+what bends the period against R or temperature beyond its equations shows in model_agreement.
+The circuit fault stays on the pending list.
 
 Over the whole trim space (`make trim-map`), the reachable compound TC at the nominal
 resistance (codes within 1% of cp = 26, cc = 13) runs from +79 to +545 ppm/C at tt, +49 to
@@ -1373,6 +1381,56 @@ printed) and startup_no_emptying by the re-arm row (no re-arm printed). Run once
 against the brownout bench at ss_cold on the extracted core, startup_no_emptying gave no
 steady clk within 3.1 ms in each of the first five cases, with rtop 83 to 100% from its value
 before the dip; that run was stopped before the last two cases.
+
+Grid on the final core
+^^^^^^^^^^^^^^^^^^^^^^
+
+The core as drawn at 408b28b (unchanged since) ran the whole grid at every corner: eight points
+at ss_cold earlier (above) and the other 22 now, and all 30 at tt and ff_hot, with
+`BROWNOUT_GRID=... signoff sim tools/brownout_grid.toml brownout_grid --corner CORNER` in a
+clone of 5c62058. Every point restarted; the worst was 187 us at ss_cold, 131 us at tt and
+91 us at ff_hot. Restart time in us from the return to 1.62 V, for holds of 1 us, 10 us,
+100 us and 1 ms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - dip
+     - ss_cold
+     - tt
+     - ff_hot
+   * - to 0 V
+     - 170, 187, 186, 185
+     - 121, 129, 130, 131
+     - 80, 85, 87, 90
+   * - to 0.3 V
+     - 142, 159, 167, 166
+     - 106, 115, 119, 119
+     - 70, 76, 79, 80
+   * - to 0.6 V
+     - 116, 131, 139, 141
+     - 93, 100, 104, 104
+     - 87, 66, 78, 79
+   * - to 0.8 V
+     - 66, 114, 119, 65
+     - 56, 64, 90, 98
+     - 83, 60, 49, 70
+   * - to 1 V
+     - 43, 75, 69, 71
+     - 83, 80, 75, 83
+     - 82, 66, 84, 84
+   * - to 1.2 V
+     - 5, 121, 153, 161
+     - 84, 79, 52, 85
+     - 82, 66, 82, 66
+   * - to 1.4 V
+     - 6, 77, 66, 69
+     - 22, 81, 118, 119
+     - 82, 67, 81, 67
+
+The falls and rises of 100 us and 1 ms restarted in 113 and 13 us at ss_cold, 112 and 14 us at
+tt, and 91 and 10 us at ff_hot. rtop settled within 0.001% of its value before the dip in
+every case.
 
 CI time
 -------

@@ -11,7 +11,7 @@ xm5c2 voutp vbp m5c vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1
 xm5d1 m5d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xm5d2 voutp vbp m5d vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 
-* cint, six 1.7 pf units, about 4.3 us of period each at iref = 15 na
+* cint, six 1.7 pf units, about 3.9 us of period each at the nominal code (4.3 mohm)
 * six units rather than seven put ss_cold's trim away from the bottom of the cp string
 xcint1 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9
 xcint2 vint vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9

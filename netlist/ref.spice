@@ -81,7 +81,7 @@ xmab sense bb vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 p
 
 * fire inverter, switching point high (lvt pull-up, weak pull-down) so that sense need not
 * fall far on picoamps. mfn is short because its gate is most of sense's capacitance: at
-* l = 8 the re-arm took 2.3 ms at ss, 0 c, against 1.5 ms at l = 2.
+* l = 8 the re-arm took 2.3 ms at ss, 0 c, against 1.36 ms at l = 2.
 xmfp fire sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmfn fire sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

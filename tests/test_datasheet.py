@@ -97,7 +97,7 @@ def test_source_from_cells(tmp_path, cells, expected):
     (tmp_path / "trim/tt").mkdir(parents=True)
     (tmp_path / "trim/tt/cells.spice").write_text(cells)
     assert datasheet.source(tmp_path, "trim", "drift_ppm_per_c", "tt") == expected
-    assert datasheet.source(tmp_path, "trim", "model_error_pct", "tt") == "model"
+    assert datasheet.source(tmp_path, "trim", "model_error_pct", "tt") == f"model against {expected}"
     assert datasheet.source(tmp_path, "logic", "unknown_outputs", "tt") == "Icarus"
 
 
@@ -145,3 +145,10 @@ def test_garbled_values_fail(run, tmp_path, capsys):
     assert "values.csv line 3 is garbled" in capsys.readouterr().err
     assert not (tmp_path / "out/datasheet_figures.rst").exists()
 
+
+
+@pytest.mark.parametrize("text, expected", [("met on the schematic", "met"), ("missed on the schematic", "missed"),
+                                            ("met on the schematic (stretch)", "met (stretch)"),
+                                            ("not measured", "not measured")])
+def test_status_drops_the_schematic_label(text, expected):
+    assert datasheet.status(text) == expected

@@ -206,7 +206,7 @@ def source(spec, bench, quantity, where):
     if bench == "flow":
         return "OpenROAD"
     if bench == "model" or quantity.startswith("model_"):
-        return "model"
+        return "model against " + source(spec, bench, "", where)
 
     # values.csv says schematic whenever one cell of the bench (the rdac) has no layout, even with
     # the core extracted, so the netlist that was simulated is read from the run's cells.spice
@@ -357,6 +357,12 @@ def escape(text):
     return re.sub(r"([\\*`|])", r"\\\1", text)
 
 
+def status(text):
+    """signoff's status without "on the schematic", which it writes whenever the rdac has no
+    layout; the Source column names the netlist."""
+    return re.sub(r"\s+on the schematic", "", text)
+
+
 def figure_rows(run):
     """One list-table line per value, the row's name, description, limit and status on its first."""
     groups = read_values(run.spec / "values.csv")
@@ -377,11 +383,11 @@ def figure_rows(run):
         head = [f"``{name}``", escape(entry["Row"]), escape(entry["Limit"])]
         if not group:
             known = source(run.spec, bench, quantity, "") if bench in ("logic", "flow", "model") else ""
-            lines.append(head + ["", entry["Unit"], "", known, entry["Status"]])
+            lines.append(head + ["", entry["Unit"], "", known, status(entry["Status"])])
         for index, (where, value, unit) in enumerate(group):
             text = f"**{value:.5g}**" if index == worst[0] else f"{value:.5g}"
             lines.append((head if index == 0 else ["", "", ""])
-                         + [text, unit, escape(where), source(run.spec, bench, quantity, where), entry["Status"] if index == 0 else ""])
+                         + [text, unit, escape(where), source(run.spec, bench, quantity, where), status(entry["Status"]) if index == 0 else ""])
     if stray := [name for name in groups if name not in seen]:
         raise DatasheetError(f"values.csv holds {', '.join(stray)}, which table.md lacks")
     return lines

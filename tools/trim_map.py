@@ -4,8 +4,9 @@ TC and at the TC that ngspice gives the bare device, and the period model's drif
 trim space.
 
 As a signoff command bench (tools/trim_map.toml) it measures the rdac at the corner both ways and
-writes build/trim_map/reach_CORNER.csv. With --plot it reads those tables and the model.json of
-each trim run and writes the drift tables and doc/plots/reach.png.
+writes build/trim_map/reach_CORNER.csv. With --plot it reads those tables and the trim runs of a
+sign-off run (model.json and trim.json of each corner) and writes the drift tables,
+doc/plots/reach.png and doc/plots/trim_map.png.
 """
 
 import argparse
@@ -108,19 +109,20 @@ def drift_table(model):
     return np.column_stack([cp, cc, cr, frequency, drift])
 
 
-def plot(runs, out):
+def plot(run, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import datasheet
 
     models = {}
-    for path in sorted(runs):
-        corner = Path(path).parent.name
+    for path in sorted(Path(run).glob("spec/trim/*/model.json")):
+        corner = path.parent.name
         if "_sample_" not in corner:
             models[corner] = Model.load(path)
     if not models:
-        raise MapError("no model.json of a corner's trim run was found; run the trim bench first "
-                       "(signoff sim signoff/osc32k.toml trim --corner CORNER)")
+        raise MapError(f"{run} holds no model.json of a corner's trim run; run the trim bench first "
+                       "(signoff run or signoff sim signoff/osc32k.toml trim)")
     OUT.mkdir(parents=True, exist_ok=True)
     summary = []
     for corner, model in models.items():
@@ -160,19 +162,25 @@ def plot(runs, out):
     Path(out).mkdir(parents=True, exist_ok=True)
     figure.savefig(Path(out) / "reach.png", metadata={"Software": None})
     plt.close(figure)
+
+    try:
+        datasheet.plot_trim_map(datasheet.Run(run, ROOT / "signoff" / "osc32k.toml"), Path(out) / "trim_map.png")
+    except datasheet.DatasheetError as error:
+        raise MapError(f"the trim map can't be drawn: {error}") from None
     return summary
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", action="store_true", help="draw from the reach tables and the trim runs' models")
-    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"), help="folder searched for trim runs")
+    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "osc32k"),
+                        help="sign-off run whose trim runs give the models")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
     arguments = parser.parse_args()
     if not arguments.plot:
         return measure_corner()
     try:
-        plot(Path(arguments.runs).glob("osc32k*/spec/trim/*/model.json"), arguments.out)
+        plot(arguments.run, arguments.out)
     except (MapError, ModelError, OSError) as error:
         print(f"trim_map: {error}", file=sys.stderr)
         return 1
