@@ -33,7 +33,7 @@ Pins
      - Cint range segment, 1 adds about 31% to the ramp
    * - clk
      - output
-     - a low pulse of about 0.5 us each period, rail to rail, 10 fF load
+     - a low pulse of about 0.8 us each period (the reset pulse), rail to rail, 10 fF load
 
 Operating conditions
 --------------------
@@ -52,7 +52,8 @@ Operating conditions
    * - codes after reset (trim_search)
      - cp = 26, cc = 13, cr = 0
    * - area of the drawn core
-     - see the layout figure; the rdac has no layout yet
+     - 87,280 um2 (core.area_um2 of signoff/core.toml in the CI run at 479af65); the rdac has
+       no layout yet
 
 Trim
 ----
@@ -79,10 +80,15 @@ codes at 27 C and 1.8 V (the probe code, cp = 21, and the probe code with cr set
 Figures
 -------
 
-The table gives every row of the specification and every project row, its limit, the figure of
-the sign-off run named in its first line, and the netlist that made it: extracted (Magic's
-extraction of the drawn core, capacitance only, with the schematic rdac), schematic, model,
-Icarus or OpenROAD.
+The table gives every row of the specification and every project row, its limit, its figures
+in the CI run at commit 479af65 (.ci/run on a clean clone with an empty HOME, `signoff run
+signoff/osc32k.toml`, which ended SIGNOFF OPEN), and the netlist that made each figure:
+extracted (Magic's extraction of the drawn core, capacitance only, with the schematic rdac),
+schematic, model against extracted, Icarus or OpenROAD. Two project rows are missed, each after
+three recorded attempts (doc/attempts): the spread of alpha_opt over the mismatch samples
+(124.4 against 100 ppm/C) and rtop's ripple over the ramp (5.07 against 1%). In that run the
+trim chose cp = 24, cc = 12, cr = 0 at tt, cp = 4, cc = 11, cr = 0 at ss_cold and cp = 24,
+cc = 16, cr = 1 at ff_hot, and the drift after trim was 25.4, 31.7 and 30.0 ppm/C.
 
 .. include:: datasheet_figures.rst
 
@@ -94,7 +100,9 @@ Each curve is drawn by tools/datasheet.py from the same sign-off run as the tabl
 .. figure:: plots/freq_vs_temp.png
 
    Frequency after trim against temperature at each corner's supply, against the value at
-   27 C and 1.8 V. Solid: transistors, extracted core. Dashed: the corrected period model.
+   27 C and 1.8 V. Solid: transistors, extracted core. Dashed: the corrected period model at
+   the same supply, whose only supply term is the buffers', so it misses most of the step
+   from 1.8 V to 1.62 or 1.98 V.
 
 .. figure:: plots/freq_vs_supply.png
 
@@ -116,7 +124,8 @@ Each curve is drawn by tools/datasheet.py from the same sign-off run as the tabl
 .. figure:: plots/reach.png
 
    Reachable resistance and compound TC of the rdac at each corner, with res_xhigh_po at its
-   model card TC and at the TC that ngspice gives it (make trim-map).
+   model card TC and at the TC that ngspice gives it (`make trim-map`, rdac simulated at
+   92a67fb, models of the CI run at 479af65).
 
 .. figure:: core_layout.png
 
@@ -135,6 +144,21 @@ res_xhigh_po is silent in ngspice (its behavioural resistor makes 2.3% of 4kTR),
 noise is added by a source across the string. The reference's slow noise moves the threshold
 and the ramp together and largely cancels in the period, which the sum ignores, so the figure
 is an upper estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - period jitter, rms (estimate)
+   * - tt
+     - 46 ns (1520 ppm of the period)
+   * - ss_cold
+     - 59 ns (1930 ppm)
+   * - ff_hot
+     - 36 ns (1170 ppm)
+
+These come from `make jitter` on the extracted core at commit 92a67fb, whose circuit is the
+one of the CI run.
 
 Changes from the published design
 ---------------------------------

@@ -1483,6 +1483,22 @@ Times measured on this machine (8 cores):
      - 203 s
    * - of which the project's tests
      - 271 s
+   * - .ci/run on a clean clone with an empty HOME at 11eb204, the first with the period model
+       (SIGNOFF FAIL for osc32k: the startup bench's wrdata named a variable that ngspice did
+       not know, out_of_reach was given as text instead of files, and signoff does not count
+       a fault that leaves its row without a figure; the supply-dip grid ran beside it)
+     - 59 min 12 s
+   * - .ci/run on a clean clone with an empty HOME at 479af65 (exit 0; SIGNOFF PASS for
+       core, SIGNOFF OPEN for osc32k with only the two rows out of reach, faults 3 of 3,
+       290 tests passed); `make osc` there exited 0 (33.37 kHz, 111.9 nW, schematic, tt)
+     - 55 min 48 s
+   * - of which the spec checks of `signoff run signoff/osc32k.toml` (thirteen trim runs of
+       13 transients each, about 1100 s a run with eight at once)
+     - 2523 s
+   * - of which the faults
+     - 284 s
+   * - of which the project's tests
+     - 447 s
 
 The thirteen trim runs (three corners and ten samples) dominate the run. At d5d3099 they ran
 in two waves on the eight cores (20 ns step, reltol 1e-6, two windows of four periods from

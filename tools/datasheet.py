@@ -418,6 +418,8 @@ def main(argv=None):
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     label = run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder
+    if arguments.commit:
+        label = f"the sign-off run at commit {arguments.commit} ({run.folder.name})"
 
     # a failed part leaves no file, so an old plot is never taken for this run's
     parts = {"plots/freq_vs_temp.png": plot_temperature, "plots/freq_vs_supply.png": plot_supply,

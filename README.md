@@ -40,7 +40,7 @@ power-up.
 | cp0 to cp4 | input | res_high_po string code, bit 0 first, static CMOS levels |
 | cc0 to cc4 | input | res_xhigh_po string code, bit 0 first |
 | cr | input | Cint range segment, 1 = on |
-| clk | output | a low pulse of about 0.5 us each period, 10 fF load |
+| clk | output | a low pulse of about 0.8 us each period, 10 fF load |
 
 The nominal code, at which typical runs near 32.768 kHz untrimmed, is cp = 26, cc = 13,
 cr = 0. The slow corner trims to lower cp and the fast corner sets cr, so the nominal code
@@ -49,21 +49,21 @@ sits high in the cp string.
 ## Results
 
 The figures below come from one CI run (.ci/run on a clean clone with an empty HOME,
-`signoff run` on each configuration) at commit 408b28b, taken from the run's spec/table.md.
-It exited 0 in 51 min 26 s, with SIGNOFF PASS for core and SIGNOFF OPEN for osc32k, every
-failure of which stands on the pending list. Every row simulated Magic's extraction of the
-drawn core (build/layout/core.gds) with the schematic RDAC, which has no layout yet; signoff
-labels such rows "on the schematic" for the RDAC's sake. The detector rows simulate the
-schematic of ref alone, since the bench reads device currents by name. The logic rows come
-from Icarus and OpenROAD-flow-scripts. Rows marked missed or not measured stand on the
-pending list.
+`signoff run` on each configuration) at commit 479af65, taken from the run's spec/table.md;
+doc/datasheet.rst gives every value of that run with its curves. It exited 0 in 55 min 48 s,
+with SIGNOFF PASS for core and SIGNOFF OPEN for osc32k, every failure of which stands on the
+pending list. Every row simulated Magic's extraction of the drawn
+core (build/layout/core.gds) with the schematic RDAC, which has no layout yet; signoff labels
+such rows "on the schematic" for the RDAC's sake. The detector rows simulate the schematic of
+ref alone, since the bench reads device currents by name. The model rows compare the period
+model with the extracted core. The logic rows come from Icarus and OpenROAD-flow-scripts.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
 | oscillates at typical, nominal code | 29.5 to 36 | 31.98 | kHz | tt | met, extracted |
 | oscillates at every corner, nominal code | 20 to 50 | 25.50 (25.50 to 41.05) | kHz | ss_cold | met, extracted |
-| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.307 | % | ff_hot | met, extracted |
-| (2) drift after trim, box 0 to 70 C | at most 150 | 31.7 (24.8 to 31.7) | ppm/C | ss_cold | met, extracted |
+| (1) trimmed frequency error, 27 C, 1.8 V | at most 1 | 0.215 (0.028 to 0.215) | % | ff_hot | met, extracted |
+| (2) drift after trim, box 0 to 70 C | at most 150 | 31.7 (25.4 to 31.7) | ppm/C | ss_cold | met, extracted |
 | stretch: drift after trim at typical | at most 80 | 25.4 | ppm/C | tt | met, extracted |
 | (3) mismatch samples within 250 ppm/C | at least 0.9 | 1 (10 of 10) | | tt | met, extracted |
 | (4) supply sensitivity after trim | at most 2 | 1.45 (1.24 to 1.45) | %/V | tt | met, extracted |
@@ -73,8 +73,8 @@ pending list.
 | reference start-up within 5% | at most 1000 | 193.8 | us | ss_cold, 0 C | met, extracted |
 | (7) reference loop phase margin | at least 55 | 79.5 | deg | ss_cold, 70 C | met, extracted |
 | trim step | at most 1.6 | 1.536 | % | ff_hot | met (RDAC schematic) |
-| model against transistors | at most 0.3 | 0.171 | % | tt | met, extracted, by the linear stand-in fit |
-| trim logic bench | 0 failures | | | | not measured (bench not built) |
+| model against transistors | at most 0.3 | 0.036 (0.023 to 0.036) | % | tt | met, period model against extracted |
+| trim logic bench | 0 failures | 0 of 288 checks | | Icarus | met |
 | trim logic unknown outputs after reset | 0 | 0 | | Icarus | met |
 | trim logic setup slack, slow corner, 5% derate | at least 0 | 4.233 | ns | sky130hd | met, routed |
 | trim logic hold slack, fast corner, 5% derate | at least 0 | 0.137 | ns | sky130hd | met, routed |
@@ -82,25 +82,28 @@ pending list.
 | Vref / (UT ln 8) (project row) | 1.1 to 1.3 | 1.179 | | ss_cold, 70 C | met, extracted |
 | res_xhigh_tc against the card TC (project row) | at most 20 | 5.37 | ppm/C | ff_hot | met (schematic device) |
 | re-arm after vbn pulled to vss (project row) | at most 3000 | 1360.2 | us | ss_cold, 0 C | met, extracted |
-| TC headroom after trim (project row) | at least 100 | 145.6 (145.6 to 202.3) | ppm/C | ss_cold | met, extracted |
-| alpha_opt sigma, 10 samples (project row) | at most 100 | 124.9 | ppm/C | tt | missed, extracted |
+| TC headroom after trim (project row) | at least 100 | 163.3 (163.3 to 224.3) | ppm/C | ss_cold | met, extracted |
+| alpha_opt sigma, 10 samples (project row) | at most 100 | 124.4 | ppm/C | tt | missed after three attempts, extracted |
 | vint residue at the end of reset (project row) | at most 50 | 5.95 | uV | ff_hot | met, extracted |
-| rtop ripple over the ramp (project row) | at most 1 | 5.07 (4.51 to 5.07) | % | ff_hot | missed, extracted |
+| rtop ripple over the ramp (project row) | at most 1 | 5.07 (4.51 to 5.07) | % | ff_hot | missed after three attempts, extracted |
 | detector trip, share of Iref (project row) | 2 to 25 | 4.32 to 16.46 | % | ss_cold and ff_hot | met (schematic of ref) |
 | detector current (project row) | at most 1 | 0.881 | nA | tt | met (schematic of ref) |
 | restart after a supply dip (project row) | at most 3000 | 163.6 (95.3 to 163.6) | us | ss_cold | met, extracted |
 | rtop after a supply dip (project row) | at most 5 | 0.0025 | % | ss_cold | met, extracted |
+| model against transistors, 10 samples (project row) | at most 0.3 | 0.120 (0.014 to 0.120) | % | tt, sample 6 | met, period model against extracted |
+| trimmed frequency error, 10 samples (project row) | at most 1 | 0.519 (0.051 to 0.519) | % | tt, sample 10 | met, extracted |
 | drawn core with the schematic RDAC, nominal code (core) | 20 to 50 | 25.50 (25.50 to 41.05) | kHz | ss_cold | met, extracted |
 
-In that run the trim chose cp = 24, cc = 12, cr = 0 at tt, cp = 4, cc = 11 at ss_cold and
-cp = 24, cc = 15, cr = 1 at ff_hot; alpha_opt was 376, 348 and 405 ppm/C, and over the ten
-samples at tt it ran from 181 to 521 ppm/C. The delay share at tt is 12.8% (osc bench,
-extracted), against the 9% aimed at. The drawn core passes DRC in KLayout and Magic and LVS
-in netgen, and its planted fault (an M6 unit wired to n2) is caught by LVS (signoff run
-signoff/core.toml in the same run). The oscillator restarts after every case of the brownout
-bench, including a 1 us dip to 0.6 V, within 164 us at every corner (doc/verification.rst
-gives each case and the grid of dips run outside CI). `make osc` in the same clone printed
-33.37 kHz and 111.9 nW (schematic, tt) and exited 0.
+In that run the trim chose cp = 24, cc = 12, cr = 0 at tt, cp = 4, cc = 11, cr = 0 at ss_cold
+and cp = 24, cc = 16, cr = 1 at ff_hot; alpha_opt at cr = 0 was 376, 347 and 404 ppm/C, and
+over the ten samples at tt it ran from 182 to 510 ppm/C. The delay share at tt is 12.8% (osc
+bench, extracted), against the 9% aimed at. The drawn core passes DRC in KLayout and Magic and
+LVS in netgen, and its planted fault (an M6 unit wired to n2) is caught by LVS (signoff run
+signoff/core.toml in the same run). The two start-up faults and the trim_search fault are
+caught; the circuit fault for the period model is not built (pending list). The oscillator
+restarts after every case of the brownout bench within 164 us at every corner, and after every
+point of the grid of supply dips run outside CI within 187 us (doc/verification.rst).
+`make osc` in the same clone printed 33.37 kHz and 111.9 nW (schematic, tt) and exited 0.
 
 ## Sign-off
 
